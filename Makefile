@@ -1,0 +1,47 @@
+# Crold digital LDO build
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+CELL_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+LOGIC_PORTS := CLK SLOW RST_N CLKC CLKR UP UPB G GAUX
+
+LEAVES := comparator pulsegen pass_array out_cap
+NETLISTS := $(LEAVES:%=build/spice/%.spice) build/spice/dldo_logic.spice
+
+.PHONY: all netlist logic steady slice test clean
+
+all: netlist
+
+netlist: $(NETLISTS)
+
+logic: build/spice/dldo_logic.spice
+
+# netlist xschem leaves
+build/spice/%.spice: cells/%.sch
+	@mkdir -p build/spice $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o build/spice $<
+	@test -s $@
+
+# synthesise the controller to kit cells
+build/synth/dldo_logic.v: rtl/dldo_logic.sv scripts/synth.tcl
+	@mkdir -p build/synth
+	TMPDIR=/tmp LIBERTY=$(LIBERTY) yosys -q -l build/synth/yosys.log -c scripts/synth.tcl
+
+build/spice/dldo_logic.spice: build/synth/dldo_logic.v scripts/verilog2spice.tcl
+	@mkdir -p build/spice
+	tclsh scripts/verilog2spice.tcl $< $(CELL_SPICE) $@ "$(LOGIC_PORTS)"
+
+# run the steady-state bench at tt
+steady: netlist
+	signoff sim signoff/dldo.toml steady --corner tt
+
+# time a 2 us slice of the steady bench at tt
+slice: netlist
+	-/usr/bin/time -f "slice wall time %e s" signoff sim signoff/dldo.toml steady --corner tt --at tstop=2u --out build/signoff/slice
+
+test:
+	tclsh tests/run.tcl
+
+clean:
+	rm -rf build

@@ -1,0 +1,119 @@
+// Crold loop controller
+
+module dldo_logic (
+    input  logic        CLK,
+    input  logic        SLOW,
+    input  logic        RST_N,
+    output logic        CLKC,
+    input  logic        CLKR,
+    input  logic        UP,
+    input  logic        UPB,
+    output logic [31:0] G,
+    output logic        GAUX
+);
+
+    // Divide by 2, the only register on CLK
+    logic clk_half;
+
+    always_ff @(posedge CLK or negedge RST_N)
+        if (!RST_N) clk_half <= 1'b0;
+        else        clk_half <= ~clk_half;
+
+    // Divide by 5 with a twisted-ring sequence 000 001 011 111 110
+    // The slow clock is one register bit, so it cannot glitch, and
+    // every unused state returns to the sequence within two clocks.
+    logic [2:0] twist;
+    logic       clk_slow;
+
+    always_ff @(posedge clk_half or negedge RST_N)
+        if (!RST_N) twist <= 3'b000;
+        else        twist <= {twist[1] & twist[0], twist[0], ~twist[2]};
+
+    assign clk_slow = twist[1];
+
+    // Synchronise reset release and speed select
+    // The select chain clears with RST_N, not with the synchronised
+    // reset, so it holds SLOW by the time the enables leave reset and
+    // the loop never starts at the wrong speed.
+    logic [1:0] reset_sync;
+    logic       rst_n_sync;
+    logic [1:0] slow_sync;
+
+    always_ff @(posedge clk_slow or negedge RST_N)
+        if (!RST_N) reset_sync <= 2'b00;
+        else        reset_sync <= {reset_sync[0], 1'b1};
+
+    assign rst_n_sync = reset_sync[1];
+
+    always_ff @(posedge clk_slow or negedge RST_N)
+        if (!RST_N) slow_sync <= 2'b00;
+        else             slow_sync <= {slow_sync[0], SLOW};
+
+    // Break before make between the two clock enables
+    logic fast_enable, slow_enable;
+
+    always_ff @(posedge clk_slow or negedge rst_n_sync)
+        if (!rst_n_sync) begin
+            fast_enable <= 1'b0;
+            slow_enable <= 1'b0;
+        end else begin
+            fast_enable <= ~slow_sync[1] & ~slow_enable;
+            slow_enable <=  slow_sync[1] & ~fast_enable;
+        end
+
+    // Gate each clock in a latch-based cell and merge
+    // The enables change just after a CLK rising edge, while both
+    // gate latches are closed, so neither gated clock is cut short.
+    logic clk_fast_gated, clk_slow_gated;
+
+    sky130_fd_sc_hd__dlclkp_1 fast_gate (.CLK(CLK), .GATE(fast_enable), .GCLK(clk_fast_gated));
+    sky130_fd_sc_hd__dlclkp_1 slow_gate (.CLK(clk_slow), .GATE(slow_enable), .GCLK(clk_slow_gated));
+    sky130_fd_sc_hd__or2_2 clock_merge (.A(clk_fast_gated), .B(clk_slow_gated), .X(CLKC));
+
+    // Buffer the decision and the register clock
+    logic up_fanout, clkr_tree;
+
+    sky130_fd_sc_hd__buf_8 up_buffer (.A(UP), .X(up_fanout));
+    sky130_fd_sc_hd__clkbuf_8 clkr_buffer (.A(CLKR), .X(clkr_tree));
+
+    // Ring of on units with a tail pointer
+    // Inside the ring each unit follows maj3(own, previous, UP): an up
+    // decision turns on the head and a down decision turns off the tail.
+    // A full or empty ring has no boundary, so the unit at the tail
+    // pointer then follows UP directly. The pointer advances with every
+    // unit that is turned off, so it names the oldest on unit, and on an
+    // empty ring the unit after the last one turned off.
+    logic [31:0] units;
+    logic [31:0] units_next;
+    logic [4:0]  tail;
+    logic        ring_empty, ring_full;
+
+    assign ring_empty = ~|units;
+    assign ring_full  = &units;
+
+    always_comb
+        for (int index = 0; index < 32; index++) begin
+            automatic logic own      = units[index];
+            automatic logic previous = units[(index + 31) % 32];
+            if ((ring_empty | ring_full) && tail == index[4:0])
+                units_next[index] = up_fanout;
+            else
+                units_next[index] = (own & previous) | (up_fanout & (own | previous));
+        end
+
+    always_ff @(posedge clkr_tree or negedge rst_n_sync)
+        if (!rst_n_sync) begin
+            units <= '0;
+            tail  <= '0;
+        end else begin
+            units <= units_next;
+            if (!up_fanout && !ring_empty) tail <= tail + 5'd1;
+        end
+
+    // Drive the pass gates, low turns a unit on
+    assign G = ~units;
+
+    // Auxiliary unit follows the latch, off during reset
+    assign GAUX = UPB | ~rst_n_sync;
+
+endmodule

@@ -1,0 +1,71 @@
+# Load step droop and recovery
+
+source [file join [file dirname [info script]] trace.tcl]
+
+proc measure {arguments} {
+    set path [dict get [trace::arguments step $arguments] path]
+    trace::say "step: reading $path"
+    set columns [trace::read $path {time vout iload clkr up}]
+    set times [dict get $columns time]
+    set vout [dict get $columns vout]
+    set start [lindex $times 0]
+    set end [lindex $times end]
+
+    # Find the load steps
+    set iload [dict get $columns iload]
+    set level [expr {([trace::minimum $iload] + [trace::maximum $iload]) / 2.0}]
+    set rises [trace::crossings $times $iload $level rise]
+    set falls [trace::crossings $times $iload $level fall]
+    if {[llength $rises] == 0} {
+        error "no rising load step found"
+    }
+    trace::say "step: [llength $rises] rising load steps"
+
+    set figures {}
+    set number 0
+    foreach rise $rises {
+        incr number
+        set fall [trace::next_after $falls $rise]
+        if {$fall eq ""} {
+            set fall $end
+        }
+
+        # Measure the droop
+        if {$rise - 1e-6 < $start} {
+            error "step $number comes less than 1 us after the start of the data"
+        }
+        set before [trace::mean_between $columns vout [expr {$rise - 1e-6}] $rise]
+        set lowest [trace::minimum [dict get [trace::window $columns $rise $fall] vout]]
+        set droop [expr {1e3 * ($before - $lowest)}]
+
+        # Measure the final level and cycle
+        set final_start [expr {$fall - 1e-6}]
+        if {$final_start <= $rise} {
+            error "step $number holds the load for less than 1 us"
+        }
+        set final [trace::mean_between $columns vout $final_start $fall]
+        set decisions [trace::decisions $columns $final_start $fall]
+        set edges [dict get $decisions edges]
+        if {[llength $edges] < 2} {
+            error "step $number has fewer than two clocks in its last microsecond"
+        }
+        set repeat [trace::repeat_distance [dict get $decisions bits]]
+        set clock [expr {([lindex $edges end] - [lindex $edges 0]) / double([llength $edges] - 1)}]
+        set cycle [expr {$repeat * $clock}]
+
+        # Find where the cycle mean settles
+        set instants [trace::instants $times $rise $final_start [expr {-$cycle}]]
+        set averages [trace::running_mean $times $vout $instants $cycle]
+        set settled [trace::settle_time $instants $averages $final 0.03]
+        if {$settled eq ""} {
+            error "step $number does not settle within 30 mV before its last microsecond"
+        }
+        set recovery [expr {1e6 * ($settled - $rise)}]
+        trace::say "step: step $number at [format %.4g [expr {1e6 * $rise}]] us, limit cycle $repeat clocks"
+        lappend figures droop_mv $droop recovery_us $recovery
+    }
+    lappend figures steps $number
+    return $figures
+}
+
+trace::run step {measure $argv}

@@ -1,0 +1,283 @@
+# Test trace generator
+
+# Every .dat file in this folder is written by this script, so edit the
+# script and run it again from the repository root:
+#     tclsh tests/cases/make_cases.tcl
+# The header must be the first line of a wrdata file, so the files cannot
+# carry this note themselves. A folder may be given to write elsewhere.
+# The output is deterministic and the tests check that it matches.
+
+set high 1.8
+
+# Piecewise-linear signals as {time value} breakpoints
+proc start {value} {
+    return [list [list 0.0 $value]]
+}
+
+# Ramp to a new value, centred on the 50 percent time
+proc ramp {signal_name time value width} {
+    upvar 1 $signal_name signal
+    set last [lindex $signal end 1]
+    lappend signal [list [expr {$time - $width / 2.0}] $last] [list [expr {$time + $width / 2.0}] $value]
+}
+
+proc hold {signal_name time value} {
+    upvar 1 $signal_name signal
+    lappend signal [list $time $value]
+}
+
+# Sum of two piecewise-linear signals
+proc add {first second} {
+    set times [lsort -real -unique [concat [lmap point $first {lindex $point 0}] [lmap point $second {lindex $point 0}]]]
+    set one [sample $first $times]
+    set two [sample $second $times]
+    return [lmap time $times a $one b $two {list $time [expr {$a + $b}]}]
+}
+
+# Values at sorted times, held flat beyond the last breakpoint
+proc sample {signal times} {
+    set index 0
+    set last [expr {[llength $signal] - 1}]
+    set result {}
+    foreach time $times {
+        while {$index < $last && [lindex $signal $index+1 0] <= $time} {
+            incr index
+        }
+        lassign [lindex $signal $index] time_0 value_0
+        if {$index == $last || $time <= $time_0} {
+            lappend result $value_0
+            continue
+        }
+        lassign [lindex $signal $index+1] time_1 value_1
+        lappend result [expr {$value_0 + ($value_1 - $value_0) * ($time - $time_0) / double($time_1 - $time_0)}]
+    }
+    return $result
+}
+
+# Triangle between two levels, peaks at multiples of the period
+proc triangle {centre amplitude period stop} {
+    set signal {}
+    for {set index 0} {$index * $period / 2.0 < $stop + $period / 2.0} {incr index} {
+        set level [expr {$index % 2 == 0 ? $centre + $amplitude : $centre - $amplitude}]
+        lappend signal [list [expr {$index * $period / 2.0}] $level]
+    }
+    set end [sample $signal [list $stop]]
+    return [lreplace $signal end end [list $stop $end]]
+}
+
+# Write signals on their common time points in wrdata layout
+proc write_trace {path signals {extra_times {}}} {
+    set times $extra_times
+    foreach {name signal} $signals {
+        lappend times {*}[lmap point $signal {lindex $point 0}]
+    }
+    set times [lsort -real -unique $times]
+    set columns [list $times]
+    set header [format " %-14s" time]
+    foreach {name signal} $signals {
+        lappend columns [sample $signal $times]
+        append header [format " %-14s" $name]
+    }
+    set channel [open $path w]
+    puts $channel $header
+    set count [llength $times]
+    for {set row 0} {$row < $count} {incr row} {
+        set line ""
+        foreach column $columns {
+            append line [format " %.7e " [lindex $column $row]]
+        }
+        puts $channel $line
+    }
+    close $channel
+    puts "wrote [file tail $path], $count points"
+}
+
+# Steady traces, 10 MHz clkr
+# up holds each decision only around the rising clkr edge and is low at the
+# falling edge, so sampling the wrong edge gives a constant sequence.
+proc steady_trace {path stop pattern} {
+    global high
+    set clkr [start 0.0]
+    set up [start 0.0]
+    set count [expr {int(round($stop / 100e-9))}]
+    for {set clock 0} {$clock < $count} {incr clock} {
+        set base [expr {$clock * 100e-9}]
+        ramp clkr [expr {$base + 30e-9}] $high 0.2e-9
+        ramp clkr [expr {$base + 60e-9}] 0.0 0.2e-9
+        if {[lindex $pattern [expr {$clock % [llength $pattern]}]]} {
+            ramp up [expr {$base + 25e-9}] $high 0.2e-9
+            ramp up [expr {$base + 40e-9}] 0.0 0.2e-9
+        }
+    }
+    hold clkr $stop 0.0
+    hold up $stop 0.0
+    set vout [triangle 1.312 0.010 600e-9 $stop]
+    set vref [list [list 0.0 1.3] [list $stop 1.3]]
+    set ictrl [triangle 25e-6 5e-6 600e-9 $stop]
+    write_trace $path [list vout $vout vref $vref up $up clkr $clkr ictrl $ictrl]
+}
+
+# Linear feedback shift register bits
+proc random_bits {count} {
+    set state 0x5a
+    set bits {}
+    for {set index 0} {$index < $count} {incr index} {
+        set feedback [expr {(($state >> 7) ^ ($state >> 5) ^ ($state >> 4) ^ ($state >> 3)) & 1}]
+        set state [expr {(($state << 1) | $feedback) & 0xff}]
+        lappend bits [expr {$state & 1}]
+    }
+    return $bits
+}
+
+# Step traces, 20 MHz clkr and a four-clock ripple
+# The decisions read 1100 at rising clkr edges and 11110000 at falling
+# ones, whose cycle spans two ripple periods.
+# Each step sets vout to drop by depth within 100 ns, stay 100 ns, and
+# ramp to 1.28 V by the given recovered time.
+proc step_trace {path stop steps {flat 0}} {
+    global high
+    set clkr [start 0.0]
+    set up [start 0.0]
+    set rising {1 1 0 0}
+    set falling {1 1 1 1 0 0 0 0}
+    set count [expr {int(round($stop / 50e-9))}]
+    set up_level 0
+    for {set clock 0} {$clock < $count} {incr clock} {
+        set base [expr {$clock * 50e-9}]
+        ramp clkr [expr {$base + 10e-9}] $high 0.2e-9
+        ramp clkr [expr {$base + 30e-9}] 0.0 0.2e-9
+        if {$flat} {
+            continue
+        }
+        set now [list [lindex $rising [expr {$clock % 4}]] [lindex $falling [expr {$clock % 8}]]]
+        foreach offset {0.0 20e-9} value $now {
+            if {$value != $up_level} {
+                ramp up [expr {$base + $offset + 0.2e-9}] [expr {$value * $high}] 0.2e-9
+                set up_level $value
+            }
+        }
+    }
+    hold clkr $stop 0.0
+    hold up $stop [expr {$up_level * $high}]
+
+    set iload [start 1e-3]
+    set level [start 1.3]
+    foreach {rise fall depth recovered} $steps {
+        ramp iload $rise 3e-3 10e-9
+        ramp iload $fall 1e-3 10e-9
+        if {$flat} {
+            continue
+        }
+        hold level $rise 1.3
+        hold level [expr {$rise + 100e-9}] [expr {1.3 - $depth}]
+        hold level [expr {$rise + 200e-9}] [expr {1.3 - $depth}]
+        hold level $recovered 1.28
+        hold level $fall 1.28
+        hold level [expr {$fall + 100e-9}] 1.3
+    }
+    hold iload $stop 1e-3
+    hold level $stop 1.3
+    if {$flat} {
+        set vout $level
+    } else {
+        set vout [add $level [triangle 0.0 0.010 200e-9 $stop]]
+    }
+    write_trace $path [list vout $vout iload $iload clkr $clkr up $up]
+}
+
+# Power-up traces, vout ramps to 1.3 V within 2 us of the release
+proc powerup_trace {path rstn} {
+    set release 1e-6
+    set stop 9e-6
+    set vout [list {0.0 0.0} [list $release 0.0] [list [expr {$release + 2e-6}] 1.3] [list $stop 1.3]]
+    set vref [list {0.0 1.3} [list $stop 1.3]]
+    set grid {}
+    for {set index 0} {$index <= 900} {incr index} {
+        lappend grid [expr {$index * 10e-9}]
+    }
+    write_trace $path [list vout $vout vref $vref rstn $rstn] $grid
+}
+
+# Timing traces, 100 MHz clkc
+# Cycle k has its own tc, tdc and tdl. Two data bits change after the
+# decision, the second at tdl with a 0.5 ns slew, and a third changes
+# 0.4 ns after the ckff edge as the register output would.
+proc timing_trace {path tc_list tdc_list tdl_list decided} {
+    global high
+    set clkc [start 0.0]
+    set clkr [start 0.0]
+    set ckff [start 0.0]
+    set up [start 0.0]
+    for {set bit 0} {$bit < 32} {incr bit} {
+        set data($bit) [start [expr {$bit % 2 * $high}]]
+        set state($bit) [expr {$bit % 2}]
+    }
+    set full_slew [expr {0.5e-9 / 0.6}]
+    set up_level 0
+    set cycle 0
+    foreach tc $tc_list tdc $tdc_list tdl $tdl_list decide $decided {
+        set base [expr {2e-9 + $cycle * 10e-9}]
+        ramp clkc $base $high 0.1e-9
+        ramp clkc [expr {$base + 5e-9}] 0.0 0.1e-9
+        set edge [expr {$base + $tc * 1e-9}]
+        ramp clkr $edge $high 0.1e-9
+        ramp clkr [expr {$base + 6e-9}] 0.0 0.1e-9
+        ramp ckff [expr {$edge + 0.2e-9}] $high $full_slew
+        ramp ckff [expr {$base + 6.2e-9}] 0.0 $full_slew
+        set changes {}
+        if {$decide} {
+            set decision [expr {$base + $tdc * 1e-9}]
+            set up_level [expr {1 - $up_level}]
+            ramp up $decision [expr {$up_level * $high}] 0.1e-9
+            lappend changes [expr {(3 * $cycle) % 32}] [expr {$decision + $tdl * 0.5e-9}] 0.2e-9
+            lappend changes [expr {(3 * $cycle + 1) % 32}] [expr {$decision + $tdl * 1e-9}] $full_slew
+        }
+        lappend changes [expr {(3 * $cycle + 2) % 32}] [expr {$edge + 0.6e-9}] 0.2e-9
+        foreach {bit time width} $changes {
+            set state($bit) [expr {1 - $state($bit)}]
+            ramp data($bit) $time [expr {$state($bit) * $high}] $width
+        }
+        incr cycle
+    }
+    set stop [expr {2e-9 + $cycle * 10e-9}]
+    set signals {}
+    foreach name {clkc clkr up ckff} {
+        hold $name $stop [lindex [set $name] end 1]
+        lappend signals $name [set $name]
+    }
+    for {set bit 0} {$bit < 32} {incr bit} {
+        hold data($bit) $stop [lindex $data($bit) end 1]
+        lappend signals d$bit $data($bit)
+    }
+    write_trace $path $signals
+}
+
+proc main {folder} {
+    global high
+    file mkdir $folder
+
+    steady_trace [file join $folder steady_six.dat] 20e-6 {0 1 1 0 1 0}
+    steady_trace [file join $folder steady_stuck.dat] 6e-6 {1}
+    steady_trace [file join $folder steady_random.dat] 6e-6 [random_bits 60]
+
+    step_trace [file join $folder step_three.dat] 10.6e-6 {
+        1.2e-6 3.4e-6 0.10 2.4e-6
+        4.6e-6 6.8e-6 0.15 5.8e-6
+        8.0e-6 10.2e-6 0.06 9.2e-6
+    }
+    step_trace [file join $folder step_flat.dat] 4e-6 {1.2e-6 3.4e-6 0 0} 1
+    step_trace [file join $folder step_slow.dat] 4e-6 {1.2e-6 3.4e-6 0.30 3.4e-6}
+
+    powerup_trace [file join $folder powerup_settle.dat] [list {0.0 0.0} {0.9999e-6 0.0} [list 1.0001e-6 $high] [list 9e-6 $high]]
+    powerup_trace [file join $folder powerup_pulse.dat] [list [list 0.0 $high] [list 0.4999e-6 $high] {0.5001e-6 0.0} \
+        {0.9999e-6 0.0} [list 1.0001e-6 $high] [list 9e-6 $high]]
+
+    set tc {3.0 2.8 3.1 2.9 3.2 3.05}
+    set tdc {0.6 0.7 0.65 0.62 0.58 0.66}
+    set tdl {1.0 1.1 1.2 0.9 0.95 1.05}
+    timing_trace [file join $folder timing_cycles.dat] $tc $tdc $tdl {1 1 1 1 1 1}
+    timing_trace [file join $folder timing_reversed.dat] [lreverse $tc] [lreverse $tdc] [lreverse $tdl] {1 1 1 1 1 1}
+    timing_trace [file join $folder timing_few.dat] $tc $tdc $tdl {1 0 1 0 1 0}
+}
+
+main [expr {$argc > 0 ? [lindex $argv 0] : [file dirname [file normalize [info script]]]}]

@@ -1,0 +1,83 @@
+# Steady-state script tests
+
+# In steady_six.dat the decisions run down, up, up, down, up, down at
+# 10 MHz. vout is a 20 mV triangle about 1.312 V against a 1.3 V vref, and
+# ictrl averages 25 uA. up is low at every falling clkr edge.
+
+proc check_six {result} {
+    check {[figure $result decisions] == 150} "decisions [figure $result decisions]"
+    check {[figure $result mode] == 2} "mode [figure $result mode]"
+    check {[figure $result repeat_clocks] == 6} "repeat_clocks [figure $result repeat_clocks]"
+    check {[figure $result period_clocks] == 6} "period_clocks [figure $result period_clocks]"
+    near [figure $result ripple_mv] 20 0.01 ripple_mv
+    near [figure $result error_mv] 12 0.01 error_mv
+    near [figure $result ctrl_ua] 25 0.01 ctrl_ua
+}
+
+case steady.six_clock_sequence {
+    check_six [measure steady [case_file steady_six.dat]]
+}
+
+case steady.run_folder {
+    file copy -force [case_file steady_six.dat] [scratch_file steady.dat]
+    check_six [measure steady -env [list SIGNOFF_DIR [file dirname [scratch_file steady.dat]]]]
+}
+
+case steady.constant_sequence {
+    set result [measure steady [case_file steady_stuck.dat] --from 1.2e-6 --to 6e-6]
+    check {[figure $result decisions] == 48} "decisions [figure $result decisions]"
+    check {[figure $result mode] == 48} "mode [figure $result mode]"
+    check {[figure $result repeat_clocks] == 1} "repeat_clocks [figure $result repeat_clocks]"
+    check {[figure $result period_clocks] == 96} "period_clocks [figure $result period_clocks]"
+    near [figure $result error_mv] 12 0.01 error_mv
+}
+
+case steady.falling_clkr_edge {
+    # Sampling at the falling edges reads a constant low sequence
+    set path [derive steady_six.dat steady_inverted.dat {clkr {1.8 - $clkr}}]
+    set result [measure steady $path]
+    check {[figure $result period_clocks] == 300} "period_clocks [figure $result period_clocks]"
+}
+
+case steady.vout_below_vref {
+    set path [derive steady_six.dat steady_below.dat {vout {2.6 - $vout}}]
+    set result [measure steady $path]
+    near [figure $result error_mv] 12 0.01 error_mv
+    near [figure $result ripple_mv] 20 0.01 ripple_mv
+}
+
+case steady.negative_ictrl {
+    failed [measure steady [derive steady_six.dat steady_negative.dat {ictrl {-$ictrl}}]] "*wrong sign*"
+}
+
+case steady.no_repeat {
+    failed [measure steady [case_file steady_random.dat] --from 1e-6 --to 6e-6] "*do not repeat*"
+}
+
+case steady.too_few_decisions {
+    failed [measure steady [case_file steady_six.dat] --from 5e-6 --to 6.5e-6] "*only 15 decisions*"
+}
+
+case steady.window_past_data {
+    failed [measure steady [case_file steady_six.dat] --to 25e-6] "*outside the data*"
+}
+
+case steady.bad_option {
+    failed [measure steady [case_file steady_six.dat] --from soon] "*number*"
+}
+
+case steady.missing_column {
+    failed [measure steady [drop_column steady_six.dat steady_no_up.dat up]] "*no column 'up'*"
+}
+
+case steady.garbled_line {
+    failed [measure steady [replace_line steady_six.dat steady_garbled.dat 400 " 3.99e-06  1.3e+00 1.3e+00"]] "*line 401 *"
+}
+
+case steady.missing_file {
+    failed [measure steady [scratch_file steady_absent.dat]] "*does not exist*"
+}
+
+case steady.no_file_or_folder {
+    failed [measure steady] "*SIGNOFF_DIR*"
+}

@@ -1,0 +1,62 @@
+# Load step script tests
+
+# step_three.dat has three 1 to 3 mA steps at 1.2, 4.6 and 8.0 us. vout
+# carries a 10 mV triangle with a 200 ns period (four clocks) and drops by
+# 100, 150 and 60 mV. It stays down 100 ns, then ramps over 1 us to 1.28 V.
+# Droop is the drop plus the triangle. The one-cycle mean follows the ramp
+# 100 ns ahead, so recovery is where the ramp is 30 mV below 1.28 V, less
+# 100 ns, which gives 0.725, 0.869231 and 0.35 us.
+
+proc check_steps {result droops recoveries} {
+    check {[figure $result steps] == [llength $droops]} "steps [figure $result steps]"
+    foreach value [figures $result droop_mv] expected $droops {
+        near $value $expected 0.01 droop_mv
+    }
+    foreach value [figures $result recovery_us] expected $recoveries {
+        near $value $expected 0.002 recovery_us
+    }
+}
+
+case step.triangle_and_steps {
+    check_steps [measure step [case_file step_three.dat]] {110 160 70} {0.725 0.869231 0.35}
+}
+
+case step.flat_trace {
+    set result [measure step [case_file step_flat.dat]]
+    check_steps $result {0} {0}
+    check {[figure $result droop_mv] eq "0"} "droop_mv printed as [figure $result droop_mv]"
+}
+
+case step.falling_clkr_edge {
+    # The falling edges read an eight-clock cycle, whose mean follows the
+    # ramp 200 ns ahead
+    set path [derive step_three.dat step_inverted.dat {clkr {1.8 - $clkr}}]
+    check_steps [measure step $path] {110 160 70} {0.625 0.769231 0.25}
+}
+
+case step.overshoot {
+    # vout mirrored about 1.3 V rises at each step, so only the triangle
+    # peak counts as droop and the recovery is unchanged
+    set path [derive step_three.dat step_overshoot.dat {vout {2.6 - $vout}}]
+    check_steps [measure step $path] {10 10 10} {0.725 0.869231 0.35}
+}
+
+case step.never_settles {
+    failed [measure step [case_file step_slow.dat]] "*does not settle*"
+}
+
+case step.no_step {
+    failed [measure step [derive step_flat.dat step_none.dat {iload {1e-3}}]] "*no rising load step*"
+}
+
+case step.missing_column {
+    failed [measure step [drop_column step_three.dat step_no_clkr.dat clkr]] "*no column 'clkr'*"
+}
+
+case step.garbled_line {
+    failed [measure step [replace_line step_three.dat step_garbled.dat 20 " 1.0e-07 1.3e+00 x 0 0"]] "*line 21 *"
+}
+
+case step.missing_file {
+    failed [measure step [scratch_file step_absent.dat]] "*does not exist*"
+}
