@@ -15,7 +15,7 @@ VCLK clk_src 0 pulse(0 {vdd} 1n 200p 200p 4.8n 10n)
 Rclk clk_src clk 50
 VSLOW slow_src 0 {slow * vdd}
 Rslow slow_src slow 1k
-VRST rst_src 0 pwl(0 0 200n 0 210n {vdd})
+VRST rst_src 0 pwl(0 0 40n 0 50n {vdd})
 Rrst rst_src rst_n 1k
 
 * Regulator
@@ -34,7 +34,7 @@ Rhold hold vout 1
 * Limit the step, because edges away from the clock breakpoints are
 * otherwise stepped over and tc reads about 9% short.
 .options klu bypass=1
-.tran 50p {slow > 0.5 ? 1.2u : 0.6u}
+.tran 100p {slow > 0.5 ? 1.05u : 0.45u}
 
 .control
 save v(xdut.clkc) v(xdut.clkr) v(xdut.up) v(xdut.xlogic.clkr_tree)
@@ -46,6 +46,7 @@ save v(xdut.clkc) v(xdut.clkr) v(xdut.up) v(xdut.xlogic.clkr_tree)
 + v(xdut.xlogic.units_next_20) v(xdut.xlogic.units_next_21) v(xdut.xlogic.units_next_22) v(xdut.xlogic.units_next_23)
 + v(xdut.xlogic.units_next_24) v(xdut.xlogic.units_next_25) v(xdut.xlogic.units_next_26) v(xdut.xlogic.units_next_27)
 + v(xdut.xlogic.units_next_28) v(xdut.xlogic.units_next_29) v(xdut.xlogic.units_next_30) v(xdut.xlogic.units_next_31)
++ v(xdut.xlogic.tail_0_d) v(xdut.xlogic.tail_1_d) v(xdut.xlogic.tail_2_d) v(xdut.xlogic.tail_3_d) v(xdut.xlogic.tail_4_d)
 run
 let clkc = v(xdut.clkc)
 let clkr = v(xdut.clkr)
@@ -83,10 +84,15 @@ let d28 = v(xdut.xlogic.units_next_28)
 let d29 = v(xdut.xlogic.units_next_29)
 let d30 = v(xdut.xlogic.units_next_30)
 let d31 = v(xdut.xlogic.units_next_31)
+let d32 = v(xdut.xlogic.tail_0_d)
+let d33 = v(xdut.xlogic.tail_1_d)
+let d34 = v(xdut.xlogic.tail_2_d)
+let d35 = v(xdut.xlogic.tail_3_d)
+let d36 = v(xdut.xlogic.tail_4_d)
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata timing.dat clkc clkr up ckff d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d19 d20 d21 d22 d23 d24 d25 d26 d27 d28 d29 d30 d31
+wrdata timing.dat clkc clkr up ckff d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 d16 d17 d18 d19 d20 d21 d22 d23 d24 d25 d26 d27 d28 d29 d30 d31 d32 d33 d34 d35 d36
 .endc
 
 .end

@@ -86,20 +86,22 @@ module dldo_logic (
     logic [31:0] units;
     logic [31:0] units_next;
     logic [4:0]  tail;
+    logic [4:0]  tail_next;
     logic        ring_empty, ring_full;
 
     assign ring_empty = ~|units;
     assign ring_full  = &units;
 
-    always_comb
-        for (int index = 0; index < 32; index++) begin
-            automatic logic own      = units[index];
-            automatic logic previous = units[(index + 31) % 32];
-            if ((ring_empty | ring_full) && tail == index[4:0])
-                units_next[index] = up_fanout;
-            else
-                units_next[index] = (own & previous) | (up_fanout & (own | previous));
-        end
+    for (genvar index = 0; index < 32; index++) begin : ring_bit
+        localparam int previous = (index + 31) % 32;
+        logic at_pointer;
+
+        assign at_pointer = (ring_empty | ring_full) && tail == index;
+        assign units_next[index] = at_pointer ? up_fanout
+            : (units[index] & units[previous]) | (up_fanout & (units[index] | units[previous]));
+    end
+
+    assign tail_next = (!up_fanout && !ring_empty) ? tail + 5'd1 : tail;
 
     always_ff @(posedge clkr_tree or negedge rst_n_sync)
         if (!rst_n_sync) begin
@@ -107,7 +109,7 @@ module dldo_logic (
             tail  <= '0;
         end else begin
             units <= units_next;
-            if (!up_fanout && !ring_empty) tail <= tail + 5'd1;
+            tail  <= tail_next;
         end
 
     // Drive the pass gates, low turns a unit on

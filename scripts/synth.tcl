@@ -7,10 +7,10 @@ set liberty $::env(LIBERTY)
 read_liberty -lib $liberty
 read_slang rtl/dldo_logic.sv --top dldo_logic
 
-# Map to kit cells
+# Map to kit cells, for area because every transistor costs simulation time
 synth -top dldo_logic -flatten
 dfflibmap -liberty $liberty
-abc -liberty $liberty -dont_use sky130_fd_sc_hd__lpflow_* -dont_use sky130_fd_sc_hd__probe_*
+abc -liberty $liberty -script "+strash;ifraig;dc2;strash;dch,-f;map,-a;topo" -dont_use sky130_fd_sc_hd__lpflow_* -dont_use sky130_fd_sc_hd__probe_*
 opt_clean -purge
 setundef -zero
 hilomap -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO

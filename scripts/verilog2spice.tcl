@@ -157,6 +157,19 @@ foreach port $port_nodes {
     }
 }
 
+# Name each anonymous register input after the register's output
+# The benches probe these nodes to time the logic ahead of each register.
+foreach instance $instances {
+    lassign $instance cell name pins
+    if {![string match sky130_fd_sc_hd__df* $cell]} continue
+    if {![dict exists $pins D] || ![dict exists $pins Q]} continue
+    set data [resolve [dict get $pins D]]
+    set output [dict get $pins Q]
+    if {[regexp {^_\d+_$} $data] && ![dict exists $renames $data]} {
+        dict set renames $data "${output}_d"
+    }
+}
+
 proc final_node {node} {
     upvar #0 renames renames
     set node [resolve $node]

@@ -32,7 +32,7 @@ case liberty.bad_temperature {
 
 if {!$kit_ready} {
     foreach name {grid_value bilinear index_order larger_of_rise_and_fall slew_settings missing_cell missing_pin} {
-        skip liberty.$name "kit Liberty not found"
+        case liberty.$name { error "kit Liberty not found, so this case cannot run" }
     }
     return
 }

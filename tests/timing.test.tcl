@@ -30,7 +30,7 @@ case timing.no_corner {
 if {!$kit_ready} {
     foreach name {known_cycles reversed_cycles falling_clkr_edge inverted_up inverted_data
             slow_corner few_cycles missing_column garbled_line missing_file} {
-        skip timing.$name "kit Liberty not found"
+        case timing.$name { error "kit Liberty not found, so this case cannot run" }
     }
     return
 }
@@ -81,4 +81,50 @@ case timing.garbled_line {
 
 case timing.missing_file {
     failed [measure timing -env $typical [scratch_file timing_absent.dat]] "*does not exist*"
+}
+
+# Value of one column at a time, by linear interpolation over the rows
+proc value_before {rows index time} {
+    set previous [lindex $rows 0]
+    if {$time <= [lindex $previous 0]} { return [lindex $previous $index] }
+    foreach row [lrange $rows 1 end] {
+        if {[lindex $row 0] >= $time} {
+            set t0 [lindex $previous 0]
+            set t1 [lindex $row 0]
+            set v0 [lindex $previous $index]
+            set v1 [lindex $row $index]
+            if {$t1 == $t0} { return $v1 }
+            return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+        }
+        set previous $row
+    }
+    return [lindex $previous $index]
+}
+
+case timing.extra_register {
+    # A pointer register whose D pin follows ring bit 7, the bit that sets
+    # the largest tdl (1.2 ns, third cycle), 0.3 ns later. The rows gain
+    # every shifted time too, so that both copies stay piecewise linear.
+    lassign [load_trace [case_file timing_cycles.dat]] names rows
+    set index [lsearch -exact $names d7]
+    set times [lsort -real -unique [concat [lmap row $rows {lindex $row 0}] \
+        [lmap row $rows {expr {[lindex $row 0] + 0.3e-9}}]]]
+    set end [lindex $rows end 0]
+    set shifted {}
+    foreach time $times {
+        if {$time > $end} break
+        set row [list $time]
+        for {set column 1} {$column < [llength $names]} {incr column} {
+            lappend row [value_before $rows $column $time]
+        }
+        lappend row [value_before $rows $index [expr {$time - 0.3e-9}]]
+        lappend shifted $row
+    }
+    set path [save_trace [scratch_file timing_extra.dat] [list {*}$names d36] $shifted]
+    set result [measure timing -env $typical $path]
+    near [figure $result tdl_ns] 1.5 0.002 tdl_ns
+}
+
+case timing.missing_ring_bit {
+    failed [measure timing -env $typical [drop_column timing_cycles.dat timing_no_d5.dat d5]] "*d5*"
 }

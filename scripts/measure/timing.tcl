@@ -36,9 +36,12 @@ proc measure {arguments} {
     set settings [liberty::slew_settings $library]
 
     trace::say "timing: reading $path"
-    set data_names {}
+    # Take every register D pin that the bench wrote, the 32 ring bits at least
+    set data_names [lsearch -all -inline -regexp [trace::header $path] {^d[0-9]+$}]
     for {set bit 0} {$bit < 32} {incr bit} {
-        lappend data_names d$bit
+        if {"d$bit" ni $data_names} {
+            error "data file $path has no column 'd$bit'"
+        }
     }
     set columns [trace::read $path [list time clkc clkr up ckff {*}$data_names]]
     set times [dict get $columns time]

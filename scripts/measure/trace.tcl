@@ -72,6 +72,17 @@ proc trace::arguments {bench arguments {defaults {}}} {
 # Read a wrdata file into columns
 # Printed times may repeat where the time step is finer than the printed
 # digits, so equal times are kept and only a step back is an error.
+# Column names of a data file
+proc trace::header {path} {
+    if {![file exists $path]} {
+        error "data file $path does not exist"
+    }
+    set channel [open $path r]
+    set first [gets $channel]
+    close $channel
+    return [regexp -all -inline {\S+} $first]
+}
+
 proc trace::read {path required} {
     variable number
     if {![file exists $path]} {
