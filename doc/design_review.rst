@@ -5,7 +5,8 @@ The plan was reviewed against the specification before any circuit was
 drawn, and again by reading the cases that a second review raised. Each
 row below is a failing case that the review could show, its severity, the
 fix that the design carries, and the run or test that covers it. Findings
-R1 to R9 come from the first review, and C1 to C3 from the second. A row
+R1 to R9 come from the first review, C1 to C3 from the second, and A1
+from the review of the clock-gate change. A row
 that says "not covered yet" is open and stands in signoff/pending.
 
 .. list-table::
@@ -111,3 +112,16 @@ that says "not covered yet" is open and stands in signoff/pending.
      - Not fixed yet. The auxiliary unit is sized in the loop model at
        1.98 V with the high capacitor, which comes with the model.
      - Listed in signoff/pending with the crossing run.
+   * - A1
+     - The slow loop clock, made by a second clock gate and an OR gate from
+       the divider, rose 1.2 ns after the CLK edge, where the simulator's
+       step had grown enough to resolve the StrongARM wrongly. The two-gate
+       switch also needed break-before-make enables.
+     - major
+     - One clock gate on CLK passes every pulse in fast mode and one pulse
+       in ten in slow mode, so both speeds give the comparator and the
+       pulse generator the same 5 ns pulse, aligned to a CLK edge. The
+       change was read against the plan by a reviewer who had no part in
+       it.
+     - doc/notes/timestep.md. Locked tc_margin row in both speeds and the
+       steady rows.

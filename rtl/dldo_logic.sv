@@ -33,8 +33,8 @@ module dldo_logic (
 
     // Synchronise reset release and speed select
     // The select chain clears with RST_N, not with the synchronised
-    // reset, so it holds SLOW by the time the enables leave reset and
-    // the loop never starts at the wrong speed.
+    // reset, so it holds SLOW by the time the loop clock starts and the
+    // loop never starts at the wrong speed.
     logic [1:0] reset_sync;
     logic       rst_n_sync;
     logic [1:0] slow_sync;
@@ -47,28 +47,21 @@ module dldo_logic (
 
     always_ff @(posedge clk_slow or negedge RST_N)
         if (!RST_N) slow_sync <= 2'b00;
-        else             slow_sync <= {slow_sync[0], SLOW};
+        else        slow_sync <= {slow_sync[0], SLOW};
 
-    // Break before make between the two clock enables
-    logic fast_enable, slow_enable;
+    // Pass one CLK pulse in ten in slow mode, every pulse in fast mode
+    // The window is high for one CLK period, while clk_half is high in
+    // the first twisted-ring state. The gate cell latches its enable
+    // while CLK is low, and every input of the enable changes just after
+    // a CLK rising edge, so the loop clock never carries a runt pulse,
+    // also when SLOW changes. Both speeds then give the comparator and
+    // the pulse generator the same 5 ns pulse.
+    logic slow_window, clock_enable;
 
-    always_ff @(posedge clk_slow or negedge rst_n_sync)
-        if (!rst_n_sync) begin
-            fast_enable <= 1'b0;
-            slow_enable <= 1'b0;
-        end else begin
-            fast_enable <= ~slow_sync[1] & ~slow_enable;
-            slow_enable <=  slow_sync[1] & ~fast_enable;
-        end
+    assign slow_window  = clk_half & (twist == 3'b000);
+    assign clock_enable = rst_n_sync & (slow_sync[1] ? slow_window : 1'b1);
 
-    // Gate each clock in a latch-based cell and merge
-    // The enables change just after a CLK rising edge, while both
-    // gate latches are closed, so neither gated clock is cut short.
-    logic clk_fast_gated, clk_slow_gated;
-
-    sky130_fd_sc_hd__dlclkp_1 fast_gate (.CLK(CLK), .GATE(fast_enable), .GCLK(clk_fast_gated));
-    sky130_fd_sc_hd__dlclkp_1 slow_gate (.CLK(clk_slow), .GATE(slow_enable), .GCLK(clk_slow_gated));
-    sky130_fd_sc_hd__or2_2 clock_merge (.A(clk_fast_gated), .B(clk_slow_gated), .X(CLKC));
+    sky130_fd_sc_hd__dlclkp_2 loop_gate (.CLK(CLK), .GATE(clock_enable), .GCLK(CLKC));
 
     // Buffer the decision and the register clock
     logic up_fanout, clkr_tree;

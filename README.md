@@ -2,12 +2,12 @@
 
 Crold is a 32-unit digital LDO for an always-on logic domain on SKY130. It regulates VOUT to a 1.3 V reference from a 1.62 to 1.98 V supply, from -40 to 125 C, at 0.2 to 5 mA, with its 400 pF output capacitor inside the IP.
 
-A StrongARM comparator samples VOUT against VREF on the rising edge of the loop clock. A current-starved one-shot starts on the same edge, and the end of its pulse, tc later, clocks a ring of 32 register bits that turn pass units on and off one at a time. Waiting tc rather than half a clock period shortens the loop delay, which lowers the highest limit-cycle mode that the loop can hold at light load (Aging-aware digital LDO regulators, Reduced Clock Pulse Width, section 4.3). An auxiliary half unit follows the comparator's latch directly and adds a proportional path.
+A StrongARM comparator samples VOUT against VREF on the rising edge of the loop clock. The loop clock is CLK itself in fast mode and one CLK pulse in ten in slow mode, passed by a single clock gate, so the comparator and the register see the same 5 ns pulse at both speeds. A current-starved one-shot starts on the same edge, and the end of its pulse, tc later, clocks a ring of 32 register bits that turn pass units on and off one at a time. Waiting tc rather than half a clock period shortens the loop delay, which lowers the highest limit-cycle mode that the loop can hold at light load (Aging-aware digital LDO regulators, Reduced Clock Pulse Width, section 4.3). An auxiliary half unit follows the comparator's latch directly and adds a proportional path.
 
 ```
  CLK 100 MHz -->+--------------+ CLKC  +-----------+ CLKR
- SLOW --------->| /2, /5, clock|------>| pulsegen  |--------+
- RST_N -------->| switch       |       | (tc)      |        |
+ SLOW --------->| /2, /5, one  |------>| pulsegen  |--------+
+ RST_N -------->| clock gate   |       | (tc)      |        |
                 +--------------+       +-----------+        v
                           CLKC  +------------+  UP   +---------------+ G[31:0] +------------+
  VREF ------------------------->| comparator |--+--->| ring of 32    |-------->| pass_array |--> VOUT

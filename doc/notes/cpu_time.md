@@ -1,25 +1,26 @@
 # Simulation time of the whole circuit
 
-The steady bench dominates CI, so a 2 us slice of the whole circuit at tt in slow mode was timed before the benches were finished. Every run below used one ngspice thread on this 8-core machine, with up to three other ngspice runs on the machine at the same time.
+The steady bench dominates CI, so a 2 us slice of the whole circuit at tt in slow mode was timed before the benches were finished, and the first whole runs were timed after. Every run below used one ngspice thread on this 8-core machine, with between two and seven other ngspice runs on the machine at the same time, and every one is on the schematic.
 
 ## Measured runs
 
-| Run | Circuit | Solver and options | Simulated | Wall time | Projected for 20 us |
+| Run | Circuit | Solver and options | Simulated | Wall time | Per 20 us |
 |---|---|---|---|---|---|
-| controller slice | dldo_logic (2,723 transistors) with kit-cell stand-ins for the comparator and pulse generator | SPARSE, no bypass, tstep 1 ns | 2 us | 10.7 min | 107 min |
-| controller slice | same | KLU, device bypass | 300 ns | 27 s | 30 min |
-| whole-circuit slice | every block on transistors, steady bench at tt, 1 mA | KLU, device bypass | 2 us | 5.9 min | 59 min |
+| controller slice | dldo_logic (2,723 transistors then) with kit-cell stand-ins for the comparator and pulse generator | SPARSE, no bypass, tstep 1 ns | 2 us | 10.7 min | 107 min, projected |
+| controller slice | same | KLU, device bypass | 300 ns | 27 s | 30 min, projected |
+| whole-circuit slice | every block on transistors, steady bench at tt, 1 mA | KLU, device bypass | 2 us | 5.9 min | 59 min, projected |
+| steady, first whole run | same, through `signoff sim` | KLU, device bypass | 20 us | stopped by its 60 minute time-out | over 60 min |
+| steady, short run | same, ngspice on the signoff deck | KLU, device bypass | 7 us | 19.8 min | 57 min, projected |
+| step and power-up, tt | same | KLU, device bypass | 16.3 and 22 us | stopped unfinished after 43 min | over 43 min |
 
-The whole-circuit slice took 7,972 time points and 42,490 Newton iterations, at about 8.1 ms an iteration (5.6 ms of device evaluation, 1.3 ms of factorisation).
+The 7 us run took 25,429 time points and 135,044 Newton iterations, about 8.7 ms an iteration, of which device evaluation is about two thirds and factorisation most of the rest.
 
 ## Where the time goes
 
-The breakpoints of the 100 MHz bench clock set the time step. With the controller held static and only the clock source running, the same deck still takes 3.1 time points a nanosecond, because ngspice restarts its step at a tenth of the last step after every pulse corner. Switching activity adds little to the point count but raises the iterations a point from about 3 to 5. Every point evaluates all of the roughly 2,900 devices, and the controller is 2,723 of them.
+The breakpoints of the 100 MHz bench clock set the time step. With the controller held static and only the clock source running, the deck still takes 3.1 time points a nanosecond, because ngspice restarts its step at a tenth of the last step after every pulse corner. Switching adds few points but raises the iterations a point from about 3 to 5. Every point evaluates all of the roughly 2,900 devices, and the controller is most of them (2,493 transistors now).
 
-A clock without breakpoints (a sine or a tanh-shaped source into a kit buffer) is not a way out. ngspice then steps at tmax and jumps over whole clock edges, because its truncation-error control does not see a digital edge that falls inside one step. The pulse source's breakpoints are what resolve the edges.
-
-Looser tolerances (reltol 2e-3, trtol 10) cut the iterations by about a quarter, a 200 ps clock edge cuts the points by about a tenth, and area-oriented mapping of the controller saves about 5% of its transistors. None of these closes the gap to the 12 minute budget.
+A clock without breakpoints is no way out, because ngspice then steps over whole edges (doc/notes/timestep.md). Looser tolerances (reltol 2e-3, trtol 10) cut the iterations by about a quarter but move edges, a 200 ps clock edge cuts the points by about a tenth, and area-oriented mapping saved about 8% of the controller. The ring alone needs 32 dfrtp_1 and 32 maj3 cells (1,344 transistors), and the full and empty pointer that the ring needs costs about 700 more.
 
 ## Consequence
 
-A 20 us whole-circuit run takes close to an hour here, against the plan's budget of 12 minutes and ceiling of 20. The controller cannot fall far below its present size, because the 32 ring bits alone (a dfrtp_1 and a maj3_1 each) are 1,344 transistors and the full/empty pointer that the ring needs costs about 800 more. The finding stays open in signoff/pending and in the design review table.
+A 20 us whole-circuit run takes about an hour here, against the plan's budget of 12 minutes and its ceiling of 20. The lock asks for 24 steady runs and 8 step and power-up runs, about 32 hours of CPU, so CI cannot judge those rows inside its 120 minutes even on 8 cores. The 20 us benches keep a 12 minute time-out, the plan's budget, and their rows stand open in signoff/pending. A machine with 2 cores makes this worse by four times.
