@@ -1,7 +1,7 @@
 * comparator supply current in slow mode
 
 .param tper=100n
-.param thigh=60n
+.param thigh=5n
 .param vref=1.3
 .param vod=5m
 

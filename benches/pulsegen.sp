@@ -5,7 +5,7 @@ Vdd vdd 0 {vdd}
 Vmeter vdd vddc 0
 
 * clock switch: four slow cycles, then eight fast ones
-Vslow slow 0 pulse(0 {vdd} 20n 150p 150p 59.85n 100n 4)
+Vslow slow 0 pulse(0 {vdd} 20n 150p 150p 4.85n 100n 4)
 Vfast fast 0 pulse(0 {vdd} 420n 150p 150p 4.85n 10n 8)
 Xswitch slow fast 0 0 vdd vdd clkc sky130_fd_sc_hd__or2_2
 Ccomparator clkc 0 10f

@@ -63,11 +63,12 @@ module dldo_logic (
 
     sky130_fd_sc_hd__dlclkp_2 loop_gate (.CLK(CLK), .GATE(clock_enable), .GCLK(CLKC));
 
-    // Buffer the decision and the register clock
-    logic up_fanout, clkr_tree;
+    // Buffer the decision, the register clock and the register reset
+    logic up_fanout, clkr_tree, rst_n_ring;
 
     sky130_fd_sc_hd__buf_8 up_buffer (.A(UP), .X(up_fanout));
     sky130_fd_sc_hd__clkbuf_8 clkr_buffer (.A(CLKR), .X(clkr_tree));
+    sky130_fd_sc_hd__buf_4 reset_buffer (.A(rst_n_sync), .X(rst_n_ring));
 
     // Ring of on units with a tail pointer
     // Inside the ring each unit follows maj3(own, previous, UP): an up
@@ -96,8 +97,8 @@ module dldo_logic (
 
     assign tail_next = (!up_fanout && !ring_empty) ? tail + 5'd1 : tail;
 
-    always_ff @(posedge clkr_tree or negedge rst_n_sync)
-        if (!rst_n_sync) begin
+    always_ff @(posedge clkr_tree or negedge rst_n_ring)
+        if (!rst_n_ring) begin
             units <= '0;
             tail  <= '0;
         end else begin
@@ -109,6 +110,6 @@ module dldo_logic (
     assign G = ~units;
 
     // Auxiliary unit follows the latch, off during reset
-    assign GAUX = UPB | ~rst_n_sync;
+    assign GAUX = UPB | ~rst_n_ring;
 
 endmodule

@@ -19,17 +19,20 @@ A StrongARM comparator samples VOUT against VREF on the rising edge of the loop 
 
 ## Results
 
-Every figure below is from the schematic with junction areas and estimated wire loads, at the corner named, unless it says otherwise. None comes from an extracted layout or from the model yet.
+Every figure below is from the schematic, with junction areas and estimated wire loads, at the corner named. None comes from an extracted layout or from the model yet. The rows of the specification that rest on 20 us runs (regulation, limit cycle, ripple, controller current, load step and start-up) are not measured yet, because such a run takes about an hour here (doc/notes/cpu_time.md). They stand open in signoff/pending.
 
 | Figure | Value | Corner | Run |
 |---|---|---|---|
-| tc_margin, fast mode | 1.37 | ss_hot | `signoff sim signoff/dldo.toml timing --corner ss_hot --at slow=0,1` |
-| tc_margin, slow mode | 1.34 | ss_hot | same run |
-| tc, fast and slow mode | 2.44 and 2.63 ns | ss_hot | same run |
-| Unit current at 1.3 V | 0.183 mA | ss_hot | `signoff sim signoff/dldo.toml unit_current --corner ss_hot` |
-| Unit current at 1.3 V | 0.494 mA | ff_cold | same bench at ff_cold |
+| tc_margin, fast and slow mode | 1.49 and 1.57 | ss_hot | `signoff sim signoff/dldo.toml timing --corner ss_hot --at slow=0,1` |
+| tc, fast and slow mode | 2.71 and 2.74 ns | ss_hot | same run |
+| tc_margin, fast mode | 1.65, 1.70, 1.63 | tt, ss_cold, ff_cold | `signoff sim signoff/dldo.toml timing --corner tt,ss_cold,ff_cold --at slow=0`, with the earlier two-gate clock |
+| Comparator delay at 5 mV overdrive | 0.56 ns | ss_hot | `signoff sim signoff/dldo.toml comparator_delay --corner ss_hot` |
+| Comparator offset, 3 sigma of 30 samples | 12.2 mV | tt | `signoff sim signoff/dldo.toml comparator_offset --corner tt --samples 30` |
+| Pulse generator tc | 2.78 and 3.36 ns | ss_hot, ss_cold | `signoff sim signoff/dldo.toml pulsegen --corner ss_hot,ss_cold` |
+| Unit current at 1.3 V | 0.183 and 0.494 mA | ss_hot, ff_cold | `signoff sim signoff/dldo.toml unit_current --corner ss_hot,ff_cold` |
+| Controller transistors | 2,503 | none | `signoff sim signoff/dldo.toml logic_size` |
 
-The whole sign-off table, with every row of the specification, is written by `signoff run signoff/dldo.toml` to build/signoff/dldo/spec/table.md. Rows that are not met yet are listed in signoff/pending with their figures.
+The whole sign-off table, with every row of the specification, is written by `signoff run signoff/dldo.toml` to build/signoff/dldo/spec/table.md.
 
 ## Ports
 
@@ -40,7 +43,7 @@ The whole sign-off table, with every row of the specification, is written by `si
 | VSS | ground | |
 | VOUT | output | regulated 1.3 V |
 | VREF | input | 1.3 V reference, from a source behind about 1 kOhm |
-| CLK | input | 100 MHz clock |
+| CLK | input | 100 MHz clock, high for at least 4.2 ns, because its high time is the width of the loop clock pulse at both speeds |
 | SLOW | input | 1 selects the 10 MHz loop clock (CLK divided by 10), 0 selects 100 MHz |
 | RST_N | input | low turns every unit off and clears the divider |
 

@@ -14,7 +14,7 @@ Four 1 pF cap_mim_m3_1 capacitors (C1 to C4) on INP are part of the cell. At eac
 |---|---|---|
 | VDDC | supply | controller supply, 1.62 to 1.98 V |
 | VSS | ground | |
-| CLKC | input | loop clock from an or2_2, evaluate while high |
+| CLKC | input | loop clock from the controller's clock gate, evaluate while high |
 | INP | input | VREF, 1.3 V behind 1 kOhm, carries the 4 pF filter |
 | INN | input | VOUT |
 | UP | output | high when INN is below INP, drives a buf_8 and 20 fF of wire |
@@ -57,7 +57,7 @@ Every deck drives CLKC from a sky130_fd_sc_hd__or2_2, which is fed through 100 O
 | Deck | What it does | Figures |
 |---|---|---|
 | benches/comparator_delay.sp | 100 MHz, INN steps to 5 mV below and 5 mV above VREF on alternate cycles, 200 ps after CLKC falls | tdc_rise_ns and tdc_fall_ns (CLKC 50% to UP 50%, cycles 5 and 6), tdc_ns (the larger), kick_peak_mv (largest deviation of INP from 1.3 V) |
-| benches/comparator_current.sp | 10 MHz, 60 ns high and 40 ns low, INN alternating as above so that UP toggles every cycle | ivddc_ua, the mean VDDC current over four whole cycles |
+| benches/comparator_current.sp | 10 MHz, 5 ns high and 95 ns low as the clock gate makes it, INN alternating as above so that UP toggles every cycle | ivddc_ua, the mean VDDC current over four whole cycles |
 | benches/comparator_offset.sp | 100 MHz, INN ramps from 25 mV below to 25 mV above VREF in 250 cycles (0.2 mV a cycle) | offset_mv, INN minus VREF at the first falling edge of UP |
 
 Each delay target is searched only from the start of its own cycle, so a missed decision reads as 10 ns or more rather than as a plausible delay. In the offset bench, an offset outside the ramp leaves UP with no falling edge, the measure fails and the run is void. The offset deck has parameters for the clock (`tper`, `thigh`), the ramp (`span`, `ncycles`) and the VREF source resistance (`rref`), which `--at` can set.
@@ -96,7 +96,7 @@ Every figure below comes from the schematic netlist, through `signoff sim -j 1 C
 | ss_cold | 0.502 | 0.522 | 0.522 | 0.7 | 2.42 | 2.9 |
 | ff_cold | 0.253 | 0.252 | 0.253 | | 2.76 | 4.7 |
 
-The current target is 4 uA at tt. The fall is slower than the rise because a falling UP passes through both NANDs.
+The current target is 4 uA at tt. The fall is slower than the rise because a falling UP passes through both NANDs. The current column was taken with the earlier 60 ns high, 40 ns low slow waveform, and the bench now drives the 5 ns pulse of the single clock gate.
 
 ## Crossings
 

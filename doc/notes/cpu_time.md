@@ -17,7 +17,7 @@ The 7 us run took 25,429 time points and 135,044 Newton iterations, about 8.7 ms
 
 ## Where the time goes
 
-The breakpoints of the 100 MHz bench clock set the time step. With the controller held static and only the clock source running, the deck still takes 3.1 time points a nanosecond, because ngspice restarts its step at a tenth of the last step after every pulse corner. Switching adds few points but raises the iterations a point from about 3 to 5. Every point evaluates all of the roughly 2,900 devices, and the controller is most of them (2,493 transistors now).
+The breakpoints of the 100 MHz bench clock set the time step. With the controller held static and only the clock source running, the deck still takes 3.1 time points a nanosecond, because ngspice restarts its step at a tenth of the last step after every pulse corner. Switching adds few points but raises the iterations a point from about 3 to 5. Every point evaluates all of the roughly 2,900 devices, and the controller is most of them (2,503 transistors now).
 
 A clock without breakpoints is no way out, because ngspice then steps over whole edges (doc/notes/timestep.md). Looser tolerances (reltol 2e-3, trtol 10) cut the iterations by about a quarter but move edges, a 200 ps clock edge cuts the points by about a tenth, and area-oriented mapping saved about 8% of the controller. The ring alone needs 32 dfrtp_1 and 32 maj3 cells (1,344 transistors), and the full and empty pointer that the ring needs costs about 700 more.
 

@@ -124,3 +124,7 @@ pfet_01v8_hvt at W = 0.42 um fails the model's parameter check at ss for L = 0.5
 - tc falls by about 43% from 1.62 V to 1.98 V at tt, while the kit logic falls by about 29%. The high supply is therefore the weak side of the tracking.
 - Mismatch puts three sigma at about 2.42 ns at ss_hot. Larger mirror devices, with a larger MDECAP, would give more margin if the mismatch rows need it.
 - The figures are for the schematic. tc must be retrimmed after extraction.
+
+## Slow-mode waveform
+
+The loop clock in slow mode is now one 5 ns CLK pulse every 100 ns, passed by the controller's single clock gate, where the figures above were taken with a 60 ns high, 40 ns low slow waveform. The testbench drives the new waveform. MSTARVE conducts through MRESET whenever CLKC is low, which is now 95% of the slow period, so the block current at tt rises from about 5.3 uA to an estimated 7.2 uA. That estimate has not been simulated yet. The register is also not clocked during power-up until tc falls below the 5 ns pulse, near 1.4 V at tt, which the start-up row has to cover.
