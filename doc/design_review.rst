@@ -125,3 +125,31 @@ that says "not covered yet" is open and stands in signoff/pending.
        it.
      - doc/notes/timestep.md. Locked tc_margin row in both speeds and the
        steady rows.
+   * - A2
+     - With the single gate, the CLKR pulse in slow mode is the CLK high
+       time less tc, so a CLK below 42% duty at ss_cold leaves less than
+       1 ns to clock the ring.
+     - minor
+     - The minimum CLK high time of 4.2 ns is given in the port table.
+     - Own register_clock_pulse row at every corner. The 45% duty run at
+       ss_cold is not run yet, listed in signoff/pending.
+   * - A3
+     - The pulse generator's starving current flows through its reset
+       device while CLKC is low, now 95% of a slow period, which raises its
+       current to an estimated 7.2 uA at tt against its 8 uA line.
+     - minor
+     - None yet. The block bench drives the new waveform.
+     - Locked controller_current row (open with the 20 us rows).
+   * - A4
+     - During power-up the register is not clocked until tc falls below the
+       5 ns pulse, near 1.4 V at tt.
+     - minor
+     - None needed while the start-up row holds. The register holds its
+       reset state until then.
+     - Locked startup row (open with the 20 us rows).
+   * - A5
+     - The synchronised reset drove 40 loads from one dfrtp_1, with a
+       1.68 ns slew against the 1.5 ns Liberty limit at ss_100C_1v60.
+     - minor
+     - A buf_4 drives the ring and pointer resets and the auxiliary gate.
+     - OpenROAD flow (not built yet).
