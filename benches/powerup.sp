@@ -26,7 +26,9 @@ Rrst rst_src rst_n 1k
 Xdut vin vddc 0 vout vref clk slow rst_n dldo
 Rload vout 0 {rload}
 
-.options klu bypass=1
+* Tighten the truncation error, because the default lets a single step
+* hold the StrongARM's regeneration and resolve it wrongly.
+.options klu bypass=1 trtol=3
 .tran 2n 22u
 
 .control

@@ -26,7 +26,9 @@ Xdut vin vddc 0 vout vref clk slow rst_n dldo
 Vkick kick 0 pwl(0 1 3u 1 3.01u 0 3.3u 0 3.31u 1)
 Bload vout 0 I = v(vout) / {rload} * v(kick)
 
-.options klu bypass=1
+* Tighten the truncation error, because the default lets a single step
+* hold the StrongARM's regeneration and resolve it wrongly.
+.options klu bypass=1 trtol=3
 .param tstop=20u
 .tran 2n {tstop}
 

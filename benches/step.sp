@@ -29,7 +29,9 @@ Vshape shape 0 pwl(0 1
 + 14.160u 1 14.170u 3 16.160u 3 16.170u 1)
 Bload vout 0 I = v(shape) * 1m
 
-.options klu bypass=1
+* Tighten the truncation error, because the default lets a single step
+* hold the StrongARM's regeneration and resolve it wrongly.
+.options klu bypass=1 trtol=3
 .tran 2n 16.3u
 
 .control

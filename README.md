@@ -27,7 +27,7 @@ Every figure below is from the schematic, with junction areas and estimated wire
 | tc, fast and slow mode | 2.71 and 2.74 ns | ss_hot | same run |
 | tc_margin, fast mode | 1.65, 1.70, 1.63 | tt, ss_cold, ff_cold | `signoff sim signoff/dldo.toml timing --corner tt,ss_cold,ff_cold --at slow=0`, with the earlier two-gate clock |
 | Comparator delay at 5 mV overdrive | 0.56 ns | ss_hot | `signoff sim signoff/dldo.toml comparator_delay --corner ss_hot` |
-| Comparator offset, 3 sigma of 30 samples | 12.2 mV | tt | `signoff sim signoff/dldo.toml comparator_offset --corner tt --samples 30` |
+| Comparator offset, mean plus 3 sigma of 30 samples | 12.9 mV | tt | `signoff sim signoff/dldo.toml comparator_offset --corner tt --samples 30` |
 | Pulse generator tc | 2.78 and 3.36 ns | ss_hot, ss_cold | `signoff sim signoff/dldo.toml pulsegen --corner ss_hot,ss_cold` |
 | Unit current at 1.3 V | 0.183 and 0.494 mA | ss_hot, ff_cold | `signoff sim signoff/dldo.toml unit_current --corner ss_hot,ff_cold` |
 | Controller transistors | 2,503 | none | `signoff sim signoff/dldo.toml logic_size` |

@@ -8,7 +8,7 @@ The first steady run at tt (7 us, run outside signoff from the steady deck) regu
 
 The cause was the slow loop clock. It came from the twisted-ring divider through a second clock gate and an OR gate, so its rising edge fell about 1.2 ns after the CLK corner, by which time ngspice had grown its step again. The same deck with trtol 3 instead of the default 7 decided correctly, at 1.3 times the time points.
 
-The fix is in the controller. A single clock gate on CLK now passes every CLK pulse in fast mode and one pulse in ten in slow mode, so every loop clock edge follows a CLK corner by one gate delay, where the step is still a few picoseconds. It is also the simpler switch, and both speeds give the comparator and the pulse generator the same 5 ns pulse.
+The fix is in the controller. A single clock gate on CLK now passes every CLK pulse in fast mode and one pulse in ten in slow mode, so every loop clock edge follows a CLK corner by one gate delay, where the step is still a few picoseconds. It is also the simpler switch, and both speeds give the comparator and the pulse generator the same 5 ns pulse. With the new clock the default trtol still resolved two of fifteen decisions wrongly, 20 to 26 mV from VREF, in a 2.5 us steady run at tt. The 20 us benches therefore also set trtol 3, which decided all of them correctly but one 3 mV from VREF, within the comparator's offset, at about 1.3 times the time points.
 
 ## tc read short in the timing bench
 
