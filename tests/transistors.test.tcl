@@ -18,19 +18,22 @@ case transistors.one_file {
     check {[figure $result logic_transistors] == 14} "logic_transistors [figure $result logic_transistors]"
 }
 
-case transistors.unknown_cell {
-    set path [scratch_file transistors_unknown.spice]
+# Write a one-cell top level holding the given body lines
+proc small_top {name body} {
+    set path [scratch_file $name]
     set channel [open $path w]
-    puts $channel ".subckt top A Y\nX1 A 0 0 1 1 Y nokit_inv_1\n.ends top"
+    puts $channel ".subckt top A Y\n$body\n.ends top"
     close $channel
+    return $path
+}
+
+case transistors.unknown_cell {
+    set path [small_top transistors_unknown.spice "X1 A 0 0 1 1 Y nokit_inv_1"]
     failed [measure transistors top $path [case_file transistors_cells.spice]] "*nokit_inv_1*"
 }
 
 case transistors.garbled_line {
-    set path [scratch_file transistors_garbled.spice]
-    set channel [open $path w]
-    puts $channel ".subckt top A Y\nX1 A 0 0 1 1 Y tiny_inv\n%%% A Y\n.ends top"
-    close $channel
+    set path [small_top transistors_garbled.spice "X1 A 0 0 1 1 Y tiny_inv\n%%% A Y"]
     failed [measure transistors top $path [case_file transistors_cells.spice]] "*not understood*"
 }
 
