@@ -14,7 +14,7 @@ The steady bench dominates CI, so a 2 us slice of the whole circuit at tt in slo
 | steady, short run | same, ngspice on the signoff deck | KLU, device bypass | 7 us | 19.8 min | 57 min, projected |
 | step and power-up, tt | same | KLU, device bypass | 16.3 and 22 us | stopped unfinished after 43 min | over 43 min |
 
-These runs used the earlier two-gate clock and the default trtol. The 2.5 us slice with the single clock gate and trtol 3 took 12,107 time points and 60,190 iterations, about 1.5 times the points a nanosecond of the earlier slice. The 7 us run took 25,429 time points and 135,044 Newton iterations, about 8.7 ms an iteration, of which device evaluation is about two thirds and factorisation most of the rest.
+These runs used the earlier two-gate clock and the default trtol. The 2.5 us slice with the single clock gate and trtol 3 took 12,107 time points and 60,190 iterations, about 1.2 times the points a nanosecond of the earlier slice, so a 20 us run now takes over an hour. The 7 us run took 25,429 time points and 135,044 Newton iterations, about 8.7 ms an iteration, of which device evaluation is about two thirds and factorisation most of the rest.
 
 ## Where the time goes
 
