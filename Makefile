@@ -9,7 +9,7 @@ LOGIC_PORTS := CLK SLOW RST_N CLKC CLKR UP UPB G GAUX
 LEAVES := comparator pulsegen pass_array out_cap
 NETLISTS := $(LEAVES:%=build/spice/%.spice) build/spice/dldo_logic.spice
 
-.PHONY: all netlist logic steady slice test clean
+.PHONY: all netlist logic steady step powerup slice test clean
 
 all: netlist
 
@@ -32,13 +32,23 @@ build/spice/dldo_logic.spice: build/synth/dldo_logic.v scripts/verilog2spice.tcl
 	@mkdir -p build/spice
 	tclsh scripts/verilog2spice.tcl $< $(CELL_SPICE) $@ "$(LOGIC_PORTS)"
 
-# run the steady-state bench at tt
+# run the full-length benches at one corner, CORNER=tt by default
+CORNER ?= tt
+
 steady: netlist
-	signoff sim signoff/dldo.toml steady --corner tt
+	signoff sim long/dldo_long.toml steady --corner $(CORNER)
+
+step: netlist
+	signoff sim long/dldo_long.toml step --corner $(CORNER)
+
+powerup: netlist
+	signoff sim long/dldo_long.toml powerup --corner $(CORNER)
 
 # time a 2 us slice of the steady bench at tt
+# Its figures fail, because the slice ends before the reading window.
 slice: netlist
-	-/usr/bin/time -f "slice wall time %e s" signoff sim signoff/dldo.toml steady --corner tt --at tstop=2u --out build/signoff/slice
+	start=$$(date +%s); signoff sim long/dldo_long.toml steady --corner tt --at tstop=2u --out build/signoff/slice; \
+	echo "slice wall time $$(( $$(date +%s) - start )) s"
 
 test:
 	tclsh tests/run.tcl

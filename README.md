@@ -52,9 +52,11 @@ The whole sign-off table, with every row of the specification, is written by `si
 You need the tools of the machine image: ngspice, xschem, Yosys with read_slang, tclsh with tcllib, the SKY130 kit under $PDK_ROOT, and `signoff`, the project's sign-off command. On a fresh machine these two commands do the set-up and run the work:
 
 ```
-make steady          # builds every netlist and runs the steady-state bench at tt
+make steady          # builds every netlist and runs the 20 us steady-state bench at tt, about an hour
 make test            # runs the measurement scripts' tests
 ```
+
+`make step` and `make powerup` run the other full-length benches, and CORNER=ss_hot (or any corner of the configuration) moves them to another corner. These targets use long/dldo_long.toml, which gives each run room to finish and repeats the specification's limits at 1 mA. In CI the same benches hold a 12 minute time-out in signoff/dldo.toml, so their rows stay open there until a run fits.
 
 `.ci/run` builds everything from source, runs `make test`, and runs `signoff run` on every configuration in signoff/. Only a last line of SIGNOFF PASS from `signoff run` means that the design is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
