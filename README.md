@@ -23,14 +23,14 @@ Every figure below is from the schematic, with junction areas and estimated wire
 
 | Figure | Value | Corner | Run |
 |---|---|---|---|
-| tc_margin, fast and slow mode | 1.49 and 1.57 | ss_hot | `signoff sim signoff/dldo.toml timing --corner ss_hot --at slow=0,1` |
-| tc, fast and slow mode | 2.71 and 2.74 ns | ss_hot | same run |
-| tc_margin, fast mode | 1.65, 1.70, 1.63 | tt, ss_cold, ff_cold | `signoff sim signoff/dldo.toml timing --corner tt,ss_cold,ff_cold --at slow=0`, with the earlier two-gate clock |
-| Comparator delay at 5 mV overdrive | 0.56 ns | ss_hot | `signoff sim signoff/dldo.toml comparator_delay --corner ss_hot` |
-| Comparator offset, mean plus 3 sigma of 30 samples | 12.9 mV | tt | `signoff sim signoff/dldo.toml comparator_offset --corner tt --samples 30` |
-| Pulse generator tc | 2.78 and 3.36 ns | ss_hot, ss_cold | `signoff sim signoff/dldo.toml pulsegen --corner ss_hot,ss_cold` |
-| Unit current at 1.3 V | 0.183 and 0.494 mA | ss_hot, ff_cold | `signoff sim signoff/dldo.toml unit_current --corner ss_hot,ff_cold` |
-| Controller transistors | 2,503 | none | `signoff sim signoff/dldo.toml logic_size` |
+| tc_margin, fast and slow mode | 1.49 and 1.55 | ss_hot | `signoff run signoff/dldo.toml`, the CI run of this version |
+| tc_margin, fast and slow mode | 1.64 and 1.65 | ss_cold | same run |
+| tc, largest over the corners | 3.29 ns | ss_cold, slow mode | same run |
+| Comparator delay at 5 mV overdrive | 0.56 ns | ss_hot | same run |
+| Comparator offset, mean plus 3 sigma of 30 samples | 12.9 mV | tt | same run |
+| CLKR high width in fast mode, smallest | 2.19 ns | ss_cold | same run |
+| Unit current at 1.3 V | 0.178 and 0.494 mA | ss_cold, ff_cold | same run |
+| Controller transistors | 2,503 | none | same run |
 
 The whole sign-off table, with every row of the specification, is written by `signoff run signoff/dldo.toml` to build/signoff/dldo/spec/table.md.
 

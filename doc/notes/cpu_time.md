@@ -22,6 +22,10 @@ The breakpoints of the 100 MHz bench clock set the time step. With the controlle
 
 A clock without breakpoints is no way out, because ngspice then steps over whole edges (doc/notes/timestep.md). Looser tolerances (reltol 2e-3, trtol 10) cut the iterations by about a quarter but move edges, a 200 ps clock edge cuts the points by about a tenth, and area-oriented mapping saved about 8% of the controller. The ring alone needs 32 dfrtp_1 and 32 maj3 cells (1,344 transistors), and the full and empty pointer that the ring needs costs about 700 more.
 
+## The CI run
+
+The whole .ci/run, on a clean clone with an empty HOME, took 3,756 s (63 minutes) and ended SIGNOFF OPEN. The 32 runs of 20 us benches spent 12 minutes each before their time-out, about 48 minutes of the machine's 8 cores, and the spec check took 57 minutes in all.
+
 ## Consequence
 
 A 20 us whole-circuit run takes about an hour here, against the plan's budget of 12 minutes and its ceiling of 20. The lock asks for 24 steady runs and 8 step and power-up runs, about 32 hours of CPU, so CI cannot judge those rows inside its 120 minutes even on 8 cores. The 20 us benches keep a 12 minute time-out, the plan's budget, and their rows stand open in signoff/pending. A machine with 2 cores makes this worse by four times.
