@@ -23,7 +23,7 @@ Every figure below is from the schematic, with junction areas and estimated wire
 
 | Figure | Value | Corner | Run |
 |---|---|---|---|
-| tc_margin, fast and slow mode | 1.49 and 1.55 | ss_hot | `signoff run signoff/dldo.toml`, the CI run of this version |
+| tc_margin, fast and slow mode | 1.49 and 1.55 | ss_hot | `signoff run signoff/dldo.toml` in the last .ci/run on a clean clone, with the circuits and benches of this version |
 | tc_margin, fast and slow mode | 1.64 and 1.65 | ss_cold | same run |
 | tc, largest over the corners | 3.29 ns | ss_cold, slow mode | same run |
 | Comparator delay at 5 mV overdrive | 0.56 ns | ss_hot | same run |
