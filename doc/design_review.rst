@@ -27,7 +27,7 @@ that says "not covered yet" is open and stands in signoff/pending.
        circuit deck. Still open: the timed slice projects a 20 us run far
        above the 20 minute ceiling, because the breakpoints of the
        100 MHz bench clock set about four time points a nanosecond and the
-       2,631-transistor controller is evaluated at each of them.
+       2,503-transistor controller is evaluated at each of them.
      - Timed slice and whole-run wall times in doc/notes/cpu_time.md.
        Open in signoff/pending.
    * - R2
@@ -52,9 +52,9 @@ that says "not covered yet" is open and stands in signoff/pending.
      - A five-bit tail pointer names the oldest on unit. On a full or
        empty ring the unit at the pointer follows UP directly, so the ring
        always leaves either state. The count saturates at 0 and 32.
-     - Logic bench (not built yet, listed in signoff/pending). The ring was
-       exercised on transistors in the controller slice, see
-       doc/notes/cpu_time.md.
+     - Logic bench (not built yet, listed in signoff/pending). The 2 us
+       controller slice of doc/notes/cpu_time.md showed the tail advancing
+       on transistors, which is no test of the full or empty ring.
    * - R5
      - Loop delay from the kit's Liberty is about twice the first budget,
        and a resistor-biased tc does not track it.

@@ -69,9 +69,6 @@ proc trace::arguments {bench arguments {defaults {}}} {
     return $options
 }
 
-# Read a wrdata file into columns
-# Printed times may repeat where the time step is finer than the printed
-# digits, so equal times are kept and only a step back is an error.
 # Column names of a data file
 proc trace::header {path} {
     if {![file exists $path]} {
@@ -83,6 +80,9 @@ proc trace::header {path} {
     return [regexp -all -inline {\S+} $first]
 }
 
+# Read a wrdata file into columns
+# Printed times may repeat where the time step is finer than the printed
+# digits, so equal times are kept and only a step back is an error.
 proc trace::read {path required} {
     variable number
     if {![file exists $path]} {
