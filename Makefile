@@ -9,7 +9,7 @@ LOGIC_PORTS := CLK SLOW RST_N CLKC CLKR UP UPB G GAUX
 LEAVES := comparator pulsegen pass_array out_cap
 NETLISTS := $(LEAVES:%=build/spice/%.spice) build/spice/dldo_logic.spice
 
-.PHONY: all netlist logic steady step powerup slice test clean
+.PHONY: all netlist logic steady step slice sweep crossings orbits test clean
 
 all: netlist
 
@@ -32,23 +32,37 @@ build/spice/dldo_logic.spice: build/synth/dldo_logic.v scripts/verilog2spice.tcl
 	@mkdir -p build/spice
 	tclsh scripts/verilog2spice.tcl $< $(CELL_SPICE) $@ "$(LOGIC_PORTS)"
 
-# run the full-length benches at one corner, CORNER=tt by default
+# run one full-length bench at one corner, CORNER=tt by default
 CORNER ?= tt
 
 steady: netlist
-	signoff sim long/dldo_long.toml steady --corner $(CORNER)
+	signoff sim signoff/dldo.toml steady --corner $(CORNER)
 
 step: netlist
-	signoff sim long/dldo_long.toml step --corner $(CORNER)
+	signoff sim signoff/dldo.toml step --corner $(CORNER)
 
-powerup: netlist
-	signoff sim long/dldo_long.toml powerup --corner $(CORNER)
-
-# time a 2 us slice of the steady bench at tt
+# time a 2.5 us slice of the steady bench at tt
 # Its figures fail, because the slice ends before the reading window.
 slice: netlist
-	start=$$(date +%s); signoff sim long/dldo_long.toml steady --corner tt --at tstop=2u --out build/signoff/slice; \
+	start=$$(date +%s); signoff sim signoff/dldo.toml steady --corner tt --at tstop=2.5u --out build/signoff/slice; \
 	echo "slice wall time $$(( $$(date +%s) - start )) s"
+
+# release sweep with mismatch, every corner or CORNER=name
+# The page is written before the status is returned, so misses are recorded too.
+sweep: netlist
+	status=0; signoff sim sweep/dldo_sweep.toml steady $(if $(filter command line,$(origin CORNER)),--corner $(CORNER)) \
+		--out build/signoff/sweep || status=$$?; \
+	tclsh scripts/results.tcl "Release sweep" "make sweep$(if $(filter command line,$(origin CORNER)), CORNER=$(CORNER))" \
+		build/signoff/sweep/spec doc/results/sweep.md && exit $$status
+
+# shortest bench of every block at the crossings
+crossings: netlist
+	status=0; signoff sim crossings/dldo_crossings.toml $(CROSSING_BENCHES) --out build/signoff/crossings || status=$$?; \
+	tclsh scripts/results.tcl "Crossings" "make crossings" build/signoff/crossings/spec doc/results/crossings.md && exit $$status
+
+# loop orbit table of the slow mode
+orbits:
+	tclsh scripts/loop_orbits.tcl $(ORBIT_CORNERS)
 
 test:
 	tclsh tests/run.tcl
