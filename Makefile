@@ -6,7 +6,7 @@ LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_
 CELL_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 LOGIC_PORTS := CLK SLOW RST_N CLKC CLKR UP UPB G GAUX
 
-LEAVES := comparator pulsegen pass_array out_cap
+LEAVES := comparator pulsegen pass_array out_cap range_divider
 NETLISTS := $(LEAVES:%=build/spice/%.spice) build/spice/dldo_logic.spice
 
 .PHONY: all netlist logic steady step powerup slice test clean
