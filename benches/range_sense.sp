@@ -1,6 +1,9 @@
 * Crold range divider and comparator trip points
 
-* Supplies, everything on VIN as on chip
+* Supply, with everything on VIN as on chip
+* Each tap is held two decisions, then VIN moves 1 mV a decision through its
+* threshold. The end holds 1.82 V for the settling check and 1.98 V for the
+* divider current.
 vin vin 0 pwl(0n 1.6600 30n 1.6600 31n 1.6900 610n 1.6900 6610n 1.6600 6630n 1.6600 6631n 1.6700 7210n 1.6700 13210n 1.7000 13230n 1.7000 13231n 1.7350 13810n 1.7350 19810n 1.7050 19830n 1.7050 19831n 1.7150 20410n 1.7150 26410n 1.7450 26430n 1.7450 26431n 1.7950 27010n 1.7950 33010n 1.7650 33030n 1.7650 33031n 1.7750 33610n 1.7750 39610n 1.8050 39630n 1.8050 39631n 1.8700 40210n 1.8700 46210n 1.8400 46230n 1.8400 46231n 1.8500 46810n 1.8500 52810n 1.8800 52830n 1.8800 52831n 1.8200 53830n 1.8200 53831n 1.9800 54230n 1.9800)
 vmeter vin vdiv 0
 
@@ -79,7 +82,8 @@ compose design values 1.675 1.685 1.72 1.73 1.78 1.79 1.855 1.865
 compose first values 2 35 68 101 134 167 200 233
 compose last values 32 65 98 131 164 197 230 263
 
-* Decision k is at 210 ns + k 200 ns, VHI is read 20 ns later
+* Decision k is at 210 ns + k 200 ns, VHI is read 20 ns later.
+* Comparisons use gt and ne, because < and > redirect in the control language.
 let flips = 0
 foreach tap 0 1 2 3 4 5 6 7
   * Rising taps see VIN rise, so VHI starts low; falling taps start high

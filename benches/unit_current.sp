@@ -25,7 +25,8 @@ let hyst = 0.010
 let offset = 0.020
 let step = 0.010
 
-* Running figures live in shell variables, because every sweep opens a new plot
+* Running figures live in shell variables, because every sweep opens a new plot.
+* Comparisons use lt and gt, because < and > redirect in the control language.
 set iu_min = 1
 set iu_max = 0
 set iu_min_vin = 0
@@ -59,7 +60,7 @@ foreach code 0 1 2 3 4
 
   * Force RANGE_N to the thermometer code at the VIN level
   foreach bit 0 1 2 3
-    if $code > $bit
+    if $code gt $bit
       alter er$bit gain = 1
     else
       alter er$bit gain = 0
@@ -75,7 +76,7 @@ foreach code 0 1 2 3 4
       set skip = 0
     else
       let off_grid = hi - last
-      if off_grid < 1e-6
+      if off_grid lt 1e-6
         continue
       end
       * Sweep down to the grid's last point, because a one-point sweep gives scalars
@@ -88,10 +89,10 @@ foreach code 0 1 2 3 4
     * A failed or short sweep counts its missing points
     let vsweep = v(vin)
     let n = length(vsweep)
-    if abs(vsweep[0] - $first) > 1e-6
+    if abs(vsweep[0] - $first) gt 1e-6
       let n = 0
     end
-    if n < $want
+    if n lt $want
       let gap = $want - n
       let missing = $missing + gap
       set missing = "$&missing"
@@ -100,25 +101,25 @@ foreach code 0 1 2 3 4
     let iu = 1000 * i(vunit)
     let iaux = 1000 * i(vaux)
     let j = $skip
-    while j < n
+    while j lt n
       let v = vsweep[j]
       let cur = iu[j]
       let ratio = iaux[j] / iu[j]
       echo "point code $code vin $&v iu_ma $&cur ratio $&ratio"
-      if cur < $iu_min
+      if cur lt $iu_min
         set iu_min = "$&cur"
         set iu_min_vin = "$&v"
         set iu_min_code = $code
       end
-      if cur > $iu_max
+      if cur gt $iu_max
         set iu_max = "$&cur"
         set iu_max_vin = "$&v"
         set iu_max_code = $code
       end
-      if ratio < $ratio_min
+      if ratio lt $ratio_min
         set ratio_min = "$&ratio"
       end
-      if ratio > $ratio_max
+      if ratio gt $ratio_max
         set ratio_max = "$&ratio"
       end
       let j = j + 1

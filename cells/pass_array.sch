@@ -16,7 +16,7 @@ C {devices/lab_pin.sym} 40 -510 0 0 {name=l1 lab=VIN}
 C {devices/lab_pin.sym} 40 -450 0 0 {name=l2 lab=N[31:0]}
 C {devices/lab_pin.sym} 20 -480 0 0 {name=l3 lab=VIN}
 T {leg A, always on, alone above the top threshold} 80 -500 0 0 0.2 0.2 {}
-T {sets 0.30 mA at ff_cold, 1.98 V, with margin} 80 -480 0 0 0.2 0.2 {}
+T {0.287 mA at ff_cold and 1.98 V, 4% under the limit} 80 -480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -540 0 0 {name=XMR1[31:0] L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 420 -570 0 0 {name=l4 lab=VIN}
 C {devices/lab_pin.sym} 380 -540 0 0 {name=l5 lab=RANGE_N[0]}
@@ -54,15 +54,15 @@ C {devices/lab_pin.sym} 1500 -470 0 0 {name=l29 lab=P4[31:0]}
 C {devices/lab_pin.sym} 1500 -410 0 0 {name=l30 lab=N[31:0]}
 C {devices/lab_pin.sym} 1480 -440 0 0 {name=l31 lab=VIN}
 T {range legs 1 to 4, each off while its RANGE_N bit is high} 400 -380 0 0 0.2 0.2 {}
-T {lengths step the unit conductance by about 1.2 at each threshold} 400 -360 0 0 0.2 0.2 {}
-T {series pfets of 2 um carry about a third of their leg, less spread than poly} 400 -340 0 0 0.2 0.2 {}
+T {lengths step the unit conductance by 1.12 to 1.17 at the thresholds} 400 -360 0 0 0.2 0.2 {}
+T {2 um series pfets keep RANGE_N near 100 fF and spread less than the poly} 400 -340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 20 -240 0 0 {name=XM[31:0] L=0.15 W=8 nf=2 mult=1 model=pfet_01v8 spiceprefix=X ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 40 -270 0 0 {name=l32 lab=N[31:0]}
 C {devices/lab_pin.sym} 0 -240 0 0 {name=l33 lab=G[31:0]}
 C {devices/lab_pin.sym} 40 -210 0 0 {name=l34 lab=VOUT}
 C {devices/lab_pin.sym} 40 -240 0 0 {name=l35 lab=VIN}
 T {switch, on while its gate is low} 100 -260 0 0 0.2 0.2 {}
-T {8 um takes a sixth of the drop in code 4, its spread is below the poly} 100 -240 0 0 0.2 0.2 {}
+T {8 um, its share of the drop spreads less over the corners than the poly} 100 -240 0 0 0.2 0.2 {}
 T {Auxiliary unit, on while UP} 0 -120 0 0 0.3 0.3 {}
 C {devices/code_shown.sym} 700 -120 0 0 {name=s1 only_toplevel=false value=".param aux_ratio=0.5"}
 T {aux_ratio sets its conductance against a unit, between 0.25 and 1} 700 -60 0 0 0.2 0.2 {}
