@@ -19,13 +19,23 @@ proc node_name {reference} {
         set reference $escaped
     }
     if {[regexp {^([A-Za-z_][A-Za-z0-9_$.]*)\[(\d+)\]$} $reference -> base bit]} {
-        return "${base}_$bit"
-    }
-    if {![regexp {^[A-Za-z_][A-Za-z0-9_$.]*$} $reference]} {
+        set node "${base}_$bit"
+    } elseif {[regexp {^[A-Za-z_][A-Za-z0-9_$.]*$} $reference]} {
+        set node $reference
+    } elseif {[regexp {^[A-Za-z_][A-Za-z0-9_$.\[\]]*$} $reference]} {
+        # Generate-block nets such as ring_bit[3].free
+        set node [string map {[ _ ] {} . _} $reference]
+    } else {
         fail "unsupported net reference '$reference'"
     }
-    return $reference
+    upvar #0 node_sources sources
+    if {[dict exists $sources $node] && [dict get $sources $node] ne $reference} {
+        fail "nets '$reference' and '[dict get $sources $node]' both map to node $node"
+    }
+    dict set sources $node $reference
+    return $node
 }
+set node_sources [dict create]
 
 # Read cell port orders from the kit library
 proc read_cell_ports {path} {
@@ -101,6 +111,18 @@ foreach statement $statements {
     if {[regexp {^assign (\S+) = (\S+)$} $statement -> left right]} {
         if {[string match *'* $right]} { fail "constant assignment '$statement'" }
         dict set aliases [node_name $left] [node_name $right]
+        continue
+    }
+    # Concatenations on both sides alias bit by bit
+    if {[regexp {^assign \{(.*)\} = \{(.*)\}$} $statement -> left right]} {
+        set lefts [split [string map {" " ""} $left] ,]
+        set rights [split [string map {" " ""} $right] ,]
+        if {[llength $lefts] != [llength $rights] || [string match *'* $right]} {
+            fail "assignment not understood: '$statement'"
+        }
+        foreach one $lefts other $rights {
+            dict set aliases [node_name $one] [node_name $other]
+        }
         continue
     }
     if {[regexp {^(sky130_fd_sc_hd__\S+) (\S+) \((.*)\)$} $statement -> cell name connections]} {
@@ -204,7 +226,11 @@ foreach instance $instances {
             }
         }
     }
-    set instance_name [regsub -all {[^A-Za-z0-9_]} $name {}]
+    set instance_name [regsub -all {[^A-Za-z0-9_]} [string map {[ _ ] {} . _} $name] {}]
+    if {[info exists written($instance_name)]} {
+        fail "instances $name and $written($instance_name) both map to X$instance_name"
+    }
+    set written($instance_name) $name
     puts $out "X$instance_name [join $nodes { }] $cell"
 }
 puts $out ".ends $module"
