@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CELL_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-LOGIC_PORTS := CLK SLOW RST_N CLKC CLKR UP UPB G GAUX
+LOGIC_PORTS := CLK SLOW RST_N CLKC CLKR UP UPB G GAUX CLKV VHI TAP_N RANGE_N
 
 LEAVES := comparator pulsegen pass_array out_cap
 NETLISTS := $(LEAVES:%=build/spice/%.spice) build/spice/dldo_logic.spice
