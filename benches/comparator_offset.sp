@@ -1,20 +1,28 @@
 * comparator input offset
 
 .param tper=10n
-.param thigh={tper/2}
 .param vref=1.3
 .param span=25m
 .param ncycles=250
 .param rref=1k
 
-* Supply the comparator apart from the kit cells
+* Supply the comparator apart from the kit cells and the load
 vddc vddc 0 {vdd}
 vdig vdig 0 {vdd}
 
-* Drive CLKC from the OR2 that merges the loop clocks
-vclk clkin 0 pulse(0 {vdd} 2n 150p 150p {thigh-150p} {tper})
-rclk clkin clka 100
-xclk clka 0 0 0 vdig vdig clkc sky130_fd_sc_hd__or2_2
+* Gate a 100 MHz CLK to one pulse each tper, as the controller does
+* GATE is low between passed pulses and moves 1 ns after a CLK rising
+* edge, while the gate's latch is shut. At tper=10n it stays high.
+vclk clksrc 0 pulse(0 {vdd} 2n 200p 200p 4.8n 10n)
+rclk clksrc clk 50
+vgate gate 0 pulse({vdd} {tper > 15n ? 0 : vdd} 3n 100p 100p {max(tper-10.2n, 100p)} {tper})
+xgate clk gate 0 0 vdig vdig clkc sky130_fd_sc_hd__dlclkp_2
+
+* Load CLKC as in the regulator
+xpulsegen vdig 0 clkc clkr pulsegen
+xclkr clkr 0 0 vdig vdig clkrbuf sky130_fd_sc_hd__clkbuf_8
+cwireclkr clkr 0 10f
+cwireclkc clkc 0 15f
 
 * Hold VREF behind its source resistance
 vref vrefsrc 0 {vref}

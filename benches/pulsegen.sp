@@ -3,17 +3,35 @@ pulsegen block testbench
 * supply, with an ammeter on the block
 Vdd vdd 0 {vdd}
 Vmeter vdd vddc 0
+Vdig vdig 0 {vdd}
 
-* clock switch: four slow cycles, then eight fast ones
-Vslow slow 0 pulse(0 {vdd} 20n 150p 150p 4.85n 100n 4)
-Vfast fast 0 pulse(0 {vdd} 420n 150p 150p 4.85n 10n 8)
-Xswitch slow fast 0 0 vdd vdd clkc sky130_fd_sc_hd__or2_2
-Ccomparator clkc 0 10f
+* clock gate as in the controller: four slow cycles, then eight fast ones
+* GATE moves 1 ns after a CLK rising edge, while the gate's latch is
+* shut, and passes the CLK pulses at 20, 120, 220 and 320 ns, then every
+* pulse from 420 ns.
+Vclk clksrc 0 pulse(0 {vdd} 0 200p 200p 4.8n 10n)
+Rclk clksrc clk 50
+Vgate gate 0 pwl(0 0 11n 0 11.1n {vdd} 21n {vdd} 21.1n 0
++ 111n 0 111.1n {vdd} 121n {vdd} 121.1n 0
++ 211n 0 211.1n {vdd} 221n {vdd} 221.1n 0
++ 311n 0 311.1n {vdd} 321n {vdd} 321.1n 0
++ 411n 0 411.1n {vdd})
+Xgate clk gate 0 0 vdig vdig clkc sky130_fd_sc_hd__dlclkp_2
+
+* comparator and wire on CLKC, as in the regulator
+Vref inp 0 1.3
+Vout inn 0 1.295
+Xcomparator vdig 0 clkc inp inn up upb comparator
+Xloadup up 0 0 vdig vdig upbuf sky130_fd_sc_hd__buf_8
+Xloadupb upb 0 0 vdig vdig upbbuf sky130_fd_sc_hd__buf_2
+Cwireup up 0 20f
+Cwireupb upb 0 10f
+Cwireclkc clkc 0 15f
 
 * device under test and its loads
 Xdut vddc 0 clkc clkr pulsegen
-Xclktree clkr 0 0 vdd vdd clktree sky130_fd_sc_hd__clkbuf_8
-Cwire clkr 0 15f
+Xclktree clkr 0 0 vdig vdig clktree sky130_fd_sc_hd__clkbuf_8
+Cwire clkr 0 10f
 
 .save v(clkc) v(clkr) i(Vmeter)
 .tran 10p 500n
