@@ -3,6 +3,14 @@
 # In steady_six.dat the decisions run down, up, up, down, up, down at
 # 10 MHz. vout is a 20 mV triangle about 1.312 V against a 1.3 V vref, and
 # ictrl averages 25 uA. up is low at every falling clkr edge.
+#
+# Before that, rstn rises at 1 us and vout ramps from 0 to 1.3 V over the
+# next 2 us, with the triangle on top. Its 600 ns period fits twice into
+# the 1.2 us averaging window, so the trailing mean is the ramp's mean plus
+# 12 mV. With a the start of the window after the release, that mean is
+# 1.22 V where 0.325 a^2 - 1.3 a + 1.1896 = 0, so a = 1.417169 us and the
+# settling time is a + 1.2 = 2.617169 us.
+set settle_time 2.617169
 
 proc check_six {result} {
     check {[figure $result decisions] == 150} "decisions [figure $result decisions]"
@@ -12,6 +20,7 @@ proc check_six {result} {
     near [figure $result ripple_mv] 20 0.01 ripple_mv
     near [figure $result error_mv] 12 0.01 error_mv
     near [figure $result ctrl_ua] 25 0.01 ctrl_ua
+    near [figure $result settle_us] $::settle_time 0.002 settle_us
 }
 
 case steady.six_clock_sequence {
@@ -24,11 +33,11 @@ case steady.run_folder {
 }
 
 case steady.constant_sequence {
-    set result [measure steady [case_file steady_stuck.dat] --from 1.2e-6 --to 6e-6]
-    check {[figure $result decisions] == 48} "decisions [figure $result decisions]"
-    check {[figure $result mode] == 48} "mode [figure $result mode]"
+    set result [measure steady [case_file steady_stuck.dat] --from 3e-6 --to 6e-6]
+    check {[figure $result decisions] == 30} "decisions [figure $result decisions]"
+    check {[figure $result mode] == 30} "mode [figure $result mode]"
     check {[figure $result repeat_clocks] == 1} "repeat_clocks [figure $result repeat_clocks]"
-    check {[figure $result period_clocks] == 96} "period_clocks [figure $result period_clocks]"
+    check {[figure $result period_clocks] == 60} "period_clocks [figure $result period_clocks]"
     near [figure $result error_mv] 12 0.01 error_mv
 }
 
@@ -40,10 +49,35 @@ case steady.falling_clkr_edge {
 }
 
 case steady.vout_below_vref {
+    # The mirrored trace comes down from 2.6 V and settles at the same time
     set path [derive steady_six.dat steady_below.dat {vout {2.6 - $vout}}]
     set result [measure steady $path]
     near [figure $result error_mv] 12 0.01 error_mv
     near [figure $result ripple_mv] 20 0.01 ripple_mv
+    near [figure $result settle_us] $settle_time 0.002 settle_us
+}
+
+case steady.release_after_reset_pulse {
+    # rstn falls at 0.5 us and rises at 1 us, only the rise is the release
+    set result [measure steady [case_file steady_pulse.dat] --from 3e-6 --to 6e-6]
+    near [figure $result settle_us] $settle_time 0.002 settle_us
+    check {[figure $result period_clocks] == 6} "period_clocks [figure $result period_clocks]"
+}
+
+case steady.inverted_rstn {
+    failed [measure steady [derive steady_six.dat steady_rstn_low.dat {rstn {1.8 - $rstn}}]] "*never rises*"
+}
+
+case steady.never_settles {
+    # A mean 89 mV below vref never enters the 80 mV band
+    set path [derive steady_six.dat steady_low.dat {vout {$vout * 1.2 / 1.3}}]
+    failed [measure steady $path] "*not within 80 mV*"
+}
+
+case steady.settles_at_the_end {
+    # Settling 0.54 us before the end leaves too little data to trust
+    set path [truncate steady_six.dat steady_short.dat 4.2e-6]
+    failed [measure steady $path --from 1e-6 --to 4.1e-6] "*before the end*"
 }
 
 case steady.negative_ictrl {
@@ -51,7 +85,7 @@ case steady.negative_ictrl {
 }
 
 case steady.no_repeat {
-    failed [measure steady [case_file steady_random.dat] --from 1e-6 --to 6e-6] "*do not repeat*"
+    failed [measure steady [case_file steady_random.dat] --from 3e-6 --to 6e-6] "*do not repeat*"
 }
 
 case steady.too_few_decisions {
@@ -68,6 +102,10 @@ case steady.bad_option {
 
 case steady.missing_column {
     failed [measure steady [drop_column steady_six.dat steady_no_up.dat up]] "*no column 'up'*"
+}
+
+case steady.missing_rstn {
+    failed [measure steady [drop_column steady_six.dat steady_no_rstn.dat rstn]] "*no column 'rstn'*"
 }
 
 case steady.garbled_line {

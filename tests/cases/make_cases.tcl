@@ -95,7 +95,9 @@ proc write_trace {path signals {extra_times {}}} {
 # Steady traces, 10 MHz clkr
 # up holds each decision only around the rising clkr edge and is low at the
 # falling edge, so sampling the wrong edge gives a constant sequence.
-proc steady_trace {path stop pattern} {
+# vout is 0 until rstn rises at release, ramps to 1.3 V over 2 us and
+# carries a 20 mV triangle about 12 mV above that level throughout.
+proc steady_trace {path stop pattern release rstn} {
     global high
     set clkr [start 0.0]
     set up [start 0.0]
@@ -111,10 +113,17 @@ proc steady_trace {path stop pattern} {
     }
     hold clkr $stop 0.0
     hold up $stop 0.0
-    set vout [triangle 1.312 0.010 600e-9 $stop]
+    set level [list {0.0 0.0} [list $release 0.0] [list [expr {$release + 2e-6}] 1.3] [list $stop 1.3]]
+    set vout [add $level [triangle 0.012 0.010 600e-9 $stop]]
     set vref [list [list 0.0 1.3] [list $stop 1.3]]
     set ictrl [triangle 25e-6 5e-6 600e-9 $stop]
-    write_trace $path [list vout $vout vref $vref up $up clkr $clkr ictrl $ictrl]
+    write_trace $path [list vout $vout vref $vref rstn $rstn up $up clkr $clkr ictrl $ictrl]
+}
+
+# Reset that rises once at a time
+proc release_at {time stop} {
+    global high
+    return [list {0.0 0.0} [list [expr {$time - 0.1e-9}] 0.0] [list [expr {$time + 0.1e-9}] $high] [list $stop $high]]
 }
 
 # Linear feedback shift register bits
@@ -133,8 +142,9 @@ proc random_bits {count} {
 # The decisions read 1100 at rising clkr edges and 11110000 at falling
 # ones, whose cycle spans two ripple periods.
 # Each step sets vout to drop by depth within 100 ns, stay 100 ns, and
-# ramp to 1.28 V by the given recovered time.
-proc step_trace {path stop steps {flat 0}} {
+# ramp to 1.28 V by the given recovered time. Each dip is a time, a depth
+# and a width, with 1 ns edges.
+proc step_trace {path stop steps {flat 0} {dips {}}} {
     global high
     set clkr [start 0.0]
     set up [start 0.0]
@@ -177,25 +187,49 @@ proc step_trace {path stop steps {flat 0}} {
     }
     hold iload $stop 1e-3
     hold level $stop 1.3
+    set dip_signal [start 0.0]
+    foreach {time depth width} $dips {
+        ramp dip_signal [expr {$time - $width / 2.0}] [expr {-$depth}] 1e-9
+        ramp dip_signal [expr {$time + $width / 2.0}] 0.0 1e-9
+    }
+    hold dip_signal $stop 0.0
     if {$flat} {
         set vout $level
     } else {
-        set vout [add $level [triangle 0.0 0.010 200e-9 $stop]]
+        set vout [add [add $level $dip_signal] [triangle 0.0 0.010 200e-9 $stop]]
     }
     write_trace $path [list vout $vout iload $iload clkr $clkr up $up]
 }
 
-# Power-up traces, vout ramps to 1.3 V within 2 us of the release
-proc powerup_trace {path rstn} {
-    set release 1e-6
-    set stop 9e-6
-    set vout [list {0.0 0.0} [list $release 0.0] [list [expr {$release + 2e-6}] 1.3] [list $stop 1.3]]
-    set vref [list {0.0 1.3} [list $stop 1.3]]
-    set grid {}
-    for {set index 0} {$index <= 900} {incr index} {
-        lappend grid [expr {$index * 10e-9}]
-    }
-    write_trace $path [list vout $vout vref $vref rstn $rstn] $grid
+# Setup jig traces, one clock and three flip-flops under test
+# ck rises at 1.1 and 5.2 ns. Slot 0 takes a rising D 0.3 ns before the
+# second edge and its Q rises 0.3 ns after it. Slot 1 takes a falling D
+# 0.2 ns before, and its Q falls 0.4 ns after. Slot 2 takes a rising D
+# 0.1 ns before and its Q stays low.
+proc setup_trace {path} {
+    global high
+    set ck [start 0.0]
+    ramp ck 1.1e-9 $high 0.1e-9
+    ramp ck 3.1e-9 0.0 0.1e-9
+    ramp ck 5.2e-9 $high 0.1e-9
+    hold ck 8e-9 $high
+    set d0 [start 0.0]
+    ramp d0 4.9e-9 $high 0.2e-9
+    hold d0 8e-9 $high
+    set q0 [start 0.0]
+    ramp q0 5.5e-9 $high 0.1e-9
+    hold q0 8e-9 $high
+    set d1 [start $high]
+    ramp d1 5.0e-9 0.0 0.2e-9
+    hold d1 8e-9 0.0
+    set q1 [start $high]
+    ramp q1 5.6e-9 0.0 0.1e-9
+    hold q1 8e-9 0.0
+    set d2 [start 0.0]
+    ramp d2 5.1e-9 $high 0.2e-9
+    hold d2 8e-9 $high
+    set q2 [list {0.0 0.0} {8e-9 0.0}]
+    write_trace $path [list ck $ck d0 $d0 q0 $q0 d1 $d1 q1 $q1 d2 $d2 q2 $q2]
 }
 
 # Timing traces, 100 MHz clkc
@@ -256,9 +290,11 @@ proc main {folder} {
     global high
     file mkdir $folder
 
-    steady_trace [file join $folder steady_six.dat] 20e-6 {0 1 1 0 1 0}
-    steady_trace [file join $folder steady_stuck.dat] 6e-6 {1}
-    steady_trace [file join $folder steady_random.dat] 6e-6 [random_bits 60]
+    steady_trace [file join $folder steady_six.dat] 20e-6 {0 1 1 0 1 0} 1e-6 [release_at 1e-6 20e-6]
+    steady_trace [file join $folder steady_stuck.dat] 6e-6 {1} 1e-6 [release_at 1e-6 6e-6]
+    steady_trace [file join $folder steady_random.dat] 6e-6 [random_bits 60] 1e-6 [release_at 1e-6 6e-6]
+    steady_trace [file join $folder steady_pulse.dat] 6e-6 {0 1 1 0 1 0} 1e-6 [list [list 0.0 $high] \
+        [list 0.4999e-6 $high] {0.5001e-6 0.0} {0.9999e-6 0.0} [list 1.0001e-6 $high] [list 6e-6 $high]]
 
     step_trace [file join $folder step_three.dat] 10.6e-6 {
         1.2e-6 3.4e-6 0.10 2.4e-6
@@ -267,10 +303,13 @@ proc main {folder} {
     }
     step_trace [file join $folder step_flat.dat] 4e-6 {1.2e-6 3.4e-6 0 0} 1
     step_trace [file join $folder step_slow.dat] 4e-6 {1.2e-6 3.4e-6 0.30 3.4e-6}
+    step_trace [file join $folder step_dip.dat] 4e-6 {1.2e-6 3.4e-6 0.10 2.0e-6} 0 {2.95e-6 0.2 0.1e-6}
+    step_trace [file join $folder step_close.dat] 6.4e-6 {
+        1.2e-6 3.4e-6 0.10 2.4e-6
+        4.0e-6 6.2e-6 0.10 5.2e-6
+    }
 
-    powerup_trace [file join $folder powerup_settle.dat] [list {0.0 0.0} {0.9999e-6 0.0} [list 1.0001e-6 $high] [list 9e-6 $high]]
-    powerup_trace [file join $folder powerup_pulse.dat] [list [list 0.0 $high] [list 0.4999e-6 $high] {0.5001e-6 0.0} \
-        {0.9999e-6 0.0} [list 1.0001e-6 $high] [list 9e-6 $high]]
+    setup_trace [file join $folder setup_jig.dat]
 
     set tc {3.0 2.8 3.1 2.9 3.2 3.05}
     set tdc {0.6 0.7 0.65 0.62 0.58 0.66}
