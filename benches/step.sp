@@ -1,6 +1,10 @@
 * Crold load step, fast mode
 
 .include spice/dldo.spice
+.param tarm1=1.707u
+.param tdrop=4.2u
+.param tarm2=5.507u
+.param tstop=8u
 
 * Supplies and reference
 VIN vin_src 0 {vdd}
@@ -13,32 +17,51 @@ Rref vref_src vref 1k
 VCLK clk_src 0 pulse(0 {vdd} 1n 200p 200p 4.8n 10n)
 Rclk clk_src clk 50
 Rslow slow 0 1k
-VRST rst_src 0 pwl(0 0 200n 0 210n {vdd})
+VRST rst_src 0 pwl(0 0 20n 0 30n {vdd})
 Rrst rst_src rst_n 1k
 
 * Regulator
 Xdut vin vddc 0 vout vref clk slow rst_n dldo
 
-* Four 1 to 3 mA steps, 2 us each way
-* The steps are offset by 53 ns to land at different phases of the
-* fast limit cycle, because the droop depends on that phase.
-Vshape shape 0 pwl(0 1
-+ 2.000u 1 2.010u 3 4.000u 3 4.010u 1
-+ 6.053u 1 6.063u 3 8.053u 3 8.063u 1
-+ 10.107u 1 10.117u 3 12.107u 3 12.117u 1
-+ 14.160u 1 14.170u 3 16.160u 3 16.170u 1)
-Bload vout 0 I = v(shape) * 1m
+* Step triggers on UP, on their own supply
+* The first step follows the first UP rising edge after tarm1, the second
+* the first UP falling edge after tarm2, so they land half a limit cycle
+* apart. UP is copied by a controlled source so that the triggers add no
+* load to it. The arming times sit 7 ns into a clock period, away from
+* every UP edge, so that no flip-flop sees its reset released at its
+* clock edge.
+Vbench vbench 0 {vdd}
+Bup up_copy 0 V = v(xdut.up)
+Xupn up_copy 0 0 vbench vbench up_n sky130_fd_sc_hd__inv_1
+Varm1 arm1 0 pwl(0 0 {tarm1} 0 {tarm1+100p} {vdd})
+Varm2 arm2 0 pwl(0 0 {tarm2} 0 {tarm2+100p} {vdd})
+Xfire1 up_n vbench arm1 0 0 vbench vbench fire1 sky130_fd_sc_hd__dfrtn_1
+Xfire2 up_copy vbench arm2 0 0 vbench vbench fire2 sky130_fd_sc_hd__dfrtn_1
+
+* Load steps from 1 to 3 mA with 10 ns edges
+* The first step is released at tdrop, so that the second starts from a
+* settled 1 mA again.
+Vhold1 hold1 0 pwl(0 1 {tdrop} 1 {tdrop+1n} 0)
+Bstep1 step1_in 0 V = v(fire1) / {vdd} * v(hold1)
+Bstep2 step2_in 0 V = v(fire2) / {vdd}
+Aedge1 step1_in step1 edge
+Aedge2 step2_in step2 edge
+.model edge slew(rise_slope=1e8 fall_slope=1e8)
+* The load is a current sink that needs 0.2 V, below which it falls
+* linearly, so that VOUT does not start far below ground while every unit
+* is off.
+Bload vout 0 I = (1m + 2m * (v(step1) + v(step2))) * min(v(vout), 0.2) / 0.2
 
 * Tighten the truncation error, because the default lets a single step
 * hold the StrongARM's regeneration and resolve it wrongly.
 .options klu bypass=1 trtol=3
-.tran 2n 16.3u
+.tran 2n {tstop}
 
 .control
-save v(vout) v(shape) v(xdut.up) v(xdut.clkr)
+save v(vout) v(step1) v(step2) v(xdut.up) v(xdut.clkr)
 run
 let vout = v(vout)
-let iload = v(shape) * 1m
+let iload = 1m + 2m * (v(step1) + v(step2))
 let up = v(xdut.up)
 let clkr = v(xdut.clkr)
 set wr_singlescale

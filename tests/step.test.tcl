@@ -41,8 +41,24 @@ case step.overshoot {
     check_steps [measure step $path] {10 10 10} {0.725 0.869231 0.35}
 }
 
+case step.late_dip {
+    # step_dip.dat recovers to 1.28 V by 2 us, then dips by 0.2 V from 2.9
+    # to 3.0 us, inside the last microsecond before the load falls at
+    # 3.4 us. The final mean is 1.26 V. The one-cycle mean leaves the 30 mV
+    # band while the window holds more than 50 ns of the dip, the last time
+    # with its start at 2.95 us, so the recovery is 1.75 us. The lowest
+    # point is the dip's bottom at 2.9005 us on the triangle's -9.9 mV.
+    check_steps [measure step [case_file step_dip.dat]] {229.9} {1.75}
+}
+
+case step.close_after_release {
+    # The second step of step_close.dat comes 0.6 us after the first one's
+    # load falls, so its pre-step mean would hold the first recovery
+    failed [measure step [case_file step_close.dat]] "*step 2 comes less than 1 us after the load last fell*"
+}
+
 case step.never_settles {
-    failed [measure step [case_file step_slow.dat]] "*does not settle*"
+    failed [measure step [case_file step_slow.dat]] "*does not settle*load changes again*"
 }
 
 case step.no_step {

@@ -141,3 +141,21 @@ case trace.slew {
     near [trace::slew $times $values 1.5 rise 0.2 0.8] 0.6 1e-12 "rise slew"
     near [trace::slew $times $values 5 fall 0.2 0.8] 1.2 1e-12 "fall slew"
 }
+
+case trace.orbit_repeats {
+    check {[trace::orbit_clocks {1 1 0 1 0 0 1 1 0 1 0 0 1 1 0 1 0 0}] == 6} "repeating orbit"
+}
+
+case trace.orbit_wanders {
+    # Up-runs start at decisions 2, 7, 13 and 17, so three whole orbits
+    # span 15 decisions
+    set bits {1 0 1 1 0 0 0 1 1 1 0 0 0 1 1 0 0 1 0 0}
+    near [trace::orbit_clocks $bits] 5.0 1e-12 orbit
+}
+
+case trace.orbit_too_short {
+    if {![catch {trace::orbit_clocks {0 1 1 0 1 1 1 0 0 0 0 0}} message]} {
+        error "two up-runs gave a period"
+    }
+    check {[string match "*2 up-runs*" $message]} $message
+}

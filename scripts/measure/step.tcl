@@ -34,6 +34,9 @@ proc measure {arguments} {
         if {$rise - 1e-6 < $start} {
             error "step $number comes less than 1 us after the start of the data"
         }
+        if {[llength [trace::between $falls [expr {$rise - 1e-6}] $rise]] > 0} {
+            error "step $number comes less than 1 us after the load last fell"
+        }
         set before [trace::mean_between $columns vout [expr {$rise - 1e-6}] $rise]
         set lowest [trace::minimum [dict get [trace::window $columns $rise $fall] vout]]
         set droop [expr {1e3 * ($before - $lowest)}]
@@ -49,19 +52,21 @@ proc measure {arguments} {
         if {[llength $edges] < 2} {
             error "step $number has fewer than two clocks in its last microsecond"
         }
-        set repeat [trace::repeat_distance [dict get $decisions bits]]
+        set repeat [trace::orbit_clocks [dict get $decisions bits]]
         set clock [expr {([lindex $edges end] - [lindex $edges 0]) / double([llength $edges] - 1)}]
         set cycle [expr {$repeat * $clock}]
 
         # Find where the cycle mean settles
-        set instants [trace::instants $times $rise $final_start [expr {-$cycle}]]
+        # The mean over one cycle after each instant is followed up to the
+        # next load change, so a recovery close to 2 us can still be read.
+        set instants [trace::instants $times $rise [expr {$fall - $cycle}] [expr {-$cycle}]]
         set averages [trace::running_mean $times $vout $instants $cycle]
         set settled [trace::settle_time $instants $averages $final 0.03]
         if {$settled eq ""} {
-            error "step $number does not settle within 30 mV before its last microsecond"
+            error "step $number does not settle within 30 mV before the load changes again"
         }
         set recovery [expr {1e6 * ($settled - $rise)}]
-        trace::say "step: step $number at [format %.4g [expr {1e6 * $rise}]] us, limit cycle $repeat clocks"
+        trace::say "step: step $number at [format %.4g [expr {1e6 * $rise}]] us, limit cycle [format %.4g $repeat] clocks"
         lappend figures droop_mv $droop recovery_us $recovery
     }
     lappend figures steps $number

@@ -332,6 +332,31 @@ proc trace::repeat_distance {bits} {
     error "the $count decisions do not repeat within [expr {$count / 2}] clocks"
 }
 
+# Clocks of one limit-cycle period
+# A sequence that repeats exactly gives its repeat distance. The fast
+# loop's orbit wanders between neighbouring modes, so a sequence that does
+# not repeat gives the mean spacing of its up-runs' first decisions,
+# counted over whole orbits.
+proc trace::orbit_clocks {bits} {
+    if {![catch {repeat_distance $bits} distance]} {
+        return $distance
+    }
+    set starts {}
+    set previous ""
+    set index 0
+    foreach bit $bits {
+        if {$bit && $previous eq "0"} {
+            lappend starts $index
+        }
+        set previous $bit
+        incr index
+    }
+    if {[llength $starts] < 3} {
+        error "the [llength $bits] decisions hold [llength $starts] up-runs, at least 3 are needed for a period"
+    }
+    return [expr {([lindex $starts end] - [lindex $starts 0]) / double([llength $starts] - 1)}]
+}
+
 # Running integral for fast window means
 proc trace::integral {times values} {
     set result [list 0.0]
