@@ -65,6 +65,11 @@ case step.no_step {
     failed [measure step [derive step_flat.dat step_none.dat {iload {1e-3}}]] "*no rising load step*"
 }
 
+case step.noise_on_flat_load {
+    # A few nA of solver noise on a 1 mA load is no step
+    failed [measure step [derive step_flat.dat step_noise.dat {iload {1e-3 + ($time > 2e-6 ? 4e-9 : 0)}}]] "*no rising load step*"
+}
+
 case step.missing_column {
     failed [measure step [drop_column step_three.dat step_no_clkr.dat clkr]] "*no column 'clkr'*"
 }

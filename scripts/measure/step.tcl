@@ -12,8 +12,15 @@ proc measure {arguments} {
     set end [lindex $times end]
 
     # Find the load steps
+    # A swing under a tenth of the largest load is solver noise on a
+    # constant load, not a step.
     set iload [dict get $columns iload]
-    set level [expr {([trace::minimum $iload] + [trace::maximum $iload]) / 2.0}]
+    set bottom [trace::minimum $iload]
+    set top [trace::maximum $iload]
+    if {$top - $bottom < 0.1 * abs($top)} {
+        error "no rising load step found, the load only moves from [format %.4g $bottom] A to [format %.4g $top] A"
+    }
+    set level [expr {($bottom + $top) / 2.0}]
     set rises [trace::crossings $times $iload $level rise]
     set falls [trace::crossings $times $iload $level fall]
     if {[llength $rises] == 0} {
