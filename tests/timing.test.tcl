@@ -1,57 +1,54 @@
 # Loop timing script tests
 
+source [repository scripts measure timing.tcl]
+
 # timing_cycles.dat has six 10 ns cycles with tc 3.0, 2.8, 3.1, 2.9, 3.2 and
 # 3.05 ns, tdc 0.6, 0.7, 0.65, 0.62, 0.58 and 0.66 ns, and tdl 1.0, 1.1,
-# 1.2, 0.9, 0.95 and 1.05 ns. ckff and the last data bit have 0.5 ns slews,
-# where the tt setup of dfrtp_1 pin D is 0.2034160 ns (fall_constraint,
-# row and column 0.5 ns). One more bit toggles 0.4 ns after each ckff
-# edge. timing_reversed.dat has the cycles in reverse order.
+# 1.2, 0.9, 0.95 and 1.05 ns, the largest from bit 7 in the third cycle.
+# One more bit toggles 0.4 ns after each ckff edge. timing_reversed.dat
+# has the cycles in reverse order.
 
-set typical {SIGNOFF_PROCESS tt SIGNOFF_TEMP 27}
-set kit_ready [expr {[info exists ::env(PDK_ROOT)] && [file exists [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__tt_025C_1v80.lib]]}]
-
-proc check_timing {result tc} {
-    near [figure $result tc_ns] $tc 0.001 tc_ns
-    near [figure $result tdc_ns] 0.7 0.001 tdc_ns
-    near [figure $result tdl_ns] 1.2 0.001 tdl_ns
-    near [figure $result tsu_ns] 0.203416 0.0005 tsu_ns
-    near [figure $result tc_margin] [expr {$tc / (0.7 + 1.2 + 0.203416)}] 0.001 tc_margin
-    check {[figure $result cycles] == 6} "cycles [figure $result cycles]"
+proc check_loop {loop tc} {
+    near [dict get $loop tc] [expr {$tc * 1e-9}] 1e-13 tc
+    near [dict get $loop tdc] 0.7e-9 1e-13 tdc
+    near [dict get $loop tdl] 1.2e-9 1e-13 tdl
+    check {[dict get $loop cycles] == 6} "cycles [dict get $loop cycles]"
 }
 
-case timing.unknown_process {
-    failed [measure timing -env {SIGNOFF_PROCESS nokit SIGNOFF_TEMP 27} [case_file timing_cycles.dat]] "*nokit*"
+proc write_text {name text} {
+    set path [scratch_file $name]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
 }
 
-case timing.no_corner {
-    failed [measure timing [case_file timing_cycles.dat]] "*SIGNOFF_PROCESS*"
-}
-
-if {!$kit_ready} {
-    foreach name {known_cycles reversed_cycles falling_clkr_edge inverted_up inverted_data
-            slow_corner few_cycles missing_column garbled_line missing_file} {
-        case timing.$name { error "kit Liberty not found, so this case cannot run" }
+proc expect_error {script pattern} {
+    if {![catch {uplevel 1 $script} message]} {
+        error "no error, expected '$pattern'"
     }
-    return
+    if {![string match $pattern $message]} {
+        error "message '$message' does not match '$pattern'"
+    }
 }
 
 case timing.known_cycles {
-    check_timing [measure timing -env $typical [case_file timing_cycles.dat]] 2.8
+    set loop [timing::loop [case_file timing_cycles.dat]]
+    check_loop $loop 2.8
+    check {[dict get $loop latest] eq "d7"} "latest [dict get $loop latest]"
 }
 
 case timing.reversed_cycles {
-    check_timing [measure timing -env $typical [case_file timing_reversed.dat]] 2.8
+    check_loop [timing::loop [case_file timing_reversed.dat]] 2.8
 }
 
 case timing.falling_clkr_edge {
     # clkr falls 6 ns after each clkc edge
-    set path [derive timing_cycles.dat timing_inverted.dat {clkr {1.8 - $clkr}}]
-    check_timing [measure timing -env $typical $path] 6.0
+    check_loop [timing::loop [derive timing_cycles.dat timing_inverted.dat {clkr {1.8 - $clkr}}]] 6.0
 }
 
 case timing.inverted_up {
-    set path [derive timing_cycles.dat timing_up_low.dat {up {1.8 - $up}}]
-    check_timing [measure timing -env $typical $path] 2.8
+    check_loop [timing::loop [derive timing_cycles.dat timing_up_low.dat {up {1.8 - $up}}]] 2.8
 }
 
 case timing.inverted_data {
@@ -59,28 +56,27 @@ case timing.inverted_data {
     for {set bit 0} {$bit < 32} {incr bit} {
         lappend changes d$bit "1.8 - \$d$bit"
     }
-    check_timing [measure timing -env $typical [derive timing_cycles.dat timing_data_low.dat $changes]] 2.8
-}
-
-case timing.slow_corner {
-    set result [measure timing -env {SIGNOFF_PROCESS ss SIGNOFF_TEMP 125} [case_file timing_cycles.dat]]
-    check {[figure $result tsu_ns] > 0.203416 + 0.01} "ss tsu_ns [figure $result tsu_ns] is not above tt"
+    check_loop [timing::loop [derive timing_cycles.dat timing_data_low.dat $changes]] 2.8
 }
 
 case timing.few_cycles {
-    failed [measure timing -env $typical [case_file timing_few.dat]] "*only 3 cycles*"
+    expect_error {timing::loop [case_file timing_few.dat]} "*only 3 cycles*"
 }
 
 case timing.missing_column {
-    failed [measure timing -env $typical [drop_column timing_cycles.dat timing_no_d17.dat d17]] "*no column 'd17'*"
+    expect_error {timing::loop [drop_column timing_cycles.dat timing_no_d17.dat d17]} "*no column 'd17'*"
+}
+
+case timing.missing_clock {
+    expect_error {timing::loop [drop_column timing_cycles.dat timing_no_ckff.dat ckff]} "*no column 'ckff'*"
 }
 
 case timing.garbled_line {
-    failed [measure timing -env $typical [replace_line timing_cycles.dat timing_garbled.dat 50 " 2.0e-08 1.8e+00"]] "*line 51 *"
+    expect_error {timing::loop [replace_line timing_cycles.dat timing_garbled.dat 50 " 2.0e-08 1.8e+00"]} "*line 51 *"
 }
 
 case timing.missing_file {
-    failed [measure timing -env $typical [scratch_file timing_absent.dat]] "*does not exist*"
+    expect_error {timing::loop [scratch_file timing_absent.dat]} "*does not exist*"
 }
 
 # Value of one column at a time, by linear interpolation over the rows
@@ -120,11 +116,80 @@ case timing.extra_register {
         lappend row [value_before $rows $index [expr {$time - 0.3e-9}]]
         lappend shifted $row
     }
-    set path [save_trace [scratch_file timing_extra.dat] [list {*}$names d36] $shifted]
-    set result [measure timing -env $typical $path]
-    near [figure $result tdl_ns] 1.5 0.002 tdl_ns
+    set loop [timing::loop [save_trace [scratch_file timing_extra.dat] [list {*}$names d36] $shifted]]
+    near [dict get $loop tdl] 1.5e-9 2e-12 tdl
+    check {[dict get $loop latest] eq "d36"} "latest [dict get $loop latest]"
 }
 
 case timing.missing_ring_bit {
-    failed [measure timing -env $typical [drop_column timing_cycles.dat timing_no_d5.dat d5]] "*d5*"
+    expect_error {timing::loop [drop_column timing_cycles.dat timing_no_d5.dat d5]} "*d5*"
+}
+
+case timing.figures {
+    # 2.8 / (0.7 + 1.2 + 0.35), the largest of the setup times
+    set loop {tc 2.8e-9 tdc 0.7e-9 tdl 1.2e-9 cycles 6}
+    foreach tsu {{0.2e-9 0.35e-9 0.3e-9} {0.3e-9 0.35e-9 0.2e-9}} {
+        set figures [timing::figures $loop $tsu]
+        near [dict get $figures tsu_ns] 0.35 1e-9 tsu_ns
+        near [dict get $figures tc_margin] [expr {2.8 / 2.25}] 1e-9 tc_margin
+        near [dict get $figures tc_ns] 2.8 1e-9 tc_ns
+        near [dict get $figures tdc_ns] 0.7 1e-9 tdc_ns
+        near [dict get $figures tdl_ns] 1.2 1e-9 tdl_ns
+    }
+}
+
+case timing.circuit_deck {
+    set bench [write_text bench.sp "* test bench\n.include spice/top.spice\n.include /abs/cells.spice\n.param slow=1\nV1 a 0 1\n.end\nafter end\n"]
+    set lines [split [timing::circuit_deck $bench {HEADER NETLIST} 0 {clkc xdut.clkc d0 xdut.xlogic.units_next_0}] \n]
+    check {[lrange $lines 0 2] eq {{* test bench} {.include HEADER} {.include NETLIST}}} "head [lrange $lines 0 2]"
+    check {[lindex $lines 3] eq ".include [repository spice top.spice]"} "relative include [lindex $lines 3]"
+    check {[lindex $lines 4] eq ".include /abs/cells.spice"} "absolute include [lindex $lines 4]"
+    set slow [lsearch -all $lines .param*]
+    check {[lindex $lines [lindex $slow end]] eq ".param slow=0" && [lindex $slow end] > [lsearch $lines V1*]} "slow is not set last"
+    check {"save v(xdut.clkc) v(xdut.xlogic.units_next_0)" in $lines} "save line"
+    check {"let d0 = v(xdut.xlogic.units_next_0)" in $lines} "let line"
+    check {"wrdata timing.dat clkc d0" in $lines} "wrdata line"
+    check {"after end" ni $lines && [lindex $lines end-1] eq ".end"} "text after .end kept"
+}
+
+case timing.circuit_deck_keeps_slow {
+    set bench [write_text bench_slow.sp "* test bench\n.param slow=1\n.end\n"]
+    set text [timing::circuit_deck $bench {} "" {clkc xdut.clkc}]
+    check {[regexp -all {\.param slow} $text] == 1} "slow overridden without a value"
+}
+
+case timing.probes {
+    set subckts [setup::read_netlist [case_file setup_ring.spice]]
+    set cells [setup::liberty_cells [case_file setup_cells.lib] [setup::cells_in $subckts dldo_logic]]
+    set ring [setup::ring $subckts $cells]
+    dict set ring instance xlogic
+    set probes [timing::probes $subckts $cells $ring xdut]
+    check {[dict size $probes] == 37} "[dict size $probes] probes"
+    check {[dict get $probes ckff] eq "xdut.xlogic.clkr_tree"} "ckff [dict get $probes ckff]"
+    check {[dict get $probes d31] eq "xdut.xlogic.units_next_31"} "d31 [dict get $probes d31]"
+    check {[dict get $probes d32] eq "xdut.xlogic.ptr_d"} "d32 [dict get $probes d32]"
+    check {"xdut.xlogic.clk_half_n" ni [dict values $probes]} "a register on another clock is probed"
+}
+
+case timing.kit_definitions {
+    set library [write_text kit.spice "* kit\n.subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\nM1 Y A VGND VNB nfet\n.ends\n.subckt sky130_fd_sc_hd__buf_2 A VGND VNB VPB VPWR X\n.ends\n"]
+    set subckts [dict create sky130_fd_sc_hd__buf_2 {ports {} instances {}}]
+    set deck "Xa in 0 0 v v out sky130_fd_sc_hd__inv_1\nXb in 0 0 v v out sky130_fd_sc_hd__buf_2\nXc in 0 0 v v out sky130_fd_sc_hd__inv_1\n"
+    set text [timing::kit_definitions $deck $subckts $library]
+    check {$text eq ".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\nM1 Y A VGND VNB nfet\n.ends\n"} "definitions '$text'"
+    expect_error {timing::kit_definitions "Xd a 0 0 v v b sky130_fd_sc_hd__nor2_1\n" $subckts $library} "*nor2_1 is not in*"
+}
+
+case timing.instance_of {
+    set path [write_text top.spice ".subckt dldo VIN VSS\nXlogic VIN VSS dldo_logic\nXcap VIN VSS out_cap\n.ends\n"]
+    check {[timing::instance_of $path dldo dldo_logic] eq "xlogic"} "instance"
+    expect_error {timing::instance_of $path dldo comparator} "*0 instances of comparator*"
+}
+
+case timing.no_run_folder {
+    failed [measure timing] "*SIGNOFF_DIR is not set*"
+}
+
+case timing.no_netlist {
+    failed [measure timing -env [list SIGNOFF_DIR [file dirname [scratch_file x]] SIGNOFF_HEADER h]] "*SIGNOFF_NETLIST is not set*"
 }
