@@ -6,6 +6,13 @@ LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_
 CELL_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 LOGIC_PORTS := CLK SLOW RST_N CLKC CLKR UP UPB G GAUX CLKV VHI TAP_N RANGE_N
 
+# corners of the orbit calculation: NAME=VIN,C_PF,UNIT_MA,AUX_RATIO
+# Unit currents and ratios from unit_current at each corner's VIN and range code.
+ORBIT_CORNERS := ss_hot=1.62,444,0.179,2.67 ss_cold=1.62,444,0.171,2.65 tt=1.8,400,0.214,2.62 ff_cold=1.98,356,0.287,2.58
+
+# block benches run at the crossings
+CROSSING_BENCHES := comparator_delay pulsegen unit_current range_sense comparator_offset timing steady
+
 LEAVES := comparator pulsegen pass_array out_cap range_divider
 NETLISTS := $(LEAVES:%=build/spice/%.spice) build/spice/dldo_logic.spice
 

@@ -1,0 +1,36 @@
+# Slow-mode orbits and the auxiliary unit
+
+The first cut held six-clock orbits at ss_hot and ff_cold at 1 mA (design review finding D10), with a half-strength auxiliary unit. The auxiliary unit was resized with a discrete-time calculation of the loop, scripts/loop_orbits.tcl (`make orbits`).
+
+## The calculation
+
+Between two decisions VOUT follows the exact exponential of the output capacitor, charged by the units that are on and discharged by the resistive load. A unit is a conductance that carries its measured current at 1.3 V, so a corner reduces to VIN, C, the unit current and the auxiliary ratio. The auxiliary unit switches 0.5 ns after the clock edge and the register 3.5 ns after it. Every load point is started from 96 states (0 to 10 units on, VOUT from 0.9 to 1.6 V, the auxiliary unit on or off), and the worst orbit that holds after 144 clocks is kept. The period is read as the steady bench reads it.
+
+With the first cut's unit currents the calculation gives the orbits that the transistors showed:
+
+| Corner | Unit at 1.3 V | Transistors (D10) | Calculation at 1 mA |
+|---|---|---|---|
+| tt | 0.30 mA | 4 clocks, 125 mV, 15 mV error | 4 clocks, 120 mV, 12 mV error |
+| ss_hot | about 0.165 mA | 6 clocks, 71 mV, 3 mV error | 6 clocks, 59 mV, 0 mV error |
+| ff_cold | 0.494 mA | 6 clocks, 249 mV, 11 mV error | 6 clocks, 236 mV, 6 mV error |
+
+## Why the half unit is too small
+
+The plant forgets only part of each step within one slow clock, because T times the loop's conductance over C is 0.6 to 0.9, so a share rho of 0.41 to 0.55 of the last sample carries into the next. A mode-1 orbit (up, down) holds only while VREF lies between its two samples, and with an auxiliary unit of ratio k those samples lie (1 + k)(1 - rho)/(1 + rho) unit steps apart. Mode-2 windows fill part of the rest, and between the windows the loop slips into longer orbits, as a first-order sigma-delta loop does. Mode-1 windows cover every load once k reaches about 2 rho / (1 - rho), which is 1.4 at ss_hot and 2.4 at ff_cold. The auxiliary unit then cancels the plant's memory, and each sample lies one unit step from the last.
+
+This has a price. Both samples of the mode-1 orbit lie one step apart, so the ripple is about one step of VOUT (the unit current over the loop conductance), and the mean error can reach half a step, depending on where the load falls between two unit counts. No other control law from the last two decisions did better in a search of the calculation: each that closed every gap left a sample swing of at least one step.
+
+## Chosen ratio
+
+The auxiliary unit is 2.6 times a unit, with the same range legs, so its ratio holds over the supply ranges. Unit currents are those of the compensated array at each corner's VIN and range code (0 at 1.62 V, 3 at 1.80 V, 4 at 1.98 V), from a unit_current operating point on the schematic.
+
+| Corner | VIN | C | Unit at 1.3 V | Aux ratio | Loads | Worst period | Ripple | Error |
+|---|---|---|---|---|---|---|---|---|
+| ss_hot | 1.62 V | 444 pF | 0.179 mA | 2.67 | 0.9 to 1.1 mA | 2 clocks | 77 mV | 35 mV |
+| ss_cold | 1.62 V | 444 pF | 0.171 mA | 2.65 | 0.9 to 1.1 mA | 2 clocks | 73 mV | 33 mV |
+| tt | 1.80 V | 400 pF | 0.214 mA | 2.62 | 0.9 to 1.1 mA | 2 clocks | 102 mV | 46 mV |
+| ff_cold | 1.98 V | 356 pF | 0.287 mA | 2.58 | 0.9 to 1.1 mA | 2 clocks | 154 mV | 71 mV |
+
+The same units with the half-strength auxiliary unit still hold orbits of 6 to 10 clocks at every corner (0.90 to 1.09 mA at ss_hot, 0.98 to 1.01 mA at ff_cold). A ratio of 2.2 leaves an eight-clock orbit at ff_cold near 0.9 mA, and 2.4 leaves a mode-2 orbit of 267 mV there. Above 2.6 the ripple grows by about 5 mV for each 0.1.
+
+The calculation puts ff_cold at the ripple limit and its error near the specification's 80 mV. Both follow from the unit current at 1.98 V (0.287 mA), which the 0.165 mA floor at the low supply and the spread over process and temperature set. A sixth supply range would lower it to about 0.26 mA, for 32 more legs and two more taps. The transistor runs at every corner are the test (doc/results and the README).
