@@ -52,15 +52,15 @@ In both NANDs the transistor gated by `set_n` or `reset_n` is the one at VSS. It
 
 ## Testbenches
 
-Every deck drives CLKC from a sky130_fd_sc_hd__or2_2, which is fed through 100 Ohm from a pulse with 150 ps edges, and loads UP and UPB as in the port table. The kit cells have their own supply, so VDDC carries only the comparator's current. INP is a 1.3 V source behind 1 kOhm. INN is driven through 50 Ohm into 10 pF, which stands in for the stiff VOUT node and settles within 0.5 ns.
+Every deck drives CLKC as the controller does, from a sky130_fd_sc_hd__dlclkp_2 clock gate on a 100 MHz CLK that comes through 50 Ohm from a pulse with 200 ps edges. The gate's GATE input comes from a bench source, which is high throughout at `tper=10n` and passes one CLK pulse in ten at `tper=100n`, so CLKC carries the same 5 ns pulse at both speeds. GATE moves 1 ns after a CLK rising edge, while the gate's latch is shut. CLKC is loaded as in the regulator, with the pulse generator (its CLKR driving a clkbuf_8 and 10 fF) and 15 fF of wire. UP and UPB are loaded as in the port table. The kit cells and the pulse generator have their own supply, so VDDC carries only the comparator's current. INP is a 1.3 V source behind 1 kOhm. INN is driven through 50 Ohm into 10 pF, which stands in for the stiff VOUT node and settles within 0.5 ns.
 
 | Deck | What it does | Figures |
 |---|---|---|
-| benches/comparator_delay.sp | 100 MHz, INN steps to 5 mV below and 5 mV above VREF on alternate cycles, 200 ps after CLKC falls | tdc_rise_ns and tdc_fall_ns (CLKC 50% to UP 50%, cycles 5 and 6), tdc_ns (the larger), kick_peak_mv (largest deviation of INP from 1.3 V) |
+| benches/comparator_delay.sp | 100 MHz, INN steps to 5 mV below and 5 mV above VREF on alternate cycles, 1 ns after CLK falls | tdc_rise_ns and tdc_fall_ns (CLKC 50% to UP 50%, cycles 5 and 6), tdc_ns (the larger), kick_peak_mv (largest deviation of INP from 1.3 V) |
 | benches/comparator_current.sp | 10 MHz, 5 ns high and 95 ns low as the clock gate makes it, INN alternating as above so that UP toggles every cycle | ivddc_ua, the mean VDDC current over four whole cycles |
 | benches/comparator_offset.sp | 100 MHz, INN ramps from 25 mV below to 25 mV above VREF in 250 cycles (0.2 mV a cycle) | offset_mv, INN minus VREF at the first falling edge of UP |
 
-Each delay target is searched only from the start of its own cycle, so a missed decision reads as 10 ns or more rather than as a plausible delay. In the offset bench, an offset outside the ramp leaves UP with no falling edge, the measure fails and the run is void. The offset deck has parameters for the clock (`tper`, `thigh`), the ramp (`span`, `ncycles`) and the VREF source resistance (`rref`), which `--at` can set.
+Each delay target is searched only from the start of its own cycle, so a missed decision reads as 10 ns or more rather than as a plausible delay. In the offset bench, an offset outside the ramp leaves UP with no falling edge, the measure fails and the run is void. The offset deck has parameters for the loop clock period (`tper`), the ramp (`span`, `ncycles`) and the VREF source resistance (`rref`), which `--at` can set.
 
 To run the benches, list comparator as a cell with the schematic netlist `build/spice/{cell}.spice` and add these entries to the configuration:
 
@@ -87,7 +87,31 @@ signoff sim -j 1 CONFIG comparator_delay comparator_current --corner ss_hot
 
 ## Results
 
-Every figure below comes from the schematic netlist, through `signoff sim -j 1 CONFIG comparator_delay comparator_current --corner CORNER` with a scratch configuration that holds the entries above.
+Every figure in this section comes from the schematic netlist, through `signoff sim -j 2 CONFIG comparator_delay comparator_current comparator_offset --corner tt,ss_hot` with a scratch configuration that holds the entries above. The earlier figures, from the same schematic with CLKC driven by an or2_2 from a 150 ps pulse and loaded by the comparator alone, were taken in the same way with copies of the earlier decks.
+
+| Corner | Driver | CLKC rise, 20 to 80% (ps) | tdc rise (ns) | tdc fall (ns) | tdc (ns) | ivddc at 10 MHz (uA) | kick peak (mV) | offset, no mismatch (mV) |
+|---|---|---|---|---|---|---|---|---|
+| tt | or2_2 | 50 | 0.357 | 0.368 | 0.368 | 2.72 | 3.8 | -0.59 |
+| tt | dlclkp_2 | 141 | 0.390 | 0.400 | 0.400 | 2.71 | 3.9 | -0.62 |
+| ss_hot | or2_2 | 66 | 0.532 | 0.560 | 0.560 | 2.69 | 3.3 | 0.01 |
+| ss_hot | dlclkp_2 | 187 | 0.583 | 0.609 | 0.609 | 2.69 | 3.3 | -0.10 |
+
+The CLKC rise time was measured at the fifth clock edge of the delay deck. The clock gate drives the full CLKC load with an edge about three times slower, and the comparator resolves 30 to 50 ps later, so tdc at ss_hot is now 0.609 ns against its target of 0.6 ns. The whole-circuit timing bench reads 0.613 ns (`signoff sim CONFIG timing --corner ss_hot --at slow=0`, schematic), so the block bench now agrees with the circuit. The current, the kickback and the offset without mismatch barely move.
+
+The offset over 30 mismatch samples was run once at each corner with `signoff sim -j 1 CONFIG comparator_offset --corner CORNER --samples 30` and a row with `samples = 30` and `statistic = "3sigma"`.
+
+| Corner | Mean (mV) | Sigma (mV) | 3 sigma (mV) | Mean - 3 sigma (mV) | Mean + 3 sigma (mV) | Range of samples (mV) |
+|---|---|---|---|---|---|---|
+| tt | -0.88 | 3.32 | 9.96 | -10.83 | 9.08 | -7.82 to 4.83 |
+| ss_hot | -0.12 | 3.75 | 11.24 | -11.36 | 11.13 | -7.88 to 8.01 |
+| ss_cold | -0.14 | 3.28 | 9.83 | -9.97 | 9.68 | -6.91 to 5.56 |
+| ff_cold | -2.98 | 3.49 | 10.47 | -13.45 | 7.49 | -10.74 to 1.65 |
+
+The sigma is largest at ss_hot. The excursion from zero is largest at ff_cold, where the mean is -3 mV, and reaches -13.4 mV. The row's 3sigma statistic with a lone max judges only the mean plus 3 sigma, so a row that must bound the magnitude needs `min = -15` as well. The same 30 seeds at tt with the earlier or2_2 driver gave a sigma of 4.07 mV (mean 0.66 mV, from -6.01 to 8.07 mV), so the slower clock edge lowers the sigma by about a fifth, probably because the pair integrates for longer before the latch regenerates.
+
+## Results with the or2_2 driver
+
+The tables from here to the end of the offset section were taken with the earlier or2_2 driver, through `signoff sim -j 1 CONFIG comparator_delay comparator_current --corner CORNER`.
 
 | Corner | tdc rise (ns) | tdc fall (ns) | tdc (ns) | Target (ns) | ivddc at 10 MHz (uA) | kick peak (mV) |
 |---|---|---|---|---|---|---|
@@ -144,8 +168,8 @@ With a 4 / 0.15 tail, a 4 / 0.3 input pair and 2 / 0.15 latch nfets, the offset 
 
 ## Open points
 
-- tdc at ss_hot is 0.56 ns against 0.6 ns, a margin of 7%. A sample with an offset of 3 mV sees only 2 mV of effective overdrive in one direction, which costs about another 50 ps. A 16 / 0.3 input pair would lower the offset but was measured at 0.58 ns.
-- The offset sigma of 4.07 mV is near the 5 mV target within the uncertainty of 30 samples. A run with more samples would tell whether a larger input pair is needed.
+- With the controller's clock gate driving CLKC, tdc at ss_hot is 0.609 ns against 0.6 ns and misses its own row by 9 ps. A sample with an offset of 3 mV sees only 2 mV of effective overdrive in one direction, which costs about another 50 ps. A 16 / 0.3 input pair would lower the offset but was measured at 0.58 ns with the or2_2 driver.
+- The offset sigma is 3.3 to 3.75 mV over the corners with the clock gate, under the 5 mV target, but 30 samples bound it only to about 13%.
 - The supply-range comparator will compare a divided VIN on INN. A high-impedance divider needs its own filter capacitor there, because this cell filters only INP.
 - With exactly equal inputs and no mismatch, both latch outputs can fall together, and the SR latch then sees both inputs low. Mismatch and noise break this tie in practice, and the bench steps never reach it.
 - The figures are for the schematic. The layout must keep the input pair, the latch nfets and the isolation inverters symmetric, and the extracted delay must be checked against the ss_hot budget.

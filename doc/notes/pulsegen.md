@@ -14,7 +14,7 @@ Because the bias pfet sees the full supply on its gate, its current follows the 
 |---|---|---|
 | VDDC | supply | controller supply, 1.62 to 1.98 V |
 | VSS | ground | |
-| CLKC | input | loop clock from an or2_2, also loads the comparator |
+| CLKC | input | loop clock from the controller's dlclkp_2 clock gate, also loads the comparator |
 | CLKR | output | register clock, drives a clkbuf_8 and about 15 fF of wire |
 
 ## Sizes
@@ -40,7 +40,7 @@ MRAMPCAP is only about a third of the capacitance on `ramp`. The rest is the det
 
 ## Testbench
 
-benches/pulsegen.sp drives CLKC from a sky130_fd_sc_hd__or2_2 with 10 fF of comparator load. It runs four slow cycles (60 ns high, 40 ns low) and then eight fast ones (100 MHz, 50% duty), and loads CLKR with a clkbuf_8 and 15 fF. The first slow cycle starts from the operating point and the first fast cycle follows a long low phase, so neither is measured.
+benches/pulsegen.sp drives CLKC as the controller does, from a sky130_fd_sc_hd__dlclkp_2 clock gate on a 100 MHz CLK that comes through 50 Ohm from a pulse with 200 ps edges. A bench source on GATE passes the CLK pulses at 20, 120, 220 and 320 ns and then every pulse from 420 ns, so the bench runs four slow cycles and then eight fast ones, each with the 5 ns pulse of the gate. GATE moves 1 ns after a CLK rising edge, while the gate's latch is shut. CLKC also carries the comparator and 15 fF of wire, as in the regulator, and CLKR drives a clkbuf_8 and 10 fF. The first slow cycle starts from the operating point and the first fast cycle follows a long low phase, so neither is measured.
 
 | Figure | Meaning |
 |---|---|
@@ -66,7 +66,20 @@ signoff sim CONFIG pulsegen --corner ss_hot
 
 ## Results
 
-Every figure below comes from `signoff sim CONFIG pulsegen --corner CORNER` on the schematic netlist. CLKR is below 0.3 mV before every rising edge in every run.
+Every figure in this section comes from `signoff sim -j 2 CONFIG pulsegen --corner tt,ss_hot` on the schematic netlist. The earlier figures, from the same schematic with CLKC driven by an or2_2 from a 4.85 ns pulse with 150 ps edges and 10 fF of comparator load, were taken in the same way with a copy of the earlier deck.
+
+| Corner | Driver | tc min (ns) | tc mean (ns) | tc max (ns) | pulse (ns) | ivddc (uA) |
+|---|---|---|---|---|---|---|
+| tt | or2_2 | 1.898 | 1.909 | 1.923 | 3.41 | 7.14 |
+| tt | dlclkp_2 | 1.864 | 1.873 | 1.886 | 3.25 | 7.05 |
+| ss_hot | or2_2 | 2.770 | 2.782 | 2.797 | 2.71 | 4.49 |
+| ss_hot | dlclkp_2 | 2.727 | 2.736 | 2.747 | 2.41 | 4.41 |
+
+With the clock gate, tc is about 2% shorter and the CLKR pulse is 0.16 to 0.30 ns narrower, because the CLKC pulse is shorter and its edges slower. The whole-circuit timing bench reads tc as 2.706 ns at ss_hot in fast mode (`signoff sim CONFIG timing --corner ss_hot --at slow=0`, schematic), within 1% of the block. The block current with the 5 ns slow pulse is 7.1 uA at tt, which confirms the estimate at the end of this note.
+
+## Results with the or2_2 driver
+
+The tables from here to the planted fault were taken with the earlier or2_2 driver and the 60 ns high, 40 ns low slow waveform, through `signoff sim CONFIG pulsegen --corner CORNER`. CLKR is below 0.3 mV before every rising edge in every run.
 
 | Corner | tc min (ns) | tc mean (ns) | tc max (ns) | pulse (ns) | ivddc (uA) | Target |
 |---|---|---|---|---|---|---|
@@ -127,4 +140,4 @@ pfet_01v8_hvt at W = 0.42 um fails the model's parameter check at ss for L = 0.5
 
 ## Slow-mode waveform
 
-The loop clock in slow mode is now one 5 ns CLK pulse every 100 ns, passed by the controller's single clock gate, where the figures above were taken with a 60 ns high, 40 ns low slow waveform. The testbench drives the new waveform. MSTARVE conducts through MRESET whenever CLKC is low, which is now 95% of the slow period, so the block current at tt rises from about 5.3 uA to an estimated 7.2 uA. That estimate has not been simulated yet. The register is also not clocked during power-up until tc falls below the 5 ns pulse, near 1.4 V at tt, which the start-up row has to cover.
+The loop clock in slow mode is now one 5 ns CLK pulse every 100 ns, passed by the controller's single clock gate, where the figures above were taken with a 60 ns high, 40 ns low slow waveform. The testbench drives the new waveform. MSTARVE conducts through MRESET whenever CLKC is low, which is now 95% of the slow period, so the block current at tt rises from about 5.3 uA to 7.1 uA (see Results). The register is also not clocked during power-up until tc falls below the 5 ns pulse, near 1.4 V at tt, which the start-up row has to cover.
