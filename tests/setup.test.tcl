@@ -5,7 +5,8 @@ source [repository scripts measure setup.tcl]
 # setup_ring.spice holds 32 ring bits of dfrtp_1 on clkr_tree from a
 # clkbuf_8, bits 0 to 29 driven by o21ai_0 and bits 30 and 31 by a31oi_1,
 # a buffer on the D net of bit 30, and a pointer register on the ring
-# clock. setup_cells.lib gives the pins of those cells.
+# clock whose D comes through a buf_2. setup_cells.lib gives the pins of
+# those cells.
 proc ring_netlist {} {
     set subckts [setup::read_netlist [case_file setup_ring.spice]]
     set cells [setup::liberty_cells [case_file setup_cells.lib] [setup::cells_in $subckts dldo_logic]]
@@ -58,8 +59,9 @@ case setup.ring {
     check {[llength [dict get $ring clock_loads]] == 33} "[llength [dict get $ring clock_loads]] clock loads"
     check {[setup::slot_count $ring] == 33} "[setup::slot_count $ring] slots"
     set drivers [dict get $ring drivers]
-    check {[lsort [dict keys $drivers]] eq {sky130_fd_sc_hd__a31oi_1 sky130_fd_sc_hd__o21ai_0}} "drivers [dict keys $drivers]"
-    check {[dict get $drivers sky130_fd_sc_hd__a31oi_1 bit] == 30} "a31oi_1 bit"
+    check {[dict keys $drivers] eq {sky130_fd_sc_hd__o21ai_0 sky130_fd_sc_hd__a31oi_1 sky130_fd_sc_hd__buf_2}} "drivers [dict keys $drivers]"
+    check {[dict get $drivers sky130_fd_sc_hd__a31oi_1 net] eq "units_next_30"} "a31oi_1 net"
+    check {[dict get $drivers sky130_fd_sc_hd__buf_2 net] eq "ptr_d"} "pointer driver net"
     check {[dict get $drivers sky130_fd_sc_hd__a31oi_1 loads] eq {{sky130_fd_sc_hd__dfrtp_1 D} {sky130_fd_sc_hd__buf_2 A}}} \
         "a31oi_1 loads [dict get $drivers sky130_fd_sc_hd__a31oi_1 loads]"
 }

@@ -160,7 +160,7 @@ proc setup::is_output {cells cell pin} {
 # Ring flip-flop, clock buffer and D drivers with the loads of their nets
 # cells holds the pin directions and functions of every cell in the
 # subcircuit. The result names each driver cell once, with the loads of the
-# first ring bit that it drives.
+# first D net that it drives.
 proc setup::ring {subckts cells} {
     set owner [ring_owner $subckts]
     set instances [connections $subckts $owner]
@@ -199,15 +199,28 @@ proc setup::ring {subckts cells} {
     }
 
     # Find the driver and the loads of the clock and of each D net
+    # Registers of the ring's cell on the ring clock, such as the tail
+    # pointer, can set the logic delay too, so their D drivers count
+    # after the ring bits.
     set buffer [net_driver $instances $cells $clock]
     set clock_loads [net_loads $instances $cells $clock]
-    set drivers [dict create]
+    set nets {}
     for {set bit 0} {$bit < 32} {incr bit} {
-        set driver [net_driver $instances $cells units_next_$bit]
+        lappend nets units_next_$bit
+    }
+    foreach instance $instances {
+        lassign $instance name cell pins
+        if {$cell eq $flop && [dict get $pins CLK] eq $clock && [dict get $pins D] ni $nets} {
+            lappend nets [dict get $pins D]
+        }
+    }
+    set drivers [dict create]
+    foreach net $nets {
+        set driver [net_driver $instances $cells $net]
         set cell [lindex $driver 0]
         if {![dict exists $drivers $cell]} {
-            dict set drivers $cell [dict create bit $bit output [lindex $driver 1] \
-                loads [net_loads $instances $cells units_next_$bit]]
+            dict set drivers $cell [dict create net $net output [lindex $driver 1] \
+                loads [net_loads $instances $cells $net]]
         }
     }
     return [dict create owner $owner flop $flop clock $clock buffer $buffer \
@@ -348,8 +361,8 @@ proc setup::pwl {points} {
 # Jig deck with one flip-flop under test in every ring clock load
 # The clock comes through the ring's buffer into every load that the ring
 # clock carries. Each load of the ring's own cell is a flip-flop under
-# test whose D comes from the driver cell of a ring bit, loaded as that
-# bit is. plan gives each such slot a list of driver cell, data edge and
+# test whose D comes from the driver cell of a register on the ring clock,
+# loaded as that register's D net is. plan gives each such slot a list of driver cell, data edge and
 # data time, or an empty list for a slot whose D is held low.
 proc setup::jig_deck {subckts cells ring plan header netlist data_file} {
     variable jig

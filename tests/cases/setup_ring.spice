@@ -1,8 +1,8 @@
 * Ring test netlist: kit cells by their ports, a ring of 32 bits
 * Bits 0 to 29 are driven by o21ai_0, bits 30 and 31 by a31oi_1, and the
 * D net of bit 30 also feeds a buffer. A pointer register on the ring
-* clock takes its D from ptr_d, and a flip-flop on another clock is no
-* clock load.
+* clock takes its D from ptr_d through a buffer, and a flip-flop on
+* another clock is no clock load.
 
 .subckt sky130_fd_sc_hd__dfrtp_1 CLK D RESET_B VGND VNB VPB VPWR Q
 .ends
@@ -86,7 +86,7 @@ Xnext31 units_31 units_30 up_fanout
 Xbit31 clkr_tree units_next_31 rst_n VSS VSS VDDC VDDC units_31 sky130_fd_sc_hd__dfrtp_1
 Xspy units_next_30 VSS VSS VDDC VDDC spy sky130_fd_sc_hd__buf_2
 Xpointer clkr_tree ptr_d rst_n VSS VSS VDDC VDDC ptr sky130_fd_sc_hd__dfrtp_1
-Xptrnext ptr units_0 up_fanout VSS VSS VDDC VDDC ptr_d sky130_fd_sc_hd__o21ai_0
+Xptrnext ptr VSS VSS VDDC VDDC ptr_d sky130_fd_sc_hd__buf_2
 Xdivider CLK clk_half_n rst_n VSS VSS VDDC VDDC clk_half sky130_fd_sc_hd__dfrtp_1
 Rwire units_0 units_0_far 10
 .ends dldo_logic
