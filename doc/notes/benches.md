@@ -1,0 +1,153 @@
+# Whole-circuit benches
+
+The steady, step and timing benches run the whole regulator of spice/dldo.spice with every block on transistors. The steady and step benches are plain decks with a measurement script as their post. The timing bench is a command bench, because its figure combines two simulations.
+
+Every whole-circuit deck keeps the 100 MHz pulse clock with its breakpoints, KLU and device bypass. The steady and step decks also set trtol 3 (see the notes on simulation time and on time steps). They save only the nodes that their scripts read.
+
+## Steady state and start-up
+
+benches/steady.sp runs slow mode for 20 us with a resistive load of 1.3 V / iload. VIN ramps from 0 to the corner's supply in 1 us (`tramp`). RST_N is released through 1 kOhm as VIN passes 1.0 V, at tramp times 1.0 / vdd, and then follows VIN. CLK is the pulse source scaled by the ramping supply, and SLOW is tied to VDDC through 1 kOhm, because both come from logic on that supply. There is no load kick.
+
+scripts/measure/steady.tcl reads steady.dat and prints these figures.
+
+| Figure | Meaning |
+|---|---|
+| settle_us | time from the reset release until VOUT, averaged over a trailing 1.2 us, stays within 80 mV of VREF, read from the start of the run |
+| period_clocks | the larger of the decisions' repeat distance and twice their longest run, over 5 to 20 us |
+| ripple_mv | peak-to-peak VOUT over 5 to 20 us |
+| error_mv | magnitude of the mean of VOUT minus VREF over 5 to 20 us |
+| ctrl_ua | mean VDDC current over 5 to 20 us |
+
+The release is the first rising crossing of RST_N through half its highest level. A trace that is still outside the band at its end fails, and so does one that settles less than 1.2 us before its end. The script also prints decisions, mode and repeat_clocks for the log.
+
+A shorter run ends before the reading window, so its post fails. To read a slice, pass a window that fits inside it and holds at least 20 decisions:
+
+```sh
+signoff sim CONFIG steady --corner tt --at tstop=4u
+tclsh scripts/measure/steady.tcl build/signoff/CONFIG.sim.steady/spec/steady/tt_tstop_4u/steady.dat --from 1.95e-6 --to 4e-6
+```
+
+## Load step
+
+benches/step.sp runs fast mode for 8 us with a 1 mA load and applies two steps to 3 mA, each with 10 ns edges. Each step is started by a trigger on UP, so that it lands at a set phase of the fast limit cycle.
+
+| Event | Time |
+|---|---|
+| RST_N released | 30 ns |
+| first trigger armed (`tarm1`) | 1.707 us |
+| first step | at the first UP rising edge after tarm1 |
+| load back to 1 mA (`tdrop`) | 4.2 us |
+| second trigger armed (`tarm2`) | 5.507 us |
+| second step | at the first UP falling edge after tarm2 |
+| end (`tstop`) | 8 us |
+
+An UP rising edge starts the up-run of an orbit and a falling edge starts its down-run, so the two steps land half an orbit apart. Each trigger is a sky130_fd_sc_hd__dfrtn_1 on its own bench supply, held in reset until its arming time, with D tied high. The first is clocked from UP through an inv_1, the second from UP itself. UP reaches them through a controlled source, so the triggers add no load to it. The arming times sit 7 ns into a clock period, away from every UP edge, so no trigger sees its reset released at its clock edge. Each trigger output is shaped into a 10 ns linear edge by an XSPICE slew limiter, which sets the load current.
+
+The load is a current sink that needs 0.2 V and falls linearly below that. With an ideal sink, VOUT started at -6.2 V while every unit was off, and the loop spent the first 0.8 us climbing out of it.
+
+Each step holds 3 mA for at least 2.3 us (2.43 and 2.46 us at tt), so a recovery of 2 us can still be judged. The second step comes 1.3 us after the load drops, which leaves about 0.3 us for that recovery ahead of its 1 us pre-step window.
+
+scripts/measure/step.tcl finds each rising load step at the middle of its edge and prints droop_mv and recovery_us once for each step, then steps.
+
+| Figure | Meaning |
+|---|---|
+| droop_mv | mean VOUT over the 1 us before the step, minus the lowest VOUT before the load changes again |
+| recovery_us | time from the step until VOUT, averaged over one limit-cycle period after each instant, stays within 30 mV of the mean of the last microsecond before the next load change (or the end of the run) |
+
+The mean over one period is followed up to the next load change. The period is read from the decisions in that last microsecond. A sequence that repeats exactly gives its repeat distance. The fast orbit can wander between neighbouring modes, so that its decisions never repeat exactly within a microsecond, and such a sequence gives the mean spacing of its up-runs, counted over whole orbits. The script fails when a step comes less than 1 us after the start of the data or after the load last fell, when the load holds for less than 1 us, and when the load moves by less than a tenth of its value (solver noise on a constant load).
+
+## Loop timing
+
+The timing bench prints tc_ns, tdc_ns, tdl_ns, tsu_ns and tc_margin, which is tc over tdc + tdl + tsu, for `slow` 0 and 1. Benches share no results, so one command bench, scripts/measure/timing.tcl, runs both simulations in its run folder. It writes each deck with `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, runs ngspice with the sign-off start-up settings, and exits non-zero when ngspice fails, reports an error or writes no data.
+
+A deck that ran the jig beside the circuit was not chosen. The jig's search needs many short runs, and in one deck each of them would simulate the whole circuit again.
+
+### Whole circuit
+
+benches/timing.sp holds VOUT 5 mV above or below VREF through 1 Ohm, swapped at every falling loop clock edge, and runs 0.45 us in fast mode or 1.05 us in slow mode with a 100 ps step limit. The script adds the corner, the netlists and the probes. It saves CLKC, CLKR, UP, the ring clock and every D pin of a flip-flop on the ring clock, which it finds in the netlist. tc is the smallest CLKC to CLKR delay, tdc the largest CLKC to UP delay, and tdl the largest delay from UP to the last register D change before the ring clock edge.
+
+### Setup time
+
+tsu is found by simulating the ring's own flip-flop at the corner. The script reads from the netlist the ring flip-flop (the cell whose D pin is on units_next_0 to units_next_31), the buffer that drives the ring clock, every load on that clock, and the cell that drives each register's D on that clock with the loads on that net. The ring bits come first, then the other registers of the same cell on the ring clock, because the tail pointer's D can arrive last and set tdl. The cell is not named in the bench, so a change of the ring cell needs no edit. The kit's Liberty gives only the pin directions and the Boolean functions of those cells.
+
+The jig drives the ring's clock buffer from a 200 ps ramp into every load that the ring clock carries. Each of those loads that is a ring flip-flop is a flip-flop under test. Its D comes from a copy of one of the driver cells, switched through its first sensitized input from a 200 ps ramp and loaded as the register's D net is. The first clock edge loads the old value and the second, at 5 ns, the new one. The jig steps at most 2 ps. Rerun with a step limit of 1 ps and of 0.5 ps, the last jig run at ss_hot moved the D-to-clock offsets by at most 0.4 ps and the clock-to-Q by at most 0.9 ps. The whole-circuit deck keeps its 100 ps step limit.
+
+The setup time is the smallest offset from D at its pin to the clock at its pin, both at half the supply, at which the flip-flop takes the new value with a clock-to-Q at most 10% above its clock-to-Q at an offset of about 2.5 ns. It is searched for each driver cell and for both D edges, and tsu is the largest. Each jig run gives every case a share of the 37 flip-flops, placed evenly inside its interval. With the five driver cells of the current controller and two edges, each case has three flip-flops, every run shrinks its interval four times, and seven runs bring every interval below 1 ps. The first failure counted from the early side ends an interval.
+
+## Configuration
+
+```toml
+[[bench]]
+name = "steady"
+deck = "benches/steady.sp"
+post = "tclsh scripts/measure/steady.tcl"
+minutes = 75
+
+[[bench]]
+name = "step"
+deck = "benches/step.sp"
+post = "tclsh scripts/measure/step.tcl"
+minutes = 75
+
+[[bench]]
+name = "timing"
+command = "tclsh scripts/measure/timing.tcl"
+cell = ["comparator", "pulsegen", "pass_array", "out_cap", "dldo_logic"]
+minutes = 30
+```
+
+## Results
+
+Every figure below comes from the schematic netlists, through `signoff sim` with a scratch configuration that holds the entries above, one ngspice thread a run, with between one and four other ngspice runs on the machine.
+
+### Loop timing
+
+`signoff sim -j 1 CONFIG timing --corner CORNER --at slow=S`:
+
+| Corner | slow | tc (ns) | tdc (ns) | tdl (ns) | tsu (ns) | tc_margin | Wall time |
+|---|---|---|---|---|---|---|---|
+| ss_hot | 0 | 2.706 | 0.613 | 0.917 | 0.138 | 1.623 | 7.8 min |
+| ss_hot | 1 | 2.746 | 0.604 | 0.884 | 0.138 | 1.690 | 9.3 min |
+| ss_cold | 0 | 3.261 | 0.602 | 0.986 | 0.143 | 1.883 | 7.2 min |
+| ss_cold | 1 | 3.290 | 0.601 | 0.996 | 0.143 | 1.891 | 9.0 min |
+
+The jig takes about 4.5 minutes of each run, seven jig runs of about 35 s. tsu is set by the falling D from the a31oi_1 at both corners. The rising D needs 0.08 to 0.10 ns and the falling D 0.11 to 0.14 ns, from all five driver cells. The last D change before the ring clock came from the tail pointer's bit 2 (column d34) at both corners and speeds.
+
+The earlier bench read tsu from the kit's Liberty table for ss_100C_1v60 at the measured slews. On the same circuit at ss_hot (`signoff sim -j 2 CONFIG timing --corner ss_hot --at slow=0,1` with the earlier deck and script) it gave 0.286 ns in fast mode and 0.287 ns in slow mode, and tc_margin 1.490 and 1.547. The simulated setup time at 125 C and 1.62 V is half of that table's value, so the margin rises by about 0.13.
+
+### Load step
+
+`signoff sim CONFIG step --corner tt` with `minutes = 150` took 95.5 minutes, with four other whole-circuit runs on the machine. The same deck had been stopped by a 75 minute time-out in an earlier run, and a 3 us slice took 25 minutes with one other run beside it.
+
+| Step | Time (us) | Phase | droop_mv | recovery_us | Limit cycle in the last microsecond |
+|---|---|---|---|---|---|
+| 1 | 1.767 | UP rising | 163.8 | 0.040 | 22 clocks, repeating |
+| 2 | 5.537 | UP falling | 110.3 | 0.016 | 22 clocks, repeating |
+
+VOUT settles by about 0.7 us, and the 1 mA orbit before each step has a mean up-run spacing of about eight clocks. A step on an UP rising edge lands near the bottom of the orbit and droops more than one on a falling edge, by 54 mV here. The load drop at 4.2 us overshoots to 1.457 V and settles within about 0.25 us, well before the second step's pre-step window.
+
+The recovery figures are short because the mean over one 22-clock period (220 ns) after the step holds both the droop and the overshoot that follows it, which nearly cancel. Read over 50 ns instead, the same trace recovers in 0.162 and 0.178 us.
+
+### Start-up
+
+`signoff sim -j 1 CONFIG steady --corner tt --at tstop=4u` took 12.3 minutes. Its post fails, as expected, because the run ends before the reading window, and steady.tcl read the slice with `--from 1.95e-6 --to 4e-6`.
+
+| Time | Event |
+|---|---|
+| 0 to 1 us | VIN ramps from 0 to 1.8 V |
+| 0.557 us | RST_N released, VIN at 1.0 V |
+| about 0.75 us | VOUT starts to rise |
+| about 1.3 us | VOUT first reaches 1.3 V |
+| from 1.5 us | mode 2 orbit, VOUT between 1.25 and 1.375 V |
+
+settle_us is 1.70 us. Over 1.95 to 4 us the decisions repeat every 4 clocks (mode 2), the ripple is 125 mV, the error 14.4 mV and ctrl_ua 24.4 uA. These agree with the first cut's 20 us run at tt (125 mV, 15 mV, 24 uA). The settling time includes the 1.2 us trailing window, which lags VOUT.
+
+## Problems met
+
+The first step deck loaded VOUT with an ideal 1 mA current sink. While reset held every unit off, the sink pulled VOUT to -6.2 V at the operating point, and the loop needed until about 0.8 us to bring it back. The sink now needs 0.2 V and falls linearly below that, and VOUT settles by about 0.7 us.
+
+In fast mode at tt the orbit wanders between neighbouring modes (runs of one to five equal decisions), so the decisions in the last microsecond before a load change never repeat exactly and the step script failed on the repeat distance. The script now takes the mean spacing of the up-runs for such a sequence, 5.1 clocks at 3 mA in a 3 us slice at tt.
+
+In a slice with no step, the slew limiters left a few nA of solver noise on the load current, and the script read its crossings as steps. A load that moves by less than a tenth of its value now counts as no step.
+
+With the controller's clock gate on CLKC, the comparator's delay at ss_hot grew from 0.560 to 0.609 ns, over its own 0.6 ns row (see the comparator note). The whole-circuit timing bench had already read 0.613 ns.
