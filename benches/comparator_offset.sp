@@ -16,7 +16,7 @@ vdig vdig 0 {vdd}
 vclk clksrc 0 pulse(0 {vdd} 2n 200p 200p 4.8n 10n)
 rclk clksrc clk 50
 vgate gate 0 pulse({vdd} {tper > 15n ? 0 : vdd} 3n 100p 100p {max(tper-10.2n, 100p)} {tper})
-xgate clk gate 0 0 vdig vdig clkc sky130_fd_sc_hd__dlclkp_2
+xgate clk gate 0 0 vdig vdig clkc sky130_fd_sc_hd__dlclkp_4
 
 * Load CLKC as in the regulator
 xpulsegen vdig 0 clkc clkr pulsegen

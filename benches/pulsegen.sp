@@ -16,7 +16,7 @@ Vgate gate 0 pwl(0 0 11n 0 11.1n {vdd} 21n {vdd} 21.1n 0
 + 211n 0 211.1n {vdd} 221n {vdd} 221.1n 0
 + 311n 0 311.1n {vdd} 321n {vdd} 321.1n 0
 + 411n 0 411.1n {vdd})
-Xgate clk gate 0 0 vdig vdig clkc sky130_fd_sc_hd__dlclkp_2
+Xgate clk gate 0 0 vdig vdig clkc sky130_fd_sc_hd__dlclkp_4
 
 * comparator and wire on CLKC, as in the regulator
 Vref inp 0 1.3

@@ -4,10 +4,14 @@
 .param iload=1m
 .param rload={1.3/iload}
 .param tramp=1u
-.param trelease={tramp*1.0/vdd}
+.param vpeak={vdd}
+.param tfall=4u
+.param trelease={tramp*1.0/vpeak}
 
 * Supply ramp from 0 and reference
-VIN vin_src 0 pwl(0 0 {tramp} {vdd})
+* With vpeak above vdd the supply overshoots and settles back to vdd from
+* tfall, so the range code approaches vdd from above, as on a falling supply.
+VIN vin_src 0 pwl(0 0 {tramp} {vpeak} {tfall} {vpeak} {tfall+tramp} {vdd})
 Rvin vin_src vin 0.2
 Vmeas vin vddc 0
 VREF vref_src 0 1.3
@@ -22,7 +26,7 @@ Rclk clk_src clk 50
 Rslow vddc slow 1k
 
 * Reset released as VIN passes 1.0 V, then follows VIN
-VRST rst_src 0 pwl(0 0 {trelease} 0 {trelease+1n} {vdd*(trelease+1n)/tramp} {tramp} {vdd})
+VRST rst_src 0 pwl(0 0 {trelease} 0 {trelease+1n} {vpeak*(trelease+1n)/tramp} {tramp} {vpeak} {tfall} {vpeak} {tfall+tramp} {vdd})
 Rrst rst_src rst_n 1k
 
 * Regulator and resistive load

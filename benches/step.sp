@@ -2,9 +2,9 @@
 
 .include spice/dldo.spice
 .param tarm1=1.707u
-.param tdrop=4.2u
-.param tarm2=5.507u
-.param tstop=8u
+.param tdrop=3.2u
+.param tarm2=4.407u
+.param tstop=5.9u
 
 * Supplies and reference
 VIN vin_src 0 {vdd}

@@ -63,7 +63,7 @@ module dldo_logic (
     assign loop_window = clk_half & ~twist[2] & ~twist[0];
     assign loop_enable = running & (~slow_sync | loop_window);
 
-    sky130_fd_sc_hd__dlclkp_2 loop_gate (.CLK(CLK), .GATE(loop_enable), .GCLK(CLKC));
+    sky130_fd_sc_hd__dlclkp_4 loop_gate (.CLK(CLK), .GATE(loop_enable), .GCLK(CLKC));
 
     // Range comparator clock, one CLK pulse in twenty
     // It fires in state 111 of every other slow period, 60 ns after the

@@ -52,7 +52,7 @@ In both NANDs the transistor gated by `set_n` or `reset_n` is the one at VSS. It
 
 ## Testbenches
 
-Every deck drives CLKC as the controller does, from a sky130_fd_sc_hd__dlclkp_2 clock gate on a 100 MHz CLK that comes through 50 Ohm from a pulse with 200 ps edges. The gate's GATE input comes from a bench source, which is high throughout at `tper=10n` and passes one CLK pulse in ten at `tper=100n`, so CLKC carries the same 5 ns pulse at both speeds. GATE moves 1 ns after a CLK rising edge, while the gate's latch is shut. CLKC is loaded as in the regulator, with the pulse generator (its CLKR driving a clkbuf_8 and 10 fF) and 15 fF of wire. UP and UPB are loaded as in the port table. The kit cells and the pulse generator have their own supply, so VDDC carries only the comparator's current. INP is a 1.3 V source behind 1 kOhm. INN is driven through 50 Ohm into 10 pF, which stands in for the stiff VOUT node and settles within 0.5 ns.
+Every deck drives CLKC as the controller does, from a sky130_fd_sc_hd__dlclkp_4 clock gate on a 100 MHz CLK that comes through 50 Ohm from a pulse with 200 ps edges. The gate's GATE input comes from a bench source, which is high throughout at `tper=10n` and passes one CLK pulse in ten at `tper=100n`, so CLKC carries the same 5 ns pulse at both speeds. GATE moves 1 ns after a CLK rising edge, while the gate's latch is shut. CLKC is loaded as in the regulator, with the pulse generator (its CLKR driving a clkbuf_8 and 10 fF) and 15 fF of wire. UP and UPB are loaded as in the port table. The kit cells and the pulse generator have their own supply, so VDDC carries only the comparator's current. INP is a 1.3 V source behind 1 kOhm. INN is driven through 50 Ohm into 10 pF, which stands in for the stiff VOUT node and settles within 0.5 ns.
 
 | Deck | What it does | Figures |
 |---|---|---|
@@ -95,8 +95,11 @@ Every figure in this section comes from the schematic netlist, through `signoff 
 | tt | dlclkp_2 | 141 | 0.390 | 0.400 | 0.400 | 2.71 | 3.9 | -0.62 |
 | ss_hot | or2_2 | 66 | 0.532 | 0.560 | 0.560 | 2.69 | 3.3 | 0.01 |
 | ss_hot | dlclkp_2 | 187 | 0.583 | 0.609 | 0.609 | 2.69 | 3.3 | -0.10 |
+| ss_hot | dlclkp_4 | | 0.550 | 0.575 | 0.575 | | 3.3 | |
 
 The CLKC rise time was measured at the fifth clock edge of the delay deck. The clock gate drives the full CLKC load with an edge about three times slower, and the comparator resolves 30 to 50 ps later, so tdc at ss_hot is now 0.609 ns against its target of 0.6 ns. The whole-circuit timing bench reads 0.613 ns (`signoff sim CONFIG timing --corner ss_hot --at slow=0`, schematic), so the block bench now agrees with the circuit. The current, the kickback and the offset without mismatch barely move.
+
+The 0.609 ns missed the own comparator_delay row, so the controller now gates CLKC with a dlclkp_4, which costs four transistors. The delay deck with that gate reads 0.575 ns at ss_hot (`signoff sim` on a copy of the delay deck with the dlclkp_4, schematic), and the block benches now use it. The dlclkp_2 rows above are kept as the record of the miss.
 
 The offset over 30 mismatch samples was run once at each corner with `signoff sim -j 1 CONFIG comparator_offset --corner CORNER --samples 30` and a row with `samples = 30` and `statistic = "3sigma"`.
 

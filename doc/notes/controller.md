@@ -37,7 +37,7 @@ CLK is divided by 2 in clk_half, the only register on CLK, and then by 5 in a th
 | 140 ns | clk_slow rises, slow_half falls, the range filter takes VHI and TAP_N moves |
 | 270 ns | next CLKV, 130 ns after the tap moved |
 
-In fast mode CLKC passes every CLK pulse and CLKV keeps its 200 ns pattern. Each clock comes from its own kit clock gate on CLK, dlclkp_2 for CLKC and dlclkp_1 for CLKV. A gate latches its enable while CLK is low, and every input of both enables changes just after a CLK rising edge, so neither clock carries a runt pulse, also when SLOW changes. Both clocks therefore give the comparators a whole 5 ns CLK pulse, and CLKV never shares a CLK cycle with a slow-mode CLKC.
+In fast mode CLKC passes every CLK pulse and CLKV keeps its 200 ns pattern. Each clock comes from its own kit clock gate on CLK, dlclkp_4 for CLKC and dlclkp_1 for CLKV. A gate latches its enable while CLK is low, and every input of both enables changes just after a CLK rising edge, so neither clock carries a runt pulse, also when SLOW changes. Both clocks therefore give the comparators a whole 5 ns CLK pulse, and CLKV never shares a CLK cycle with a slow-mode CLKC.
 
 RST_N clears clk_half, the twisted ring, slow_half and the latch `running` (a dlrtp_1) at once. `running` low resets the ring, the pointer and the range filter, and holds CLKC off, TAP_N high and GAUX high. After RST_N rises, the latch opens on the first clk_slow edge, two to three CLK periods later. Its input settled long before, so it cannot go metastable, and `running` rises just after a CLK edge. CLKV stays off until slow_half rises on that same edge.
 
@@ -92,7 +92,7 @@ The converted netlist holds 2,590 transistors against the own logic_transistors 
 |---|---|---|
 | Ring | 1,600 | 32 dfrtp_1 (896) and each bit's inv_1, nand2, nand3 and a32oi (704) |
 | Pointer, decoder and empty detection | 310 | five registers (140), the 32-input OR (80), predecoder and inverters, the tail[0] toggle |
-| Divider, clock gate and synchronisers | 204 | clk_half and the twisted ring (112), dlclkp_2, the reset latch, the SLOW sample, enable logic |
+| Divider, clock gate and synchronisers | 204 | clk_half and the twisted ring (112), dlclkp_4, the reset latch, the SLOW sample, enable logic |
 | Range logic | 442 | seven filter registers and slow_half (224), dlclkp_1, next state, tap decoder, RANGE_N buffers |
 | Buffers | 34 | clkbuf_8 on CLKR, inv_4 on UP, the GAUX gate |
 | Total | 2,590 | of which 1,458 in registers, the latch and the two clock gates |

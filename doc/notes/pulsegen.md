@@ -14,7 +14,7 @@ Because the bias pfet sees the full supply on its gate, its current follows the 
 |---|---|---|
 | VDDC | supply | controller supply, 1.62 to 1.98 V |
 | VSS | ground | |
-| CLKC | input | loop clock from the controller's dlclkp_2 clock gate, also loads the comparator |
+| CLKC | input | loop clock from the controller's dlclkp_4 clock gate, also loads the comparator |
 | CLKR | output | register clock, drives a clkbuf_8 and about 15 fF of wire |
 
 ## Sizes
@@ -40,7 +40,7 @@ MRAMPCAP is only about a third of the capacitance on `ramp`. The rest is the det
 
 ## Testbench
 
-benches/pulsegen.sp drives CLKC as the controller does, from a sky130_fd_sc_hd__dlclkp_2 clock gate on a 100 MHz CLK that comes through 50 Ohm from a pulse with 200 ps edges. A bench source on GATE passes the CLK pulses at 20, 120, 220 and 320 ns and then every pulse from 420 ns, so the bench runs four slow cycles and then eight fast ones, each with the 5 ns pulse of the gate. GATE moves 1 ns after a CLK rising edge, while the gate's latch is shut. CLKC also carries the comparator and 15 fF of wire, as in the regulator, and CLKR drives a clkbuf_8 and 10 fF. The first slow cycle starts from the operating point and the first fast cycle follows a long low phase, so neither is measured.
+benches/pulsegen.sp drives CLKC as the controller does, from a sky130_fd_sc_hd__dlclkp_4 clock gate on a 100 MHz CLK that comes through 50 Ohm from a pulse with 200 ps edges. A bench source on GATE passes the CLK pulses at 20, 120, 220 and 320 ns and then every pulse from 420 ns, so the bench runs four slow cycles and then eight fast ones, each with the 5 ns pulse of the gate. GATE moves 1 ns after a CLK rising edge, while the gate's latch is shut. CLKC also carries the comparator and 15 fF of wire, as in the regulator, and CLKR drives a clkbuf_8 and 10 fF. The first slow cycle starts from the operating point and the first fast cycle follows a long low phase, so neither is measured.
 
 | Figure | Meaning |
 |---|---|
