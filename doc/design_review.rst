@@ -5,9 +5,11 @@ The plan was reviewed against the specification before any circuit was
 drawn, and again by reading the cases that a second review raised. Each
 row below is a failing case that the review could show, its severity, the
 fix that the design carries, and the run or test that covers it. Findings
-R1 to R9 come from the first review, C1 to C3 from the second, and A1
-from the review of the clock-gate change. A row
-that says "not covered yet" is open and stands in signoff/pending.
+R1 to R9 come from the first review, C1 to C3 from the second, A1 to A5
+from the review of the clock-gate change, and D1 to D10 from the review
+of the plan after the first cut, with K1 and K2 found while the changes
+were built. A row that says "not covered yet" is open and stands in
+signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -24,27 +26,27 @@ that says "not covered yet" is open and stands in signoff/pending.
      - blocker
      - One register on CLK (divide by 2, then by 5), saved nodes only,
        explicit bench time-outs, KLU and device bypass in every whole
-       circuit deck. Still open: the timed slice projects a 20 us run far
-       above the 20 minute ceiling, because the breakpoints of the
-       100 MHz bench clock set about four time points a nanosecond and the
-       2,503-transistor controller is evaluated at each of them.
+       circuit deck. A 20 us run still takes about an hour, because the
+       breakpoints of the 100 MHz bench clock set several time points a
+       nanosecond and the controller is evaluated at each of them, so the
+       lock was changed (D1).
      - Timed slice and whole-run wall times in doc/notes/cpu_time.md.
-       Open in signoff/pending.
    * - R2
      - A fixed unit spreads 2.7 times in current from ss_hot to ff_cold,
        so mode-2 ripple at ff_cold exceeds 150 mV.
      - blocker
-     - Auxiliary half unit now. The supply-compensated unit is reviewed
-       and built with the corners.
-     - Own rows unit_current_low and unit_current_high. The ff_cold ripple
-       and unit-current rows are open in signoff/pending.
+     - Supply-compensated units in five ranges (D4).
+     - Own rows unit_current_low and unit_current_high at every corner,
+       locked ripple row at every corner.
    * - R3
      - Mode 3 can be sustained at tt and ff_cold at 1 mA, and two samples
        started from reset can miss it.
      - major
-     - Auxiliary half unit on GAUX, switched from the SR latch. The steady
-       bench removes the load for 300 ns at 3 us, before its window.
-     - Locked lco_period row at every corner.
+     - Auxiliary unit on GAUX, switched from the SR latch, sized at 2.6
+       units by the orbit calculation (D10). The steady bench has no load
+       kick any more (D1), and the calculation starts every load point from
+       96 states.
+     - Locked lco_period row at every corner, doc/notes/loop_orbits.md.
    * - R4
      - With all 32 units on (or none) the maj3 ring has no boundary and
        locks.
@@ -67,7 +69,7 @@ that says "not covered yet" is open and stands in signoff/pending.
      - settle_us read on raw VOUT never settles for the ripple.
      - major
      - Trailing 1.2 us average, and a trace that never settles fails.
-     - tests/powerup.test.tcl (known settling trace, never-settling
+     - tests/steady.test.tcl (known settling trace, never-settling
        trace). Locked startup row.
    * - R7
      - The droop of one fixed step depends on its phase in the fast limit
@@ -109,9 +111,10 @@ that says "not covered yet" is open and stands in signoff/pending.
      - At 1.98 V with the high capacitor, a half-size auxiliary unit still
        allows mode 3.
      - major
-     - Not fixed yet. The auxiliary unit is sized in the loop model at
-       1.98 V with the high capacitor, which comes with the model.
-     - Listed in signoff/pending with the crossing run.
+     - The auxiliary unit at 2.6 units (D10) holds mode 1 in the orbit
+       calculation. The transistors are run at that crossing.
+     - Steady run at ff, 1.98 V, -40 C with high res and cap in
+       doc/results/crossings.md.
    * - A1
      - The slow loop clock, made by a second clock gate and an OR gate from
        the divider, rose 1.2 ns after the CLK edge, where the simulator's
@@ -153,3 +156,108 @@ that says "not covered yet" is open and stands in signoff/pending.
      - minor
      - A buf_4 drives the ring and pointer resets and the auxiliary gate.
      - OpenROAD flow (not built yet).
+   * - D1
+     - The first lock asked for 32 whole-circuit runs of about an hour,
+       far past CI's 120 minutes.
+     - blocker
+     - CI holds one wave of long runs: four 20 us steady runs at 1 mA, one a
+       corner, and four step runs. Start-up is read from the steady run.
+       The regulation row over 0.2 to 5 mA with mismatch is run by
+       ``make sweep`` outside CI.
+     - CI's wall time in the README and doc/notes/cpu_time.md.
+       doc/results/sweep.md from the sweep at tt.
+   * - D2
+     - Cheaper simulator settings resolved the StrongARM wrongly or let the
+       divider miscount.
+     - blocker
+     - Every whole-circuit deck keeps the pulse clock's breakpoints,
+       trtol 3, KLU and bypass.
+     - The comparison of decision sequences against a 20 ps step limit over
+       a 2.5 us slice in doc/notes/cpu_time.md.
+   * - D3
+     - The controller budget does not hold, and two waves of long runs
+       overrun CI.
+     - blocker
+     - One wave of long runs. The controller was rebuilt as lean as its
+       function allows (doc/notes/controller.md) and still counts 2,594
+       transistors against 2,000, with a floor near 2,460 from the kit's
+       registers. Long bench time-outs set from the timed slice.
+     - Own logic_transistors row, open in signoff/pending. The timed slice
+       in doc/notes/cpu_time.md.
+   * - D4
+     - Two or three supply ranges cannot hold the unit current between
+       0.165 and 0.30 mA.
+     - major
+     - Five ranges (four thresholds with 10 mV of hysteresis), each unit
+       with four range legs behind their own series pfets, and one range
+       comparator stepped over eight divider taps
+       (doc/notes/supply_compensation.md).
+     - unit_current bench over every code and the full width of its range,
+       20 mV offset included, own rows unit_current_low and
+       unit_current_high at every corner.
+   * - D5
+     - Fixed supply points in a sweep miss the unit-current peaks.
+     - major
+     - Own steady rows of the release sweep at the peak below the top
+       rising threshold (ff_cold, 1.86 V) and at the trough above the top
+       falling threshold (ss_hot, 5 mA, 1.86 V reached from 1.98 V). The
+       overall peak lies at 1.98 V, which CI's ff_cold run covers.
+     - sweep/dldo_sweep.toml, not run at ff_cold and ss_hot yet (listed).
+   * - D6
+     - Two step instants at a fixed spacing sample the droop at random
+       phases.
+     - major
+     - Each step is started by a bench-side trigger on UP, the first on a
+       rising and the second on a falling edge, half an orbit apart.
+       The model's phase sweep comes with the model.
+     - Locked droop and recovery rows at every corner,
+       tests/step.test.tcl.
+   * - D7
+     - A 65 mV nominal row and a 15 mV offset leave nothing for the
+       estimate of a 30-sample sigma.
+     - minor
+     - Own nominal_error row of 60 mV at every corner. The offset bench ran
+       at all four corners, and CI samples it at ff_cold, where it reaches
+       furthest from zero.
+     - doc/notes/comparator.md, doc/results/crossings.md, own
+       comparator_offset row.
+   * - D8
+     - The flip-flop setup came from a Liberty table at the wrong
+       temperature and supply.
+     - major
+     - The timing bench finds tsu by simulating the ring's own flip-flop,
+       with its clock buffer and D drivers, over the data-to-clock offset.
+     - Locked tc_margin row, own tc_margin_cold row, tests/setup.test.tcl.
+   * - D9
+     - The block benches clocked the comparator from the wrong driver.
+     - minor
+     - Every comparator and pulse generator bench drives CLKC from the
+       controller's clock gate cell.
+     - comparator_delay and pulsegen rows beside the timing bench.
+   * - D10
+     - Six-clock orbits held at ss_hot and ff_cold with the half-strength
+       auxiliary unit.
+     - major
+     - A discrete-time calculation of the loop sized the auxiliary unit at
+       2.6 units (doc/notes/loop_orbits.md). It cancels the plant's memory,
+       so a mode-1 orbit holds at every load, at the cost of a ripple of
+       about one unit step.
+     - Locked lco_period row at every corner, loop_orbits tests, the orbit
+       table in doc/notes/loop_orbits.md.
+   * - K1
+     - The range comparator pulls about 15 fC from its tap at each
+       decision, so a tap fed from the divider trips far from its design
+       VIN.
+     - major
+     - 150 fF on TAP and taps placed where the comparator trips at tt
+       (doc/notes/range_kickback.md). The tap then needs about 180 ns to
+       settle below 1 mV at ss_hot, and the controller leaves 130 ns.
+     - Own range_trip row at every corner. The tap settling under the
+       controller's timing is not judged yet (listed).
+   * - K2
+     - Clocked from the controller's dlclkp_2, the comparator took 0.609 ns
+       at ss_hot against 0.6 ns.
+     - minor
+     - CLKC comes from a dlclkp_4.
+     - Own comparator_delay row.
+
