@@ -57,14 +57,14 @@ slice: netlist
 # release sweep with mismatch, every corner or CORNER=name
 # The page is written before the status is returned, so misses are recorded too.
 sweep: netlist
-	status=0; signoff sim sweep/dldo_sweep.toml steady $(if $(filter command line,$(origin CORNER)),--corner $(CORNER)) \
+	status=0; signoff sim sweep/dldo_sweep.toml steady $(if $(JOBS),-j $(JOBS)) $(if $(filter command line,$(origin CORNER)),--corner $(CORNER)) \
 		--out build/signoff/sweep || status=$$?; \
 	tclsh scripts/results.tcl "Release sweep" "make sweep$(if $(filter command line,$(origin CORNER)), CORNER=$(CORNER))" \
 		build/signoff/sweep/spec doc/results/sweep.md && exit $$status
 
 # shortest bench of every block at the crossings
 crossings: netlist
-	status=0; signoff sim crossings/dldo_crossings.toml $(CROSSING_BENCHES) --out build/signoff/crossings || status=$$?; \
+	status=0; signoff sim crossings/dldo_crossings.toml $(CROSSING_BENCHES) $(if $(JOBS),-j $(JOBS)) --out build/signoff/crossings || status=$$?; \
 	tclsh scripts/results.tcl "Crossings" "make crossings" build/signoff/crossings/spec doc/results/crossings.md && exit $$status
 
 # loop orbit table of the slow mode
