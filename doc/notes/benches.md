@@ -29,23 +29,23 @@ tclsh scripts/measure/steady.tcl build/signoff/CONFIG.sim.steady/spec/steady/tt_
 
 ## Load step
 
-benches/step.sp runs fast mode for 8 us with a 1 mA load and applies two steps to 3 mA, each with 10 ns edges. Each step is started by a trigger on UP, so that it lands at a set phase of the fast limit cycle.
+benches/step.sp runs fast mode for 5.9 us with a 1 mA load and applies two steps to 3 mA, each with 10 ns edges. Each step is started by a trigger on UP, so that it lands at a set phase of the fast limit cycle.
 
 | Event | Time |
 |---|---|
 | RST_N released | 30 ns |
 | first trigger armed (`tarm1`) | 1.707 us |
 | first step | at the first UP rising edge after tarm1 |
-| load back to 1 mA (`tdrop`) | 4.2 us |
-| second trigger armed (`tarm2`) | 5.507 us |
+| load back to 1 mA (`tdrop`) | 3.2 us |
+| second trigger armed (`tarm2`) | 4.407 us |
 | second step | at the first UP falling edge after tarm2 |
-| end (`tstop`) | 8 us |
+| end (`tstop`) | 5.9 us |
 
 An UP rising edge starts the up-run of an orbit and a falling edge starts its down-run, so the two steps land half an orbit apart. Each trigger is a sky130_fd_sc_hd__dfrtn_1 on its own bench supply, held in reset until its arming time, with D tied high. The first is clocked from UP through an inv_1, the second from UP itself. UP reaches them through a controlled source, so the triggers add no load to it. The arming times sit 7 ns into a clock period, away from every UP edge, so no trigger sees its reset released at its clock edge. Each trigger output is shaped into a 10 ns linear edge by an XSPICE slew limiter, which sets the load current.
 
 The load is a current sink that needs 0.2 V and falls linearly below that. With an ideal sink, VOUT started at -6.2 V while every unit was off, and the loop spent the first 0.8 us climbing out of it.
 
-Each step holds 3 mA for at least 2.3 us (2.43 and 2.46 us at tt), so a recovery of 2 us can still be judged. The second step comes 1.3 us after the load drops, which leaves about 0.3 us for that recovery ahead of its 1 us pre-step window.
+Each step holds 3 mA for about 1.45 us, so a recovery of up to about 0.45 us can be judged ahead of the last microsecond, and a longer one makes the script fail rather than pass. The 8 us deck, which held each step for 2.3 us so that a recovery of 2 us could be judged, took 95.5 minutes at tt (below), beyond the 75 minutes that a CI bench may take, and recovered in 0.04 us and 0.02 us (0.16 and 0.18 us over a 50 ns mean). The second step comes 1.2 us after the load drops, which leaves about 0.2 us for that recovery ahead of its 1 us pre-step window.
 
 scripts/measure/step.tcl finds each rising load step at the middle of its edge and prints droop_mv and recovery_us once for each step, then steps.
 
@@ -117,7 +117,7 @@ The earlier bench read tsu from the kit's Liberty table for ss_100C_1v60 at the 
 
 ### Load step
 
-`signoff sim CONFIG step --corner tt` with `minutes = 150` took 95.5 minutes, with four other whole-circuit runs on the machine. The same deck had been stopped by a 75 minute time-out in an earlier run, and a 3 us slice took 25 minutes with one other run beside it.
+The figures in this section come from the 8 us deck (tarm1 1.707 us, tdrop 4.2 us, tarm2 5.507 us). `signoff sim CONFIG step --corner tt` with `minutes = 150` took 95.5 minutes, with four other whole-circuit runs on the machine. The same deck had been stopped by a 75 minute time-out in an earlier run, and a 3 us slice took 25 minutes with one other run beside it.
 
 | Step | Time (us) | Phase | droop_mv | recovery_us | Limit cycle in the last microsecond |
 |---|---|---|---|---|---|
