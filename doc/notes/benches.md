@@ -76,25 +76,7 @@ The setup time is the smallest offset from D at its pin to the clock at its pin,
 
 ## Configuration
 
-```toml
-[[bench]]
-name = "steady"
-deck = "benches/steady.sp"
-post = "tclsh scripts/measure/steady.tcl"
-minutes = 75
-
-[[bench]]
-name = "step"
-deck = "benches/step.sp"
-post = "tclsh scripts/measure/step.tcl"
-minutes = 75
-
-[[bench]]
-name = "timing"
-command = "tclsh scripts/measure/timing.tcl"
-cell = ["comparator", "pulsegen", "pass_array", "out_cap", "dldo_logic"]
-minutes = 30
-```
+The entries of the three benches are in signoff/dldo.toml. The timing bench lists every cell of the regulator in its `cell` key, because it writes decks of the whole circuit.
 
 ## Results
 
