@@ -33,9 +33,12 @@ Rrst rst_src rst_n 1k
 Xdut vin vddc 0 vout vref clk slow rst_n dldo
 Rload vout 0 {rload}
 
-* Tighten the truncation error, because the default lets a single step
-* hold the StrongARM's regeneration and resolve it wrongly.
-.options klu bypass=1 trtol=3
+* trtol 5 rather than the default 7, because the default lets a single step
+* hold the StrongARM's regeneration and resolve it wrongly. vntol 1 mV and
+* abstol 1 nA let device bypass skip settled logic. A 2.5 us slice at tt
+* gave the decisions of a 20 ps step reference with these settings, in 0.71
+* of the time of trtol 3 alone (doc/notes/cpu_time.md).
+.options klu bypass=1 trtol=5 vntol=1e-3 abstol=1e-9
 .param tstop=20u
 .tran 2n {tstop}
 

@@ -1,10 +1,10 @@
 * Crold load step, fast mode
 
 .include spice/dldo.spice
-.param tarm1=1.707u
-.param tdrop=3.2u
-.param tarm2=4.407u
-.param tstop=5.9u
+.param tarm1=1.307u
+.param tdrop=2.52u
+.param tarm2=3.727u
+.param tstop=5.05u
 
 * Supplies and reference
 VIN vin_src 0 {vdd}
@@ -21,7 +21,10 @@ VRST rst_src 0 pwl(0 0 20n 0 30n {vdd})
 Rrst rst_src rst_n 1k
 
 * Regulator
+* VOUT starts at the reference, so that the loop settles within about
+* 0.3 us and the first step's 1 us pre-step window starts settled.
 Xdut vin vddc 0 vout vref clk slow rst_n dldo
+.ic v(vout)=1.3
 
 * Step triggers on UP, on their own supply
 * The first step follows the first UP rising edge after tarm1, the second
@@ -52,9 +55,12 @@ Aedge2 step2_in step2 edge
 * is off.
 Bload vout 0 I = (1m + 2m * (v(step1) + v(step2))) * min(v(vout), 0.2) / 0.2
 
-* Tighten the truncation error, because the default lets a single step
-* hold the StrongARM's regeneration and resolve it wrongly.
-.options klu bypass=1 trtol=3
+* trtol 5 rather than the default 7, because the default lets a single step
+* hold the StrongARM's regeneration and resolve it wrongly. vntol 1 mV and
+* abstol 1 nA let device bypass skip settled logic. A 2.5 us slice at tt
+* gave the decisions of a 20 ps step reference with these settings, in 0.71
+* of the time of trtol 3 alone (doc/notes/cpu_time.md).
+.options klu bypass=1 trtol=5 vntol=1e-3 abstol=1e-9
 .tran 2n {tstop}
 
 .control
