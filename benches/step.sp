@@ -1,10 +1,10 @@
 * Crold load step, fast mode
 
 .include spice/dldo.spice
-.param tarm1=1.307u
-.param tdrop=2.52u
-.param tarm2=3.727u
-.param tstop=5.05u
+.param tarm1=0.807u
+.param tdrop=1.72u
+.param tarm2=2.627u
+.param tstop=3.65u
 
 * Supplies and reference
 VIN vin_src 0 {vdd}
@@ -22,7 +22,7 @@ Rrst rst_src rst_n 1k
 
 * Regulator
 * VOUT starts at the reference, so that the loop settles within about
-* 0.3 us and the first step's 1 us pre-step window starts settled.
+* 0.15 us and the first step's 0.6 us pre-step window starts settled.
 Xdut vin vddc 0 vout vref clk slow rst_n dldo
 .ic v(vout)=1.3
 

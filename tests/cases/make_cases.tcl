@@ -138,9 +138,10 @@ proc random_bits {count} {
     return $bits
 }
 
-# Step traces, 20 MHz clkr and a four-clock ripple
+# Step traces, 40 MHz clkr and a four-clock ripple
 # The decisions read 1100 at rising clkr edges and 11110000 at falling
-# ones, whose cycle spans two ripple periods.
+# ones, whose cycle spans two ripple periods. The clock is fast enough for
+# the step script's 0.6 us windows to hold three falling-edge cycles.
 # Each step sets vout to drop by depth within 100 ns, stay 100 ns, and
 # ramp to 1.28 V by the given recovered time. Each dip is a time, a depth
 # and a width, with 1 ns edges.
@@ -150,17 +151,17 @@ proc step_trace {path stop steps {flat 0} {dips {}}} {
     set up [start 0.0]
     set rising {1 1 0 0}
     set falling {1 1 1 1 0 0 0 0}
-    set count [expr {int(round($stop / 50e-9))}]
+    set count [expr {int(round($stop / 25e-9))}]
     set up_level 0
     for {set clock 0} {$clock < $count} {incr clock} {
-        set base [expr {$clock * 50e-9}]
-        ramp clkr [expr {$base + 10e-9}] $high 0.2e-9
-        ramp clkr [expr {$base + 30e-9}] 0.0 0.2e-9
+        set base [expr {$clock * 25e-9}]
+        ramp clkr [expr {$base + 5e-9}] $high 0.2e-9
+        ramp clkr [expr {$base + 15e-9}] 0.0 0.2e-9
         if {$flat} {
             continue
         }
         set now [list [lindex $rising [expr {$clock % 4}]] [lindex $falling [expr {$clock % 8}]]]
-        foreach offset {0.0 20e-9} value $now {
+        foreach offset {0.0 10e-9} value $now {
             if {$value != $up_level} {
                 ramp up [expr {$base + $offset + 0.2e-9}] [expr {$value * $high}] 0.2e-9
                 set up_level $value
@@ -196,7 +197,7 @@ proc step_trace {path stop steps {flat 0} {dips {}}} {
     if {$flat} {
         set vout $level
     } else {
-        set vout [add [add $level $dip_signal] [triangle 0.0 0.010 200e-9 $stop]]
+        set vout [add [add $level $dip_signal] [triangle 0.0 0.010 100e-9 $stop]]
     }
     write_trace $path [list vout $vout iload $iload clkr $clkr up $up]
 }
@@ -303,10 +304,10 @@ proc main {folder} {
     }
     step_trace [file join $folder step_flat.dat] 4e-6 {1.2e-6 3.4e-6 0 0} 1
     step_trace [file join $folder step_slow.dat] 4e-6 {1.2e-6 3.4e-6 0.30 3.4e-6}
-    step_trace [file join $folder step_dip.dat] 4e-6 {1.2e-6 3.4e-6 0.10 2.0e-6} 0 {2.95e-6 0.2 0.1e-6}
+    step_trace [file join $folder step_dip.dat] 4e-6 {1.2e-6 3.4e-6 0.10 2.0e-6} 0 {2.55e-6 0.1 0.1e-6}
     step_trace [file join $folder step_close.dat] 6.4e-6 {
         1.2e-6 3.4e-6 0.10 2.4e-6
-        4.0e-6 6.2e-6 0.10 5.2e-6
+        3.7e-6 6.2e-6 0.10 5.2e-6
     }
 
     setup_trace [file join $folder setup_jig.dat]

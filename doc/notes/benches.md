@@ -2,7 +2,7 @@
 
 The steady, step and timing benches run the whole regulator of spice/dldo.spice with every block on transistors. The steady and step benches are plain decks with a measurement script as their post. The timing bench is a command bench, because its figure combines two simulations.
 
-Every whole-circuit deck keeps the 100 MHz pulse clock with its breakpoints, KLU and device bypass. The steady and step decks also set trtol 3 (see the notes on simulation time and on time steps). They save only the nodes that their scripts read.
+Every whole-circuit deck keeps the 100 MHz pulse clock with its breakpoints, KLU and device bypass. The steady and step decks also set trtol 5, vntol 1 mV and abstol 1 nA, which a 2.5 us slice showed to give the decisions of a 20 ps step reference (doc/notes/cpu_time.md). They save only the nodes that their scripts read.
 
 ## Steady state and start-up
 
@@ -29,32 +29,32 @@ tclsh scripts/measure/steady.tcl build/signoff/CONFIG.sim.steady/spec/steady/tt_
 
 ## Load step
 
-benches/step.sp runs fast mode for 5.9 us with a 1 mA load and applies two steps to 3 mA, each with 10 ns edges. Each step is started by a trigger on UP, so that it lands at a set phase of the fast limit cycle.
+benches/step.sp runs fast mode for 3.65 us with a 1 mA load and applies two steps to 3 mA, each with 10 ns edges. Each step is started by a trigger on UP, so that it lands at a set phase of the fast limit cycle. VOUT starts at 1.3 V (`.ic`), so the loop has only to turn on its first units after the reset release. In a 1.5 us slice at tt its 100 ns mean was within 3 mV of 1.3 V from 0.15 us on, well before the first step's 0.6 us pre-step window.
 
 | Event | Time |
 |---|---|
 | RST_N released | 30 ns |
-| first trigger armed (`tarm1`) | 1.707 us |
+| first trigger armed (`tarm1`) | 0.807 us |
 | first step | at the first UP rising edge after tarm1 |
-| load back to 1 mA (`tdrop`) | 3.2 us |
-| second trigger armed (`tarm2`) | 4.407 us |
+| load back to 1 mA (`tdrop`) | 1.72 us |
+| second trigger armed (`tarm2`) | 2.627 us |
 | second step | at the first UP falling edge after tarm2 |
-| end (`tstop`) | 5.9 us |
+| end (`tstop`) | 3.65 us |
 
 An UP rising edge starts the up-run of an orbit and a falling edge starts its down-run, so the two steps land half an orbit apart. Each trigger is a sky130_fd_sc_hd__dfrtn_1 on its own bench supply, held in reset until its arming time, with D tied high. The first is clocked from UP through an inv_1, the second from UP itself. UP reaches them through a controlled source, so the triggers add no load to it. The arming times sit 7 ns into a clock period, away from every UP edge, so no trigger sees its reset released at its clock edge. Each trigger output is shaped into a 10 ns linear edge by an XSPICE slew limiter, which sets the load current.
 
 The load is a current sink that needs 0.2 V and falls linearly below that. With an ideal sink, VOUT started at -6.2 V while every unit was off, and the loop spent the first 0.8 us climbing out of it.
 
-Each step holds 3 mA for about 1.45 us, so a recovery of up to about 0.45 us can be judged ahead of the last microsecond, and a longer one makes the script fail rather than pass. The 8 us deck, which held each step for 2.3 us so that a recovery of 2 us could be judged, took 95.5 minutes at tt (below), beyond the 75 minutes that a CI bench may take, and recovered in 0.04 us and 0.02 us (0.16 and 0.18 us over a 50 ns mean). The second step comes 1.2 us after the load drops, which leaves about 0.2 us for that recovery ahead of its 1 us pre-step window.
+Each step holds 3 mA for about 0.9 us, and the script reads the final level over the last 0.6 us, so a recovery of up to about 0.3 us can be judged. A recovery that has not settled by the start of that window makes the script fail rather than pass, so the bench cannot confirm a recovery between about 0.3 us and the specification's 2 us. The 8 us deck, which held each step for 2.3 us so that a recovery of 2 us could be judged, took 95.5 minutes at tt (below), beyond the 75 minutes that a CI bench may take, and recovered in 0.04 us and 0.02 us (0.16 and 0.18 us over a 50 ns mean). The 5.9 us deck that followed, which started VOUT at 0 V and held each step 1.45 us with 1 us windows, took 90 minutes at tt with trtol 3. The second step's trigger is armed 0.9 us after the load drops, which leaves about 0.3 us for that recovery ahead of its 0.6 us pre-step window.
 
 scripts/measure/step.tcl finds each rising load step at the middle of its edge and prints droop_mv and recovery_us once for each step, then steps.
 
 | Figure | Meaning |
 |---|---|
-| droop_mv | mean VOUT over the 1 us before the step, minus the lowest VOUT before the load changes again |
-| recovery_us | time from the step until VOUT, averaged over one limit-cycle period after each instant, stays within 30 mV of the mean of the last microsecond before the next load change (or the end of the run) |
+| droop_mv | mean VOUT over the 0.6 us before the step, minus the lowest VOUT before the load changes again |
+| recovery_us | time from the step until VOUT, averaged over one limit-cycle period after each instant, stays within 30 mV of the mean of the last 0.6 us before the next load change (or the end of the run) |
 
-The mean over one period is followed up to the next load change. The period is read from the decisions in that last microsecond. A sequence that repeats exactly gives its repeat distance. The fast orbit can wander between neighbouring modes, so that its decisions never repeat exactly within a microsecond, and such a sequence gives the mean spacing of its up-runs, counted over whole orbits. The script fails when a step comes less than 1 us after the start of the data or after the load last fell, when the load holds for less than 1 us, and when the load moves by less than a tenth of its value (solver noise on a constant load).
+The mean over one period is followed up to the next load change. The period is read from the decisions in that last 0.6 us, 60 fast clocks, which hold more than two periods of the 22-clock orbit that the 8 us deck showed at 3 mA. A sequence that repeats exactly gives its repeat distance. The fast orbit can wander between neighbouring modes, so that its decisions never repeat exactly within the window, and such a sequence gives the mean spacing of its up-runs, counted over whole orbits. The script fails when a step comes less than 0.6 us after the start of the data or after the load last fell, when the load holds for less than 0.6 us, when the one-period mean has not settled by the start of the last 0.6 us, and when the load moves by less than a tenth of its value (solver noise on a constant load). The windows were 1 us in the 8 us and 5.9 us decks, and were cut to 0.6 us with the deck, because fast mode costs about 12 minutes of one core for each microsecond.
 
 ## Loop timing
 
