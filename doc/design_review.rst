@@ -170,10 +170,14 @@ signoff/pending.
      - Cheaper simulator settings resolved the StrongARM wrongly or let the
        divider miscount.
      - blocker
-     - Every whole-circuit deck keeps the pulse clock's breakpoints,
-       trtol 3, KLU and bypass.
+     - Every whole-circuit deck keeps the pulse clock's breakpoints, KLU
+       and bypass. The steady and step decks set trtol 5, vntol 1 mV and
+       abstol 1 nA, which took 0.71 of the time of trtol 3 at tt and gave
+       the same decisions; two other sets moved a decision and were
+       rejected.
      - The comparison of decision sequences against a 20 ps step limit over
-       a 2.5 us slice in doc/notes/cpu_time.md.
+       a 2.5 us slice at tt, and against trtol 3 at ff_cold, in
+       doc/notes/cpu_time.md.
    * - D3
      - The controller budget does not hold, and two waves of long runs
        overrun CI.

@@ -63,3 +63,41 @@ case results.garbled_rows_fail {
     lassign [run_results $folder [scratch_file rows.md]] status errors
     check {$status != 0} "passed without a row table"
 }
+
+proc unmeasured_copy {name status} {
+    set folder [scratch_file $name]
+    file mkdir $folder
+    set channel [open [file join $folder table.md] w]
+    puts $channel "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"
+    puts $channel "|---|---|---|---|---|---|---|---|"
+    puts $channel "| Output ripple at 1 mA | at most 150 |  | mV |  |  |  | not measured |"
+    puts $channel "| Mean output error | at most 80 |  | mV |  |  |  | $status |"
+    close $channel
+    set channel [open [file join $folder values.csv] w]
+    puts $channel "row,where,value,unit,netlist"
+    close $channel
+    return $folder
+}
+
+case results.no_point_page {
+    # Every row has a run without a value, so signoff wrote no point, and
+    # the page lists the rows and says why it has no points
+    set output [scratch_file results/unmeasured.md]
+    lassign [run_results [unmeasured_copy unmeasured "not measured"] $output] status errors
+    check {$status == 0} "failed: $errors"
+    set channel [open $output r]
+    set text [read $channel]
+    close $channel
+    check {[string match "*signoff wrote no point*no corner is covered*" $text]} "note in: $text"
+    check {[regexp -all {\n\| [A-Z][a-z]+ [a-z]+[^\n]*\| not measured \|} $text] == 2} "two rows"
+    check {![string match "*## Points*" $text]} "an empty point table"
+}
+
+case results.no_point_with_measured_row_fails {
+    # A measured row must have its points
+    set output [scratch_file results/measured.md]
+    lassign [run_results [unmeasured_copy measured "met on the schematic"] $output] status errors
+    check {$status != 0} "passed without the points of a measured row"
+    check {[string match "*holds no point, but the table has the row*Mean output error*" $errors]} "message $errors"
+    check {![file exists $output]} "a page was written"
+}

@@ -85,7 +85,15 @@ case steady.negative_ictrl {
 }
 
 case steady.no_repeat {
-    failed [measure steady [case_file steady_random.dat] --from 3e-6 --to 6e-6] "*do not repeat*"
+    # 30 random decisions have no period, so the period figures are left
+    # out and the output figures are still printed
+    set result [measure steady [case_file steady_random.dat] --from 3e-6 --to 6e-6]
+    check {[string match "*no period, the 30 decisions do not repeat within 15 clocks*" [dict get $result output]]} "log: [dict get $result output]"
+    check {![dict exists $result figures period_clocks]} "period_clocks printed"
+    check {![dict exists $result figures repeat_clocks]} "repeat_clocks printed"
+    foreach name {ripple_mv error_mv ctrl_ua settle_us} {
+        check {[string is double -strict [figure $result $name]]} "$name missing"
+    }
 }
 
 case steady.too_few_decisions {

@@ -60,11 +60,18 @@ proc measure {arguments} {
         error "only $count decisions in the window, at least 20 are needed"
     }
     set mode [trace::longest_run $bits]
-    set repeat [trace::repeat_distance $bits]
 
     # A constant sequence repeats after one clock but is a stuck loop, so
-    # twice the longest run is taken as a floor.
-    set period [expr {max($repeat, 2 * $mode)}]
+    # twice the longest run is taken as a floor. A sequence that does not
+    # repeat within half the window has no period: the period figures are
+    # left out, so that the period row gets no value and fails, while the
+    # output figures, which need no period, are still printed.
+    set periodic [expr {![catch {trace::repeat_distance $bits} repeat]}]
+    if {$periodic} {
+        set period [expr {max($repeat, 2 * $mode)}]
+    } else {
+        trace::say "steady: no period, $repeat"
+    }
 
     # Measure the output
     set vout [dict get $part vout]
@@ -77,8 +84,12 @@ proc measure {arguments} {
         error "controller current averages [format %.4g $current] uA, so ictrl has the wrong sign"
     }
 
-    return [list decisions $count mode $mode repeat_clocks $repeat period_clocks $period \
-        ripple_mv $ripple error_mv $offset ctrl_ua $current settle_us $settle_us]
+    set figures [list decisions $count mode $mode]
+    if {$periodic} {
+        lappend figures repeat_clocks $repeat period_clocks $period
+    }
+    lappend figures ripple_mv $ripple error_mv $offset ctrl_ua $current settle_us $settle_us
+    return $figures
 }
 
 trace::run steady {measure $argv}

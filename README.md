@@ -2,7 +2,7 @@
 
 Crold is a 32-unit digital LDO for an always-on logic domain on SKY130. It regulates VOUT to a 1.3 V reference from a 1.62 to 1.98 V supply, from -40 to 125 C, at 0.2 to 5 mA, with its 400 pF output capacitor inside the IP.
 
-A StrongARM comparator samples VOUT against VREF on the rising edge of the loop clock. The loop clock is CLK itself in fast mode and one CLK pulse in ten in slow mode, passed by a single clock gate, so the comparator and the register see the same 5 ns pulse at both speeds. A current-starved one-shot starts on the same edge, and the end of its pulse, tc later, clocks a ring of 32 register bits that turn pass units on and off one at a time. Waiting tc rather than half a clock period shortens the loop delay, which lowers the highest limit-cycle mode that the loop can hold at light load (Aging-aware digital LDO regulators, Reduced Clock Pulse Width, section 4.3). An auxiliary half unit follows the comparator's latch directly and adds a proportional path.
+A StrongARM comparator samples VOUT against VREF on the rising edge of the loop clock. The loop clock is CLK itself in fast mode and one CLK pulse in ten in slow mode, passed by a single clock gate, so the comparator and the register see the same 5 ns pulse at both speeds. A current-starved one-shot starts on the same edge, and the end of its pulse, tc later, clocks a ring of 32 register bits that turn pass units on and off one at a time. Waiting tc rather than half a clock period shortens the loop delay, which lowers the highest limit-cycle mode that the loop can hold at light load (Aging-aware digital LDO regulators, Reduced Clock Pulse Width, section 4.3). An auxiliary unit of 2.6 unit currents follows the comparator's latch directly and adds a proportional path, sized by a discrete-time calculation of the loop so that slow mode holds a two-clock orbit at every corner of that calculation (doc/notes/loop_orbits.md). Each unit's current is held between 0.165 and 0.30 mA over the whole supply range by five supply ranges: a second instance of the comparator, clocked at a fraction of the slow clock, compares a resistor divider of VIN against VREF, and the controller filters its decisions into a range code that switches range legs in every unit (doc/notes/supply_compensation.md).
 
 ```
  CLK 100 MHz -->+--------------+ CLKC  +-----------+ CLKR
@@ -19,20 +19,23 @@ A StrongARM comparator samples VOUT against VREF on the rising edge of the loop 
 
 ## Results
 
-Every figure below is from the schematic, with junction areas and estimated wire loads, at the corner named. None comes from an extracted layout or from the model yet. The rows of the specification that rest on 20 us runs (regulation, limit cycle, ripple, controller current, load step and start-up) are not measured yet, because such a run takes about an hour here (doc/notes/cpu_time.md). They stand open in signoff/pending.
+Every figure below is from the schematic, with junction areas and estimated wire loads, at the corner named, from the run named. None comes from an extracted layout or from the model yet. The layout of the comparator and pulse generator is the next step of the work.
 
 | Figure | Value | Corner | Run |
 |---|---|---|---|
-| tc_margin, fast and slow mode | 1.49 and 1.55 | ss_hot | `signoff run signoff/dldo.toml` in the last .ci/run on a clean clone, with the circuits and benches of this version |
-| tc_margin, fast and slow mode | 1.64 and 1.65 | ss_cold | same run |
-| tc, largest over the corners | 3.29 ns | ss_cold, slow mode | same run |
-| Comparator delay at 5 mV overdrive | 0.56 ns | ss_hot | same run |
-| Comparator offset, mean plus 3 sigma of 30 samples | 12.9 mV | tt | same run |
-| CLKR high width in fast mode, smallest | 2.19 ns | ss_cold | same run |
-| Unit current at 1.3 V | 0.178 and 0.494 mA | ss_cold, ff_cold | same run |
-| Controller transistors | 2,503 | none | same run |
+| Mean output error, 0.2 mA, two mismatch samples | 37.8 and 43.1 mV, mode 3 (6 and 7 clocks), ripple 155 mV | tt | `make sweep CORNER=tt` at commit 9b5627e |
+| Mean output error, 1 mA, mismatch sample 2 | 6.9 mV, two-clock orbit, ripple 208.9 mV | tt | same run |
+| Mean output error, 5 mA, two mismatch samples | 36.1 and 0.5 mV, two-clock orbit, ripple 77.7 and 114.6 mV | tt | same run |
+| Comparator offset, mean and 3 sigma of 30 samples | -4.87 mV, mean - 3 sigma -20.9 mV | ff_cold | `signoff sim signoff/dldo.toml comparator_offset --corner ff_cold --samples 30` |
+| Controller transistors | 2,594 | none | `tclsh scripts/measure/transistors.tcl` on the synthesised netlist |
 
-The whole sign-off table, with every row of the specification, is written by `signoff run signoff/dldo.toml` to build/signoff/dldo/spec/table.md.
+The whole sign-off table, with every row of the specification, is written by `signoff run signoff/dldo.toml` to build/signoff/dldo/spec/table.md. Rows that are not met, and parts that are not built yet, are listed with their figures in signoff/pending, which CI prints.
+
+## Run time of CI
+
+The wall time of this version's CI is recorded in doc/notes/cpu_time.md once its run on a clean clone has ended.
+
+The aim of 30 minutes for CI is out of reach for this circuit in ngspice. A 20 us run of the whole regulator on transistors evaluates about 2,850 transistors at every Newton iteration, and the 100 MHz bench clock alone sets about three time points a nanosecond, so one steady run takes most of an hour on one core (doc/notes/cpu_time.md). CI holds one wave of long runs, four steady runs and four step runs side by side, each with a 75 minute time-out. A machine with fewer than 8 cores cannot run CI within 120 minutes.
 
 ## Ports
 
@@ -49,26 +52,42 @@ The whole sign-off table, with every row of the specification, is written by `si
 
 ## Set-up
 
-You need the tools of the machine image: ngspice, xschem, Yosys with read_slang, tclsh with tcllib, the SKY130 kit under $PDK_ROOT, and `signoff`, the project's sign-off command. On a fresh machine these two commands do the set-up and run the work:
+You need the tools of the machine image: ngspice, xschem, Yosys with read_slang, tclsh with tcllib, the SKY130 kit under $PDK_ROOT, and `signoff`, the project's sign-off command, which the project needs and does not carry. On a fresh machine these two commands do the set-up, one running the main job and one the tests:
 
 ```
-make steady          # builds every netlist and runs the 20 us steady-state bench at tt, about an hour
-make test            # runs the measurement scripts' tests
+make steady          # builds every netlist and runs the 20 us steady bench at tt, 1 mA, about an hour
+make test            # runs the tests of the measurement scripts
 ```
 
-`make step` and `make powerup` run the other full-length benches, and CORNER=ss_hot (or any corner of the configuration) moves them to another corner. These targets use long/dldo_long.toml, which gives each run room to finish and repeats the specification's limits at 1 mA. In CI the same benches hold a 12 minute time-out in signoff/dldo.toml, so their rows stay open there until a run fits.
+`make step` runs the load-step bench, and CORNER=ss_hot (or any corner of signoff/dldo.toml) moves either bench to another corner. `make slice` times a 2.5 us slice of the steady bench at tt. `make orbits` prints the loop orbit table of doc/notes/loop_orbits.md.
 
-`.ci/run` builds everything from source, runs `make test`, and runs `signoff run` on every configuration in signoff/. Only a last line of SIGNOFF PASS from `signoff run` means that the design is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+## Sign-off
+
+`.ci/run` installs what it needs, builds everything from source, runs `make test`, and runs `signoff run` on every configuration in signoff/. The last line of `signoff run` is its verdict, and only SIGNOFF PASS means that the design is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, and the design is not signed off.
+
+## Release sweep and crossings
+
+Two more configurations run outside CI, because their runs take hours:
+
+```
+make sweep                   # the locked release sweep with mismatch, every corner, about three hours on 8 cores
+make sweep CORNER=tt JOBS=6  # the same at one corner, six runs side by side
+make crossings JOBS=4        # each block's shortest bench at the crossings of the corners, and one steady run
+```
+
+`make sweep` runs sweep/dldo_sweep.toml, which includes the locked signoff/dldo_sweep.limits.toml and adds the own supply rows at the unit current's peak and trough. `make crossings` runs crossings/dldo_crossings.toml. Each writes its page, doc/results/sweep.md or doc/results/crossings.md, with scripts/results.tcl from signoff's table, naming the commit that ran, the corners covered and every row and point, met or not. The pages in the repository are generated files from the runs they name.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| cells/ | xschem schematics of the leaf blocks (comparator, pulsegen, pass_array, out_cap) |
+| cells/ | xschem schematics of the leaf blocks (comparator, pulsegen, pass_array, range_divider, out_cap) |
 | rtl/ | the controller in SystemVerilog |
 | spice/ | the hand-written top level with its estimated wire loads |
 | benches/ | ngspice testbenches |
 | scripts/ | synthesis, the gate netlist converter and the measurement scripts |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
+| sweep/ | the release sweep's configuration, outside CI |
+| crossings/ | the crossings' configuration, outside CI |
 | tests/ | tests of the measurement scripts, their cases and the planted faults |
-| doc/ | the design review table and the design notes |
+| doc/ | the design review table, the design notes and the results pages |

@@ -169,6 +169,8 @@ With a 4 / 0.15 tail, a 4 / 0.3 input pair and 2 / 0.15 latch nfets, the offset 
 
 `signoff sim --samples` runs the samples in parallel unless you pass `-j 1`.
 
+The own comparator_offset row then failed in CI. signoff/dldo.toml samples the offset at ff_cold with its own seeds, and those 30 samples gave a mean of -4.87 mV and a sigma of 5.35 mV, so mean minus 3 sigma is -20.9 mV against -15 mV (from -23.15 to 1.43 mV; the same figures from the last CI run and from `signoff sim signoff/dldo.toml comparator_offset --corner ff_cold --samples 30`, schematic). Without the sample at -23.15 mV the other 29 still give a mean of -4.24 mV and a sigma of 4.16 mV, -16.7 mV. The 30 seeds of the scratch configuration above had given -13.45 mV at the same corner, so the two sets of 30 samples differ by more than a 30-sample sigma is expected to. The cause lies in two parts. The mean at ff_cold is systematic, about -3 to -5 mV with either set of seeds, where tt, ss_hot and ss_cold hold within 1 mV of zero, which points at the kickback into VREF's 1 kOhm source and 4 pF filter, whose edges are fastest at ff_cold. The sigma is larger than the input pair's share alone. No fix is built yet: a larger VREF filter or a neutralised input pair would attack the mean, and a 16 / 0.3 pair the sigma at some cost in delay. The row stands in signoff/pending with its figure.
+
 ## Open points
 
 - With the controller's clock gate driving CLKC, tdc at ss_hot is 0.609 ns against 0.6 ns and misses its own row by 9 ps. A sample with an offset of 3 mV sees only 2 mV of effective overdrive in one direction, which costs about another 50 ps. A 16 / 0.3 input pair would lower the offset but was measured at 0.58 ns with the or2_2 driver.

@@ -1,31 +1,70 @@
 # Simulation time of the whole circuit
 
-The steady bench dominates CI, so a 2 us slice of the whole circuit at tt in slow mode was timed before the benches were finished, and the first whole runs were timed after. Every run below used one ngspice thread on this 8-core machine, with between two and seven other ngspice runs on the machine at the same time, and every one is on the schematic.
+The whole-circuit benches set the length of CI. The regulator has 2,845 transistors (2,594 of them in the controller), 174 kit resistors and 274 capacitors, and every one is evaluated at each Newton iteration unless device bypass skips it. Every run below used one ngspice thread on this 8-core machine, with other ngspice runs beside it as stated, and every one is on the schematic. Counts come from `rusage all` after `run`.
 
-## Measured runs
+## Why a run is long
 
-| Run | Circuit | Solver and options | Simulated | Wall time | Per 20 us |
+The 100 MHz bench clock sets the time step. ngspice restarts its step at a tenth of the last one after every corner of the pulse source, so the clock alone sets about three time points a nanosecond, whatever the circuit does. Each decision of the StrongARM then needs a run of short steps, so fast mode, with ten decisions for each one in slow mode, costs about three times as much wall time for each microsecond. A clock without corners is no way out (doc/notes/timestep.md).
+
+An iteration took 8.3 ms with the deck alone on the machine (a 0.6 us slice at tt) and 8.2 ms with eight runs side by side (1.2 us slices), so running the long benches side by side costs each of them little. Of that time, device evaluation was 64%, factorisation 16% and the solve 4%.
+
+## Tolerances
+
+The decks first ran at trtol 3 with the default vntol (1 uV) and abstol (1 pA). Eight variants of the steady bench ran side by side as 1.2 us slices, at tt and then at ff_cold, where a run takes about 1.6 times as many iterations.
+
+| Settings | tt iterations | tt time | ff_cold iterations | ff_cold time |
+|---|---|---|---|---|
+| trtol 3 | 20,708 | 169 s | 29,366 | 238 s |
+| trtol 3, repeated | 20,708 | 175 s | | |
+| trtol 5 | 18,822 | 156 s | | |
+| trtol 3, vntol 10 uV | 20,566 | 162 s | | |
+| trtol 3, vntol 100 uV | 20,014 | 159 s | | |
+| trtol 3, abstol 100 pA | 20,754 | 152 s | | |
+| trtol 5, vntol 100 uV, abstol 100 pA | 18,126 | 136 s | 28,463 | 191 s |
+| trtol 4, vntol 100 uV, abstol 100 pA | | | 27,625 | 187 s |
+| trtol 5, vntol 100 uV, abstol 1 nA | | | 29,009 | 174 s |
+| trtol 5, vntol 1 mV, abstol 1 nA | | | 27,948 | 167 s |
+| trtol 7, vntol 100 uV, abstol 100 pA | | | 28,333 | 172 s |
+| trtol 7, vntol 1 mV, abstol 1 nA | | | 27,534 | 151 s |
+
+The looser vntol and abstol save little in iterations. They save device evaluations, because bypass compares each terminal voltage and current change against reltol times the value plus vntol or abstol, and a settled logic node sits near 0 V or a rail where vntol and abstol dominate.
+
+## Decisions against the reference
+
+A change of options must leave the comparator's decisions as a reference run with a 20 ps step limit decides them (D2). Each slice below is the steady bench, 1 mA, stopped at 2.5 us (`--at tstop=2.5u`), with about eight ngspice runs on the machine; the reference ran beside twelve others for most of its time. The decisions are UP sampled just before each rising CLKR edge from 0.5 to 2.5 us.
+
+| Corner | Settings | Iterations | Points | Wall time | Decisions |
 |---|---|---|---|---|---|
-| controller slice | dldo_logic (2,723 transistors then) with kit-cell stand-ins for the comparator and pulse generator | SPARSE, no bypass, tstep 1 ns | 2 us | 10.7 min | 107 min, projected |
-| controller slice | same | KLU, device bypass | 300 ns | 27 s | 30 min, projected |
-| whole-circuit slice | every block on transistors, steady bench at tt, 1 mA | KLU, device bypass | 2 us | 5.9 min | 59 min, projected |
-| steady, first whole run | same, through `signoff sim` | KLU, device bypass | 20 us | stopped by its 60 minute time-out | over 60 min |
-| steady, second whole run | same, ngspice on the signoff deck with no time-out | KLU, device bypass | 20 us | stopped unfinished after 64 min to free the machine for CI | over 64 min |
-| steady, short run | same, ngspice on the signoff deck | KLU, device bypass | 7 us | 19.8 min | 57 min, projected |
-| step and power-up, tt | same | KLU, device bypass | 16.3 and 22 us | stopped unfinished after 43 min | over 43 min |
+| tt | reference: trtol 3, 20 ps step limit | 386,248 | 128,122 | 5,566 s | 11110010101010101 |
+| tt | trtol 3 | 56,725 | 11,751 | 484 s | 11110010101010101 |
+| tt | trtol 5, vntol 100 uV, abstol 1 nA | 50,594 | 10,190 | 342 s | 11110010100101100 |
+| tt | trtol 5, vntol 1 mV, abstol 1 nA | 49,272 | 10,216 | 346 s | 11110010101010101 |
+| tt | trtol 7, vntol 1 mV, abstol 1 nA | 44,281 | 9,007 | 311 s | 11110101010100110 |
+| ff_cold | trtol 3 | 87,512 | 12,558 | 803 s | 11100101001101010 |
+| ff_cold | trtol 5, vntol 1 mV, abstol 1 nA | 90,277 | 11,395 | 539 s | 11100101001101010 |
+| ff_cold | trtol 7, vntol 1 mV, abstol 1 nA | 82,973 | 10,376 | 498 s | 11100101001101010 |
 
-These runs used the earlier two-gate clock and the default trtol. The 2.5 us slice with the single clock gate and trtol 3 took 12,107 time points and 60,190 iterations, about 1.2 times the points a nanosecond of the earlier slice, so a 20 us run now takes over an hour. The 7 us run took 25,429 time points and 135,044 Newton iterations, about 8.7 ms an iteration, of which device evaluation is about two thirds and factorisation most of the rest.
+trtol 7 moves the sixth decision at tt, as the default did before (doc/notes/timestep.md). trtol 5 with vntol 100 uV moves the eleventh, while trtol 5 with vntol 1 mV gives every decision of trtol 3. The orbit in this slice sits between modes 1 and 2 (runs of 10 and 100), where a decision can fall either way with a small overdrive, so the match is evidence for these settings over this slice and no proof for every run. The steady and step decks now set trtol 5, vntol 1 mV and abstol 1 nA, which took 0.71 of the time of trtol 3 at tt and 0.67 at ff_cold.
 
-## Where the time goes
+## Whole runs
 
-The breakpoints of the 100 MHz bench clock set the time step. With the controller held static and only the clock source running, the deck still takes 3.1 time points a nanosecond, because ngspice restarts its step at a tenth of the last step after every pulse corner. Switching adds few points but raises the iterations a point from about 3 to 5. Every point evaluates all of the roughly 2,900 devices, and the controller is most of them (2,503 transistors now).
+| Run | Settings | Runs beside it | Simulated | Wall time |
+|---|---|---|---|---|
+| steady at ss_hot, 1 mA, dlclkp_2 netlist | trtol 3 | six | 20 us | 69.4 min |
+| steady at tt, 1 mA, dlclkp_2 netlist | trtol 3 | about seven | 20 us | 84 min |
+| steady at tt, 1 mA, in CI | trtol 3 | seven | 20 us | stopped by the 75 minute time-out |
+| step at tt, the 8 us deck | trtol 3 | four | 8 us | 95.5 min |
+| step at tt, the 5.9 us deck | trtol 3 | seven | 5.9 us | 90 min |
+| WHOLE_RUNS |
 
-A clock without breakpoints is no way out, because ngspice then steps over whole edges (doc/notes/timestep.md). Looser tolerances (reltol 2e-3, trtol 10) cut the iterations by about a quarter but move edges, a 200 ps clock edge cuts the points by about a tenth, and area-oriented mapping saved about 8% of the controller. The ring alone needs 32 dfrtp_1 and 32 maj3 cells (1,344 transistors), and the full and empty pointer that the ring needs costs about 700 more.
+The 75 minute time-outs of the long benches are the ceiling that CI can give them, because CI runs its four steady and four step runs side by side and must finish within 120 minutes.
 
-## The CI run
+## CI
 
-The whole .ci/run, on a clean clone with an empty HOME, took 3,756 s (63 minutes) and ended SIGNOFF OPEN. The 32 runs of 20 us benches spent 12 minutes each before their time-out, about 48 minutes of the machine's 8 cores, and the spec check took 57 minutes in all.
+### The CI run that timed out
 
-## Consequence
+The CI run of the previous version, with trtol 3 in the decks and the 5.9 us step deck at a 40 minute time-out, failed after 5,508 s. The steady run at tt had not finished after its 75 minutes, so function_tt and every steady row at every corner gave no value, every step run stopped at 40 minutes, and the spec check alone took 4,851 s. The own comparator_offset row also missed at ff_cold (doc/notes/comparator.md). The cause was the run time of a 20 us deck at trtol 3, about 80 minutes or more with the long runs side by side, which the 2.5 us slice at 9.5 minutes had already put at the ceiling. The fix is the tolerance change above and the shorter step deck with its 0.6 us windows (doc/notes/benches.md), with both long benches at the 75 minute ceiling.
 
-A 20 us whole-circuit run takes about an hour here, against the plan's budget of 12 minutes and its ceiling of 20. The lock asks for 24 steady runs and 8 step and power-up runs, about 32 hours of CPU, so CI cannot judge those rows inside its 120 minutes even on 8 cores. The 20 us benches keep a 12 minute time-out, the plan's budget, and their rows stand open in signoff/pending. A machine with 2 cores makes this worse by four times.
+### This version
+
+CI_TIME
