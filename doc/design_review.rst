@@ -7,8 +7,8 @@ row below is a failing case that the review could show, its severity, the
 fix that the design carries, and the run or test that covers it. Findings
 R1 to R9 come from the first review, C1 to C3 from the second, A1 to A5
 from the review of the clock-gate change, and D1 to D10 from the review
-of the plan after the first cut, with K1 and K2 found while the changes
-were built. A row that says "not covered yet" is open and stands in
+of the plan after the first cut, with K1 to K6 found while the changes
+were built and run. A row that says "not covered yet" is open and stands in
 signoff/pending.
 
 .. list-table::
@@ -264,4 +264,35 @@ signoff/pending.
      - minor
      - CLKC comes from a dlclkp_4.
      - Own comparator_delay row.
-
+   * - K3
+     - signoff/dldo.toml's 30 offset samples at ff_cold give a mean of
+       -4.87 mV and a sigma of 5.35 mV, so mean - 3 sigma is -20.9 mV
+       against -15 mV.
+     - major
+     - None yet. The mean at ff_cold is systematic, and the sigma exceeds
+       the input pair's share (doc/notes/comparator.md).
+     - Own comparator_offset row, open in signoff/pending.
+   * - K4
+     - At 0.2 mA the loop holds mode 3 (6 and 7 clocks, 155 mV) at tt,
+       because the auxiliary unit was sized for 0.9 to 1.1 mA only.
+     - major
+     - None yet. The auxiliary step must be checked over 0.2 to 5 mA in
+       the orbit calculation (doc/notes/loop_orbits.md).
+     - The tt sweep (doc/notes/loop_orbits.md); listed in signoff/pending.
+   * - K5
+     - With mismatch at tt, 1 mA, the two-clock orbit's mean stepped by
+       about 50 mV twice in 20 us (ripple 208.9 mV), and another sample's
+       orbit never repeated.
+     - major
+     - None yet; the cause is not found (doc/notes/loop_orbits.md).
+     - Locked ripple_mismatch and lco_period_mismatch rows of the release
+       sweep, open in signoff/pending.
+   * - K6
+     - The decks at trtol 3 ran over the 75 minute ceiling in CI, and 13
+       whole-circuit runs side by side, about 1.75 GB each, ran this
+       24 GB machine out of memory.
+     - blocker
+     - trtol 5, vntol 1 mV and abstol 1 nA, checked against the 20 ps
+       reference; a 3.65 us step deck with 0.6 us windows. CI's wave of
+       eight whole-circuit runs needs about 14 GB.
+     - doc/notes/cpu_time.md, tests/step.test.tcl, CI's wall time.

@@ -21,19 +21,37 @@ A StrongARM comparator samples VOUT against VREF on the rising edge of the loop 
 
 Every figure below is from the schematic, with junction areas and estimated wire loads, at the corner named, from the run named. None comes from an extracted layout or from the model yet. The layout of the comparator and pulse generator is the next step of the work.
 
+The first table comes from the CI run of commit 9edc3f8 on a clean clone (`signoff run signoff/dldo.toml`), the second from `make sweep CORNER=tt` at commit 9b5627e and `make crossings` at commit 9edc3f8. The three commits hold the same circuits and the same steady deck; from 9edc3f8 on, the steady script also prints the output figures of an orbit that does not repeat.
+
+| Figure | Value | Corner | Specification's limit |
+|---|---|---|---|
+| Mean output error, slow mode, 1 mA | 7.4 mV (function_tt met) | tt | 80 mV |
+| Mean output error, slow mode, 1 mA | 11.1, 13.4 mV; ff_cold stopped by its 75 minute time-out | ss_hot, ss_cold | 80 mV |
+| Limit-cycle period, slow mode, 1 mA | 2 clocks; no period at tt and ss_cold, whose two-clock orbits step in level by about 50 mV | ss_hot | 4 clocks |
+| Ripple, slow mode, 1 mA | 179.9, 66.7, 194.9 mV (91.6 mV at tt over 6 to 20 us) | tt, ss_hot, ss_cold | 150 mV |
+| Controller current, slow mode, 1 mA | 29.5 uA | tt | 50 uA |
+| Start-up from reset release | 1.54, 1.65, 1.83 us | tt, ss_hot, ss_cold | 10 us |
+| Droop, 1 to 3 mA in 10 ns, two step phases | 113.3 and 143.8, 103.5 and 127.9, 129.7 and 127.1, 77.3 and 137.6 mV | tt, ss_hot, ss_cold, ff_cold | 350 mV |
+| Recovery after the step | 0.132 us at most | ss_cold | 2 us |
+| tc over the loop delay sum, both speeds | 2.28 and 2.31 | ss_hot | at least 1.2 |
+| Comparator delay at 5 mV overdrive | 0.575 ns | ss_hot | own row, 0.6 ns |
+| Comparator offset, mean - 3 sigma of 30 samples | -20.9 mV | ff_cold | own row, 15 mV |
+| Unit current over every range code and VIN | 0.171 to 0.287 mA | all four | own rows, 0.165 to 0.30 mA |
+| Controller transistors | 2,594 | none | own row, 2,000 |
+
 | Figure | Value | Corner | Run |
 |---|---|---|---|
-| Mean output error, 0.2 mA, two mismatch samples | 37.8 and 43.1 mV, mode 3 (6 and 7 clocks), ripple 155 mV | tt | `make sweep CORNER=tt` at commit 9b5627e |
-| Mean output error, 1 mA, mismatch sample 2 | 6.9 mV, two-clock orbit, ripple 208.9 mV | tt | same run |
-| Mean output error, 5 mA, two mismatch samples | 36.1 and 0.5 mV, two-clock orbit, ripple 77.7 and 114.6 mV | tt | same run |
-| Comparator offset, mean and 3 sigma of 30 samples | -4.87 mV, mean - 3 sigma -20.9 mV | ff_cold | `signoff sim signoff/dldo.toml comparator_offset --corner ff_cold --samples 30` |
-| Controller transistors | 2,594 | none | `tclsh scripts/measure/transistors.tcl` on the synthesised netlist |
+| Mean output error at 0.2 mA, two mismatch samples | 37.8 and 43.1 mV, mode 3 (6 and 7 clocks), ripple 155 mV | tt | `make sweep CORNER=tt` |
+| Mean output error at 1 mA, mismatch sample 2 | 6.9 mV, two-clock orbit, ripple 208.9 mV; sample 1 never repeated | tt | same |
+| Mean output error at 5 mA, two mismatch samples | 36.1 and 0.5 mV, two-clock orbit, ripple 77.7 and 114.6 mV | tt | same |
+| Auxiliary unit's worst case, 1 mA | 4 clocks, ripple 186.0 mV, error 5.5 mV | ff, 1.98 V, -40 C, high res and cap | `make crossings` |
+| Unit current at the crossings | 0.171 to 0.290 mA | four crossings | same |
 
 The whole sign-off table, with every row of the specification, is written by `signoff run signoff/dldo.toml` to build/signoff/dldo/spec/table.md. Rows that are not met, and parts that are not built yet, are listed with their figures in signoff/pending, which CI prints.
 
 ## Run time of CI
 
-The wall time of this version's CI is recorded in doc/notes/cpu_time.md once its run on a clean clone has ended.
+CI took 84 minutes (5,038 s) on this 8-core machine, on a clean clone of commit 9edc3f8 with an empty HOME, with one other whole-circuit run beside it: under a minute to build and test, 75 minutes for the specification rows and 9 minutes for the planted fault. Its four steady runs took 50 to 59 minutes at tt, ss_hot and ss_cold, and the ff_cold run was stopped by its 75 minute time-out; the four step runs took 40 to 52 minutes (doc/notes/cpu_time.md). Each whole-circuit run holds about 1.75 GB, so the wave of eight needs about 14 GB.
 
 The aim of 30 minutes for CI is out of reach for this circuit in ngspice. A 20 us run of the whole regulator on transistors evaluates about 2,850 transistors at every Newton iteration, and the 100 MHz bench clock alone sets about three time points a nanosecond, so one steady run takes most of an hour on one core (doc/notes/cpu_time.md). CI holds one wave of long runs, four steady runs and four step runs side by side, each with a 75 minute time-out. A machine with fewer than 8 cores cannot run CI within 120 minutes.
 

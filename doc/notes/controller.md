@@ -86,7 +86,7 @@ These registers are dfrtn_1 cells on the falling edge of slow_half, 70 ns after 
 
 ## Transistor count
 
-The converted netlist holds 2,590 transistors against the own logic_transistors row of 2,000 (`tclsh scripts/measure/transistors.tcl dldo_logic build/spice/dldo_logic.spice $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice`, a count of the netlist with no corner).
+The converted netlist holds 2,594 transistors with the dlclkp_4 clock gate (the CI run of commit 9edc3f8), 2,590 with the dlclkp_2 before it, against the own logic_transistors row of 2,000 (`tclsh scripts/measure/transistors.tcl dldo_logic build/spice/dldo_logic.spice $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice`, a count of the netlist with no corner).
 
 | Part | Transistors | Contents |
 |---|---|---|

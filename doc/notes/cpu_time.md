@@ -55,9 +55,18 @@ trtol 7 moves the sixth decision at tt, as the default did before (doc/notes/tim
 | steady at tt, 1 mA, in CI | trtol 3 | seven | 20 us | stopped by the 75 minute time-out |
 | step at tt, the 8 us deck | trtol 3 | four | 8 us | 95.5 min |
 | step at tt, the 5.9 us deck | trtol 3 | seven | 5.9 us | 90 min |
-| WHOLE_RUNS |
+| steady at tt, 1 mA, in CI | trtol 5, vntol 1 mV, abstol 1 nA | eight | 20 us | 56.7 min |
+| steady at ss_hot, 1 mA, in CI | same | eight | 20 us | 50.2 min |
+| steady at ss_cold, 1 mA, in CI | same | eight | 20 us | 58.9 min |
+| steady at ff_cold, 1 mA, in CI | same | eight | 20 us | stopped by the 75 minute time-out |
+| steady at ff_res_high, 1 mA, crossings | same | eight, and up to eleven for its first 15 minutes | 20 us | about 83 min |
+| step at tt, ss_hot, ss_cold and ff_cold, in CI | same | eight | 3.65 us | 42.4, 40.4, 47.0 and 51.5 min |
 
 The 75 minute time-outs of the long benches are the ceiling that CI can give them, because CI runs its four steady and four step runs side by side and must finish within 120 minutes.
+
+## Memory
+
+Each whole-circuit run holds about 1.75 GB (resident size of ngspice on the steady, step and timing decks), and each setup jig of the timing bench about 0.75 GB. While the tt sweep, the crossings, a step run and the option slices ran side by side, thirteen whole-circuit runs and two jigs ran this 24 GB machine out of memory, and the kernel killed two ngspice runs, one of them the first run of the 3.65 us step deck. CI's wave of eight whole-circuit runs needs about 14 GB.
 
 ## CI
 
@@ -67,4 +76,4 @@ The CI run of the previous version, with trtol 3 in the decks and the 5.9 us ste
 
 ### This version
 
-CI_TIME
+The whole .ci/run on a clean clone of commit 9edc3f8 with an empty HOME took 5,038 s (84 minutes): the build and tests under a minute, the spec check 4,500 s and the fault run 530 s. The crossings' steady run shared the machine with it for its whole length, so eight CI runs and one other whole-circuit run ran side by side. It ended SIGNOFF FAIL, because the rows that it missed were not yet in signoff/pending; they are now. The ff_cold steady run stopped at its 75 minute ceiling: the 2.5 us slices put ff_cold at 1.56 times the time of tt, and tt took 56.7 minutes, so ff_cold needs about 80 to 90 minutes with the other runs beside it. Its rows stand open with that reason. A shorter ff_cold run needs fewer Newton iterations a point there (7.9 against 4.8 at tt, from about 1.2 us on, not yet explained; gmin 1e-10, rshunt 1e10 and itl4 20 changed nothing in a 1.8 us slice).

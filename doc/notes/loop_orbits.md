@@ -34,3 +34,20 @@ The auxiliary unit is 2.6 times a unit, with the same range legs, so its ratio h
 The same units with the half-strength auxiliary unit still hold orbits of 6 to 10 clocks at every corner (0.90 to 1.09 mA at ss_hot, 0.98 to 1.01 mA at ff_cold). A ratio of 2.2 leaves an eight-clock orbit at ff_cold near 0.9 mA, and 2.4 leaves a mode-2 orbit of 267 mV there. Above 2.6 the ripple grows by about 5 mV for each 0.1.
 
 The calculation puts ff_cold at the ripple limit and its error near the specification's 80 mV. Both follow from the unit current at 1.98 V (0.287 mA), which the 0.165 mA floor at the low supply and the spread over process and temperature set. A sixth supply range would lower it to about 0.26 mA, for 32 more legs and two more taps. The transistor runs at every corner are the test (doc/results and the README).
+
+## What the tt sweep showed beyond the calculation
+
+`make sweep CORNER=tt` (commit 9b5627e, schematic, two mismatch samples at each load) ran the steady bench at 0.2, 1 and 5 mA. Its figures come from the runs' logs, because signoff wrote no point for a table with an unmeasured run (doc/results/sweep.md).
+
+| Load | Sample | Orbit | Ripple | Error |
+|---|---|---|---|---|
+| 0.2 mA | 1 | mode 3, 6 clocks | 154.5 mV | 37.8 mV |
+| 0.2 mA | 2 | mode 3, 7 clocks | 155.5 mV | 43.1 mV |
+| 1 mA | 1 | no repeat within 75 clocks | not printed | not printed |
+| 1 mA | 2 | 2 clocks | 208.9 mV | 6.9 mV |
+| 5 mA | 1 | 2 clocks | 77.7 mV | 36.1 mV |
+| 5 mA | 2 | 2 clocks | 114.6 mV | 0.5 mV |
+
+Two design failures show here. At 0.2 mA the loop holds mode 3. The calculation only covered 0.9 to 1.1 mA, the range of the locked lco_period row, and at 0.2 mA the auxiliary unit's 2.6 units, about 0.56 mA at tt, are nearly three times the load, so its step alone carries the output far past VREF. The light-load limit cycle is the specification's reason for the short clock pulse, so the auxiliary step must be checked, and probably scaled with the load, over 0.2 to 5 mA in the same calculation.
+
+At 1 mA with mismatch, sample 2 kept a two-clock orbit, but its mean sat at 1.313 V from 5 to 10 us, at 1.264 V from 11 to 17 us and at 1.35 V after 18 us, each step about 50 mV, and the ripple over the window reached 208.9 mV. Within each stretch the ripple was 95 to 130 mV. The cause is not found yet. Two candidates fit a slow step: the tail pointer moves the orbit onto units of a different mismatched current, or the range comparator, whose rising threshold at tt is only 10 mV below the 1.8 V supply, changes the range code. Sample 1 never settled into a repeating orbit. Both stand in signoff/pending.
