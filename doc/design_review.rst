@@ -280,13 +280,14 @@ signoff/pending.
        the orbit calculation (doc/notes/loop_orbits.md).
      - The tt sweep (doc/notes/loop_orbits.md); listed in signoff/pending.
    * - K5
-     - With mismatch at tt, 1 mA, the two-clock orbit's mean stepped by
-       about 50 mV twice in 20 us (ripple 208.9 mV), and another sample's
-       orbit never repeated.
-     - major
+     - The two-clock orbit's mean steps by about 50 mV at single double
+       decisions: with mismatch at tt (ripple 208.9 mV), and without it
+       in CI at tt (179.9 mV) and ss_cold (194.9 mV), where the decisions
+       then never repeat.
+     - blocker
      - None yet; the cause is not found (doc/notes/loop_orbits.md).
-     - Locked ripple_mismatch and lco_period_mismatch rows of the release
-       sweep, open in signoff/pending.
+     - Locked lco_period and ripple rows in CI, and the release sweep's
+       mismatch rows, open in signoff/pending.
    * - K6
      - The decks at trtol 3 ran over the 75 minute ceiling in CI, and 13
        whole-circuit runs side by side, about 1.75 GB each, ran this
