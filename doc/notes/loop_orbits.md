@@ -50,4 +50,4 @@ The calculation puts ff_cold at the ripple limit and its error near the specific
 
 Two design failures show here. At 0.2 mA the loop holds mode 3. The calculation only covered 0.9 to 1.1 mA, the range of the locked lco_period row, and at 0.2 mA the auxiliary unit's 2.6 units, about 0.56 mA at tt, are nearly three times the load, so its step alone carries the output far past VREF. The light-load limit cycle is the specification's reason for the short clock pulse, so the auxiliary step must be checked, and probably scaled with the load, over 0.2 to 5 mA in the same calculation.
 
-At 1 mA with mismatch, sample 2 kept a two-clock orbit, but its mean sat at 1.313 V from 5 to 10 us, at 1.264 V from 11 to 17 us and at 1.35 V after 18 us, each step about 50 mV, and the ripple over the window reached 208.9 mV. Within each stretch the ripple was 95 to 130 mV. Sample 1 never settled into a repeating orbit. CI's nominal runs (commit 9edc3f8, no mismatch) then showed the same steps: at tt a single double up decision near 5.9 us lifted the level by about 50 mV, after which the orbit held 91.6 mV for the rest of the run, and at ss_cold the level stepped up and down several times, each at a single double decision, giving 194.9 mV over the window. So mismatch is not needed for it. At ss_cold VIN sits 55 mV below the lowest range threshold, so the range code is an unlikely cause there. Reading VOUT from CI's saved traces at the sampling instants, taken as tc (2.7 ns at tt, 3.0 ns at ss_cold) before each rising CLKR edge, shows why the decisions are marginal. The two samples of the orbit do not sit symmetrically about VREF: at ss_cold they alternate at about +7.5 and -82 mV, and at tt at about +25 and -85 mV. At ss_cold one sample of the pair then came within 2.9 mV of VREF, and every double decision followed a pair whose upper sample had fallen through VREF (-20.5, -10.7, -4.1 mV); at tt the sample just before the double decision near 5.9 us was 0.4 mV below VREF. A sample that close to VREF is decided by the comparator's offset and noise, so the level steps are a property of the orbit's placement, not of the simulator. The next step is to find what sets that placement (the auxiliary unit's step against the plant's slope and the loop delay) in the orbit calculation, which should show the same asymmetry, and to centre the samples. The rows stand in signoff/pending.
+At 1 mA with mismatch, sample 2 kept a two-clock orbit, but its mean sat at 1.313 V from 5 to 10 us, at 1.264 V from 11 to 17 us and at 1.35 V after 18 us, each step about 50 mV, and the ripple over the window reached 208.9 mV. Within each stretch the ripple was 95 to 130 mV. Sample 1 never settled into a repeating orbit. CI's nominal runs (commit 9edc3f8, no mismatch) then showed the same steps: at tt a single double up decision near 5.9 us lifted the level by about 50 mV, after which the orbit held 91.6 mV for the rest of the run, and at ss_cold the level stepped up and down several times, each at a single double decision, giving 194.9 mV over the window. So mismatch is not needed for it. At ss_cold VIN sits 55 mV below the lowest range threshold, so the range code is an unlikely cause there. Reading VOUT from CI's saved traces at the sampling instants, taken as tc (2.7 ns at tt, 3.0 ns at ss_cold) before each rising CLKR edge, shows why the decisions are marginal. The two samples of the orbit do not sit symmetrically about VREF: at ss_cold they alternate at about +7.5 and -82 mV, and at tt at about +25 and -85 mV. At ss_cold one sample of the pair then came within 2.9 mV of VREF, and every double decision followed a pair whose upper sample had fallen through VREF (-20.5, -10.7, -4.1 mV); at tt the sample just before the double decision near 5.9 us was 0.4 mV below VREF. A sample that close to VREF is decided by the comparator's offset and noise on silicon, and by the solver's tolerances here (vntol is 1 mV), so which decision falls which way is not to be trusted in either, but the orbit's placement is what makes such samples occur. The next step is to find what sets that placement (the auxiliary unit's step against the plant's slope and the loop delay) in the orbit calculation, which should show the same asymmetry, and to centre the samples. The rows stand in signoff/pending.
