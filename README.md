@@ -88,12 +88,12 @@ make test            # runs the tests of the measurement scripts
 Two more configurations run outside CI, because their runs take hours:
 
 ```
-make sweep                   # the locked release sweep with mismatch, every corner, about three hours on 8 cores
-make sweep CORNER=tt JOBS=6  # the same at one corner, six runs side by side
+make sweep                   # the locked release sweep with mismatch, every corner, three to four hours on 8 cores
+make sweep CORNER=tt JOBS=6  # the same at one corner, six runs side by side; the own supply rows then run there too
 make crossings JOBS=4        # each block's shortest bench at the crossings of the corners, and one steady run
 ```
 
-`make sweep` runs sweep/dldo_sweep.toml, which includes the locked signoff/dldo_sweep.limits.toml and adds the own supply rows at the unit current's peak and trough. `make crossings` runs crossings/dldo_crossings.toml. Each writes its page, doc/results/sweep.md or doc/results/crossings.md, with scripts/results.tcl from signoff's table, naming the commit that ran, the corners covered and every row and point, met or not. The pages in the repository are generated files from the runs they name.
+`make sweep` runs sweep/dldo_sweep.toml, which includes the locked signoff/dldo_sweep.limits.toml and adds the own supply rows at the unit current's peak and trough. `make crossings` runs crossings/dldo_crossings.toml. Each writes its page, doc/results/sweep.md or doc/results/crossings.md, with scripts/results.tcl from signoff's table, naming the commit that ran, the corners covered and every row and point, met or not. The pages in the repository are generated files from the runs they name. Keep at most about eight whole-circuit runs on a 24 GB machine, because each holds about 1.75 GB.
 
 ## Layout of the repository
 
