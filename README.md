@@ -21,7 +21,7 @@ A StrongARM comparator samples VOUT against VREF on the rising edge of the loop 
 
 Every figure below is from the schematic, with junction areas and estimated wire loads, at the corner named, from the run named. None comes from an extracted layout or from the model yet. The layout of the comparator and pulse generator is the next step of the work.
 
-The first table comes from the CI run of commit 9edc3f8 on a clean clone (`signoff run signoff/dldo.toml`), the second from `make sweep CORNER=tt` at commit 9b5627e and `make crossings` at commit 9edc3f8. The three commits hold the same circuits and the same steady deck; from 9edc3f8 on, the steady script also prints the output figures of an orbit that does not repeat.
+The first table comes from the CI run of commit 9edc3f8 on a clean clone (`signoff run signoff/dldo.toml`), the second from `make sweep CORNER=tt` at commit 6156132 and `make crossings` at commit 9edc3f8. The three commits hold the same circuits and the same steady deck; from 9edc3f8 on, the steady script also prints the output figures of an orbit that does not repeat.
 
 | Figure | Value | Corner | Specification's limit |
 |---|---|---|---|
@@ -42,7 +42,7 @@ The first table comes from the CI run of commit 9edc3f8 on a clean clone (`signo
 | Figure | Value | Corner | Run |
 |---|---|---|---|
 | Mean output error at 0.2 mA, two mismatch samples | 37.8 and 43.1 mV, mode 3 (6 and 7 clocks), ripple 155 mV | tt | `make sweep CORNER=tt` |
-| Mean output error at 1 mA, mismatch sample 2 | 6.9 mV, two-clock orbit, ripple 208.9 mV; sample 1 never repeated | tt | same |
+| Mean output error at 1 mA, two mismatch samples | 30.5 and 6.9 mV, ripple 197.5 and 208.9 mV; sample 1 never repeated, sample 2 held two clocks | tt | same |
 | Mean output error at 5 mA, two mismatch samples | 36.1 and 0.5 mV, two-clock orbit, ripple 77.7 and 114.6 mV | tt | same |
 | Auxiliary unit's worst case, 1 mA | 4 clocks, ripple 186.0 mV, error 5.5 mV | ff, 1.98 V, -40 C, high res and cap | `make crossings` |
 | Unit current at the crossings | 0.171 to 0.290 mA | four crossings | same |

@@ -37,13 +37,13 @@ The calculation puts ff_cold at the ripple limit and its error near the specific
 
 ## What the tt sweep showed beyond the calculation
 
-`make sweep CORNER=tt` (commit 9b5627e, schematic, two mismatch samples at each load) ran the steady bench at 0.2, 1 and 5 mA. Its figures come from the runs' logs, because signoff wrote no point for a table with an unmeasured run (doc/results/sweep.md).
+`make sweep CORNER=tt` (schematic, two mismatch samples at each load) ran the steady bench at 0.2, 1 and 5 mA, first at commit 9b5627e and again at commit 6156132, whose steady script also prints the output figures of an orbit without a period. Both runs gave the same figures; the table is from the second (doc/results/sweep.md).
 
 | Load | Sample | Orbit | Ripple | Error |
 |---|---|---|---|---|
 | 0.2 mA | 1 | mode 3, 6 clocks | 154.5 mV | 37.8 mV |
 | 0.2 mA | 2 | mode 3, 7 clocks | 155.5 mV | 43.1 mV |
-| 1 mA | 1 | no repeat within 75 clocks | not printed | not printed |
+| 1 mA | 1 | no repeat within 75 clocks | 197.5 mV | 30.5 mV |
 | 1 mA | 2 | 2 clocks | 208.9 mV | 6.9 mV |
 | 5 mA | 1 | 2 clocks | 77.7 mV | 36.1 mV |
 | 5 mA | 2 | 2 clocks | 114.6 mV | 0.5 mV |
