@@ -90,10 +90,11 @@ proc main {arguments} {
     set rows [read_rows [file join $folder table.md]]
     set points [read_points [file join $folder values.csv]]
 
-    # signoff writes no point when every row has a run that gave no value
+    # signoff writes no point when every row has a run that gave no value;
+    # a stretch row reads "not measured (stretch)"
     if {[llength $points] == 0} {
         foreach line [lrange $rows 2 end] {
-            if {[row_status $line] ne "not measured"} {
+            if {![string match "not measured*" [row_status $line]]} {
                 error "[file join $folder values.csv] holds no point, but the table has the row: $line"
             }
         }

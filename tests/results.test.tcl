@@ -72,6 +72,7 @@ proc unmeasured_copy {name status} {
     puts $channel "|---|---|---|---|---|---|---|---|"
     puts $channel "| Output ripple at 1 mA | at most 150 |  | mV |  |  |  | not measured |"
     puts $channel "| Mean output error | at most 80 |  | mV |  |  |  | $status |"
+    puts $channel "| Stretch: ripple of 80 mV | at most 80 |  | mV |  |  |  | not measured (stretch) |"
     close $channel
     set channel [open [file join $folder values.csv] w]
     puts $channel "row,where,value,unit,netlist"
@@ -89,7 +90,7 @@ case results.no_point_page {
     set text [read $channel]
     close $channel
     check {[string match "*signoff wrote no point*no corner is covered*" $text]} "note in: $text"
-    check {[regexp -all {\n\| [A-Z][a-z]+ [a-z]+[^\n]*\| not measured \|} $text] == 2} "two rows"
+    check {[regexp -all {\n\| [A-Z][a-z]+[^\n]*\| not measured[^|]*\|} $text] == 3} "three rows"
     check {![string match "*## Points*" $text]} "an empty point table"
 }
 

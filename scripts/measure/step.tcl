@@ -2,12 +2,10 @@
 
 source [file join [file dirname [info script]] trace.tcl]
 
-# The mean before a step and the final mean after it are read over this
-# window: 60 fast clocks, at least two periods of the fast limit cycle.
-set ::window 0.6e-6
-
 proc measure {arguments} {
-    set window $::window
+    # The mean before a step and the final mean after it are read over
+    # this window: 60 fast clocks, at least two periods of the fast cycle.
+    set window 0.6e-6
     set us [format %.1f [expr {1e6 * $window}]]
     set path [dict get [trace::arguments step $arguments] path]
     trace::say "step: reading $path"
