@@ -56,10 +56,11 @@ Aedge2 step2_in step2 edge
 Bload vout 0 I = (1m + 2m * (v(step1) + v(step2))) * min(v(vout), 0.2) / 0.2
 
 * trtol 5 rather than the default 7, because the default lets a single step
-* hold the StrongARM's regeneration and resolve it wrongly. vntol 1 mV and
-* abstol 1 nA let device bypass skip settled logic. A 2.5 us slice at tt
-* gave the decisions of a 20 ps step reference with these settings, in 0.71
-* of the time of trtol 3 alone (doc/notes/cpu_time.md).
+* hold the StrongARM's regeneration and resolve it wrongly. trtol 3 also
+* keeps the ring's registers right at ss_cold, where trtol 5 lost units,
+* but it takes longer than CI can give this bench beside the steady runs.
+* vntol 1 mV and abstol 1 nA let device bypass skip settled logic
+* (doc/notes/cpu_time.md).
 .options klu bypass=1 trtol=5 vntol=1e-3 abstol=1e-9
 .tran 2n {tstop}
 

@@ -65,7 +65,7 @@ T {switch, on while its gate is low} 100 -260 0 0 0.2 0.2 {}
 T {8 um, its share of the drop spreads less over the corners than the poly} 100 -240 0 0 0.2 0.2 {}
 T {Auxiliary unit, on while UP} 0 -120 0 0 0.3 0.3 {}
 C {devices/code_shown.sym} 700 -120 0 0 {name=s1 only_toplevel=false value=".param aux_ratio=2.6"}
-T {aux_ratio sets its conductance against a unit, between 0.25 and 1} 700 -60 0 0 0.2 0.2 {}
+T {aux_ratio sets its conductance against a unit} 700 -60 0 0 0.2 0.2 {}
 T {pfet widths scale by aux_ratio, poly lengths by its inverse} 700 -40 0 0 0.2 0.2 {}
 T {1.116 um is the contact head of a 0.69 um leg as body length at tt} 700 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 40 0 0 0 {name=XRAA L='(3.01+1.116)/aux_ratio-1.116' model=res_high_po_0p69 spiceprefix=X mult=1}

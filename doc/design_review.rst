@@ -7,7 +7,7 @@ row below is a failing case that the review could show, its severity, the
 fix that the design carries, and the run or test that covers it. Findings
 R1 to R9 come from the first review, C1 to C3 from the second, A1 to A5
 from the review of the clock-gate change, and D1 to D10 from the review
-of the plan after the first cut, with K1 to K6 found while the changes
+of the plan after the first cut, with K1 to K7 found while the changes
 were built and run. A row that says "not covered yet" is open and stands in
 signoff/pending.
 
@@ -172,12 +172,13 @@ signoff/pending.
      - blocker
      - Every whole-circuit deck keeps the pulse clock's breakpoints, KLU
        and bypass. The steady and step decks set trtol 5, vntol 1 mV and
-       abstol 1 nA, which took 0.71 of the time of trtol 3 at tt and gave
-       the same decisions; two other sets moved a decision and were
-       rejected.
+       abstol 1 nA, which gave the reference's decisions at tt but let a
+       ring register capture the wrong state at ss_cold (K7). trtol 3 with
+       the same vntol and abstol gave the reference's decisions and kept
+       the ring right, but does not fit CI's ceiling.
      - The comparison of decision sequences against a 20 ps step limit over
-       a 2.5 us slice at tt, and against trtol 3 at ff_cold, in
-       doc/notes/cpu_time.md.
+       a 2.5 us slice at tt, and the ring count at every decision of a
+       2.9 us slice at ss_cold, in doc/notes/cpu_time.md.
    * - D3
      - The controller budget does not hold, and two waves of long runs
        overrun CI.
@@ -285,15 +286,34 @@ signoff/pending.
        in CI at tt (179.9 mV) and ss_cold (194.9 mV), where the decisions
        then never repeat.
      - blocker
-     - None yet; the cause is not found (doc/notes/loop_orbits.md).
+     - At ss_cold the steps were solver errors (K7), which trtol 3 removes
+       but CI's steady runs still carry. At tt the range code
+       steps from 2 to 3 late in the run, because VIN sits 10 mV above the
+       rising threshold of range 2 and the up-check there decides low at
+       every other check (doc/notes/loop_orbits.md). No fix is built for
+       the late range step yet.
      - Locked lco_period and ripple rows in CI, and the release sweep's
        mismatch rows, open in signoff/pending.
    * - K6
-     - The decks at trtol 3 ran over the 75 minute ceiling in CI, and 13
-       whole-circuit runs side by side, about 1.75 GB each, ran this
-       24 GB machine out of memory.
+     - The decks at trtol 3 with the default vntol and abstol ran over the
+       75 minute ceiling in CI, and 13 whole-circuit runs side by side,
+       about 1.75 GB each, ran this 24 GB machine out of memory.
      - blocker
-     - trtol 5, vntol 1 mV and abstol 1 nA, checked against the 20 ps
-       reference; a 3.65 us step deck with 0.6 us windows. CI's wave of
-       eight whole-circuit runs needs about 14 GB.
+     - vntol 1 mV and abstol 1 nA, checked against the 20 ps reference; a
+       3.65 us step deck with 0.6 us windows. CI's wave of eight
+       whole-circuit runs needs about 14 GB. ff_cold still needs about 1.6
+       times the iterations of tt, because every kit register and clock
+       gate takes more Newton iterations at its clock edge at ff and -40 C,
+       and no option removed that.
      - doc/notes/cpu_time.md, tests/step.test.tcl, CI's wall time.
+   * - K7
+     - At trtol 5 ngspice stepped 0.53 ns across a CLKR edge at ss_cold,
+       and a ring register cleared although its next state had been high
+       for 2.9 ns, so the ring lost a unit at three of 20 decisions.
+     - blocker
+     - None in CI yet. trtol 3 kept every ring step of the same slice at
+       one unit, as did a 50 ps step limit, but a 20 us steady run at
+       trtol 3 took 68.5 minutes at ss_hot and longer at the other corners,
+       so CI's ss_cold figures keep the errors.
+     - The ring count at every decision of the slice, in
+       doc/notes/cpu_time.md. Open, listed in signoff/pending.

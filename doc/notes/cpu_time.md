@@ -1,6 +1,6 @@
 # Simulation time of the whole circuit
 
-The whole-circuit benches set the length of CI. The regulator has 2,845 transistors (2,594 of them in the controller), 174 kit resistors and 274 capacitors, and every one is evaluated at each Newton iteration unless device bypass skips it. Every run below used one ngspice thread on this 8-core machine, with other ngspice runs beside it as stated, and every one is on the schematic. Counts come from `rusage all` after `run`.
+The whole-circuit benches set the length of CI. The regulator has 2,845 transistors (2,594 of them in the controller), 174 kit resistors and 274 capacitors, and every one is evaluated at each Newton iteration unless device bypass skips it. The kit's MOSFET models carry a body resistor network (rbodymod 1), so the matrix has 15,500 equations. Every run below used one ngspice thread on this 8-core machine, with other ngspice runs beside it as stated, and every one is on the schematic. Counts come from `rusage all` after `run`.
 
 ## Why a run is long
 
@@ -44,7 +44,65 @@ A change of options must leave the comparator's decisions as a reference run wit
 | ff_cold | trtol 5, vntol 1 mV, abstol 1 nA | 90,277 | 11,395 | 539 s | 11100101001101010 |
 | ff_cold | trtol 7, vntol 1 mV, abstol 1 nA | 82,973 | 10,376 | 498 s | 11100101001101010 |
 
-trtol 7 moves the sixth decision at tt, as the default did before (doc/notes/timestep.md). trtol 5 with vntol 100 uV moves the eleventh, while trtol 5 with vntol 1 mV gives every decision of trtol 3. The orbit in this slice sits between modes 1 and 2 (runs of 10 and 100), where a decision can fall either way with a small overdrive, so the match is evidence for these settings over this slice and no proof for every run. The steady and step decks now set trtol 5, vntol 1 mV and abstol 1 nA, which took 0.71 of the time of trtol 3 at tt and 0.67 at ff_cold.
+trtol 7 moves the sixth decision at tt, as the default did before (doc/notes/timestep.md). trtol 5 with vntol 100 uV moves the eleventh, while trtol 5 with vntol 1 mV gives every decision of trtol 3. The orbit in this slice sits between modes 1 and 2 (runs of 10 and 100), where a decision can fall either way with a small overdrive, so the match is evidence for these settings over this slice and no proof for every run.
+
+The decks then ran at trtol 5, vntol 1 mV and abstol 1 nA, which took 0.71 of the time of trtol 3 at tt and 0.67 at ff_cold. Matching decisions proved too weak a test, because a register can still capture the wrong state after a right decision (next section). trtol 3 with vntol 1 mV and abstol 1 nA avoids that, but both decks stay at trtol 5, because at trtol 3 a 20 us steady run takes longer than the 75 minutes that CI can give it, and the step runs 22% longer (Whole runs, below). These slices ran with about ten ngspice runs on the machine, so their wall times are longer than the ones above.
+
+| Corner | Settings | Iterations | Points | Wall time | Decisions |
+|---|---|---|---|---|---|
+| tt | trtol 3, vntol 1 mV, abstol 1 nA | 53,183 | 11,761 | 638 s | 11110010101010101 |
+| tt | trtol 5, vntol 1 mV, abstol 1 nA, gear | 56,514 | 12,647 | 640 s | 11110010101010101 |
+| ff_cold | trtol 3, vntol 1 mV, abstol 1 nA | 82,472 | 12,474 | 775 s | 11100100110011010 |
+| ff_cold | trtol 5, vntol 1 mV, abstol 1 nA, gear | 84,075 | 13,478 | 769 s | 11100100110011010 |
+
+At tt both give the reference's decisions. At ff_cold they agree with each other but not with the earlier ff_cold rows from the eighth decision on, because the start-up orbit there also sits between modes, so a small difference early in the slice moves every later decision.
+
+## Register errors at trtol 5
+
+At ss_cold the ring lost a unit at a decision. In a 2.9 us slice of the steady deck at trtol 5 (the same deck with the unit gates and controller registers saved), UP rose 2.9 ns before CLKR and the next state of the unit at the tail pointer was high from then on, yet its register cleared at the clock edge. ngspice had stepped 0.53 ns across the CLKR edge, and the register resolved within that one step. Three of the 20 decisions in the slice changed the ring by other than one unit. The loop then took a double up decision to restore the unit, which is the level step seen at ss_cold in CI (doc/notes/loop_orbits.md).
+
+| Settings | Corner | Slice | Decisions | Ring steps not by one unit | Iterations |
+|---|---|---|---|---|---|
+| trtol 5, vntol 1 mV, abstol 1 nA | ss_cold | 2.9 us | 20 | 3 | 61,696 |
+| trtol 3, vntol 1 mV, abstol 1 nA | ss_cold | 2.9 us | 20 | 0 | 69,535 |
+| trtol 5, vntol 1 mV, abstol 1 nA | tt | 6.0 us | 52 | 0 | |
+| trtol 5, vntol 1 mV, abstol 1 nA, 50 ps step limit | ss_cold | 2.9 us | 20 | 0 | 194,489 |
+
+The ring count was read from the 32 unit gates 1 ns before and 5 ns after each rising CLKR edge. At trtol 3 the ss_cold orbit is a clean two-clock orbit with its samples 32 mV above and 33 mV below VREF. The run with a 50 ps step limit took the same 20 decisions as trtol 3, with every sample of VOUT from 1.5 us on within 2.5 mV of it.
+
+## Why ff_cold is slow
+
+ff_cold takes about 1.6 times the Newton iterations of tt for a similar number of time points. Steady slices of 1.8 us, seven side by side, split the cause:
+
+| Run | Process | VIN | Temperature | Iterations | Points |
+|---|---|---|---|---|---|
+| ff_cold | ff | 1.98 V | -40 C | 56,838 | 7,593 |
+| tt | tt | 1.80 V | 27 C | 32,117 | 6,917 |
+| ff, warm | ff | 1.98 V | 27 C | 33,301 | 7,020 |
+| ff, cold, 1.8 V | ff | 1.80 V | -40 C | 51,562 | 7,368 |
+| tt, cold, 1.98 V | tt | 1.98 V | -40 C | 38,281 | 7,005 |
+
+The low temperature with fast devices is the cause, and the supply is not. The res and cap corner changed no count. The controller alone (CLK, UP from a source, CLKR from the pulse generator, 800 ns) shows the same, with 36,034 iterations at ff_cold against 16,432 at ff and 27 C. Counting between stops on the clock's own corners puts the extra iterations in the first nanosecond after each rising CLK edge, at 12.7 to 14.4 iterations a point against 5.5 to 6.5 at 27 C, when clk_half and the two clock gates switch. Eight copies of one kit cell on CLK give the same picture per cell: a dfrtn_1 takes 60% more iterations at ff_cold than at 27 C, a dlclkp_4 34%, a dlclkp_1 27%, a dfrtp_1 16%, and an inv_1 none. The registers and clock gates are the cells that hold special_nfet_01v8 devices.
+
+No option removed it. These are iterations of the controller alone at ff_cold over 800 ns:
+
+| Settings | Iterations | Points |
+|---|---|---|
+| trtol 5, vntol 1 mV, abstol 1 nA (the earlier decks) | 36,034 | 3,765 |
+| bypass off | 35,694 | 3,767 |
+| default vntol and abstol | 37,120 | 3,781 |
+| itl4 30 | 36,034 | 3,765 |
+| xmu 0.4 | 35,897 | 3,615 |
+| reltol 2e-3 | 30,964 | 3,121 |
+| trtol 4 | 30,619 | 3,788 |
+| trtol 3 | 29,897 | 4,055 |
+| trtol 2 | 29,062 | 4,579 |
+| gear | 28,890 | 4,318 |
+| step limit 0.25 ns | 39,939 | 5,716 |
+| step limit 0.1 ns | 48,102 | 9,880 |
+| CLK edges of 500 ps instead of 200 ps | 28,200 | 2,925 |
+
+The slower CLK edge helped the controller alone, but a 2.5 us whole-circuit slice at ff_cold with trtol 3 and 500 ps edges took 89,284 iterations against 82,472 with 200 ps edges, so the bench keeps its 200 ps edges. A 2.5 us slice varies by about 10% in iterations with the decisions it happens to take, so the 9% that trtol 3 saves at ff_cold is no firm figure.
 
 ## Whole runs
 
@@ -61,6 +119,8 @@ trtol 7 moves the sixth decision at tt, as the default did before (doc/notes/tim
 | steady at ff_cold, 1 mA, in CI | same | eight | 20 us | stopped by the 75 minute time-out |
 | steady at ff_res_high, 1 mA, crossings | same | eight, and up to eleven for its first 15 minutes | 20 us | about 83 min |
 | step at tt, ss_hot, ss_cold and ff_cold, in CI | same | eight | 3.65 us | 42.4, 40.4, 47.0 and 51.5 min |
+| steady at ss_hot, 1 mA | trtol 3, vntol 1 mV, abstol 1 nA | six | 20 us | 68.5 min |
+| step at ss_cold | trtol 3, vntol 1 mV, abstol 1 nA | six | 3.65 us | 57.5 min |
 
 The 75 minute time-outs of the long benches are the ceiling that CI can give them, because CI runs its four steady and four step runs side by side and must finish within 120 minutes.
 
@@ -76,4 +136,4 @@ The CI run of the previous version, with trtol 3 in the decks and the 5.9 us ste
 
 ### This version
 
-The whole .ci/run on a clean clone of commit 9edc3f8 with an empty HOME took 5,038 s (84 minutes): the build and tests under a minute, the spec check 4,500 s and the fault run 530 s. The crossings' steady run shared the machine with it for its whole length, so eight CI runs and one other whole-circuit run ran side by side. It ended SIGNOFF FAIL, because the rows that it missed were not yet in signoff/pending; they are now. The ff_cold steady run stopped at its 75 minute ceiling: the 2.5 us slices put ff_cold at 1.56 times the time of tt, and tt took 56.7 minutes, so ff_cold needs about 80 to 90 minutes with the other runs beside it. Its rows stand open with that reason. A shorter ff_cold run needs fewer Newton iterations a point there (7.9 against 4.8 at tt, from about 1.2 us on, not yet explained; gmin 1e-10, rshunt 1e10 and itl4 20 changed nothing in a 1.8 us slice).
+The whole .ci/run on a clean clone of commit 9edc3f8 with an empty HOME took 5,038 s (84 minutes): the build and tests under a minute, the spec check 4,500 s and the fault run 530 s. The crossings' steady run shared the machine with it for its whole length, so eight CI runs and one other whole-circuit run ran side by side. It ended SIGNOFF FAIL, because the rows that it missed were not yet in signoff/pending; they are now. The ff_cold steady run stopped at its 75 minute ceiling: the 2.5 us slices put ff_cold at 1.56 times the time of tt, and tt took 56.7 minutes, so ff_cold needs about 80 to 90 minutes with the other runs beside it. Its rows stand open with that reason. Why ff_cold needs more iterations is explained above.

@@ -50,4 +50,12 @@ The calculation puts ff_cold at the ripple limit and its error near the specific
 
 Two design failures show here. At 0.2 mA the loop holds mode 3. The calculation only covered 0.9 to 1.1 mA, the range of the locked lco_period row, and at 0.2 mA the auxiliary unit's 2.6 units, about 0.56 mA at tt, are nearly three times the load, so its step alone carries the output far past VREF. The light-load limit cycle is the specification's reason for the short clock pulse, so the auxiliary step must be checked, and probably scaled with the load, over 0.2 to 5 mA in the same calculation.
 
-At 1 mA with mismatch, sample 2 kept a two-clock orbit, but its mean sat at 1.313 V from 5 to 10 us, at 1.264 V from 11 to 17 us and at 1.35 V after 18 us, each step about 50 mV, and the ripple over the window reached 208.9 mV. Within each stretch the ripple was 95 to 130 mV. Sample 1 never settled into a repeating orbit. CI's nominal runs (commit 9edc3f8, no mismatch) then showed the same steps: at tt a single double up decision near 5.9 us lifted the level by about 50 mV, after which the orbit held 91.6 mV for the rest of the run, and at ss_cold the level stepped up and down several times, each at a single double decision, giving 194.9 mV over the window. So mismatch is not needed for it. At ss_cold VIN sits 55 mV below the lowest range threshold, so the range code is an unlikely cause there. Reading VOUT from CI's saved traces at the sampling instants, taken as tc (2.7 ns at tt, 3.0 ns at ss_cold) before each rising CLKR edge, shows why the decisions are marginal. The two samples of the orbit do not sit symmetrically about VREF: at ss_cold they alternate at about +7.5 and -82 mV, and at tt at about +25 and -85 mV. At ss_cold one sample of the pair then came within 2.9 mV of VREF, and every double decision followed a pair whose upper sample had fallen through VREF (-20.5, -10.7, -4.1 mV); at tt the sample just before the double decision near 5.9 us was 0.4 mV below VREF. A sample that close to VREF is decided by the comparator's offset and noise on silicon, and by the solver's tolerances here (vntol is 1 mV), so which decision falls which way is not to be trusted in either, but the orbit's placement is what makes such samples occur. The next step is to find what sets that placement (the auxiliary unit's step against the plant's slope and the loop delay) in the orbit calculation, which should show the same asymmetry, and to centre the samples. The rows stand in signoff/pending.
+At 1 mA with mismatch, sample 2 kept a two-clock orbit, but its mean sat at 1.313 V from 5 to 10 us, at 1.264 V from 11 to 17 us and at 1.35 V after 18 us, each step about 50 mV, and the ripple over the window reached 208.9 mV. Within each stretch the ripple was 95 to 130 mV. Sample 1 never settled into a repeating orbit. CI's nominal runs (commit 9edc3f8, no mismatch) then showed the same steps: at tt a single double up decision near 5.9 us lifted the level by about 50 mV, after which the orbit held 91.6 mV for the rest of the run, and at ss_cold the level stepped up and down several times, each at a single double decision, giving 194.9 mV over the window. So mismatch is not needed for it. At ss_cold VIN sits 55 mV below the lowest range threshold, so the range code is an unlikely cause there. Reading VOUT from CI's saved traces at the sampling instants, taken as tc (2.7 ns at tt, 3.0 ns at ss_cold) before each rising CLKR edge, shows why the decisions are marginal. The two samples of the orbit do not sit symmetrically about VREF: at ss_cold they alternate at about +7.5 and -82 mV, and at tt at about +25 and -85 mV. At ss_cold one sample of the pair then came within 2.9 mV of VREF, and every double decision followed a pair whose upper sample had fallen through VREF (-20.5, -10.7, -4.1 mV); at tt the sample just before the double decision near 5.9 us was 0.4 mV below VREF. A sample that close to VREF is decided by the comparator's offset and noise on silicon, and by the solver's tolerances here (vntol is 1 mV), so which decision falls which way is not to be trusted in either, but the orbit's placement is what makes such samples occur. The rows stand in signoff/pending.
+
+## What moved the level
+
+Two causes were found by rerunning slices of the same deck with the unit gates, the range code and the controller registers saved.
+
+At ss_cold the level steps were solver errors. At trtol 5 a ring register cleared although its next state had been high for 2.9 ns before CLKR, because ngspice took one 0.53 ns step across the clock edge. Each lost unit pulled the next sample down through VREF, and the loop answered with a double up decision. At trtol 3 the same 2.9 us slice kept every ring step at one unit, and its orbit settled with samples 32 mV above and 33 mV below VREF. So the asymmetric samples at ss_cold were the lost units, not the orbit. The steady deck still runs at trtol 5, because at trtol 3 it takes longer than CI's 75 minutes (doc/notes/cpu_time.md), so CI's ss_cold figures keep these errors and stand open.
+
+At tt the level step is a change of supply range late in the run. VIN is 1.80 V, 10 mV above the rising threshold of range 2 (1.790 V). The range code reached 2 at 2.1 us, but the up-check on the rising tap of threshold 2 then decided VHI low at every other check, with the tap at the same 1.3451 V before each, so the filter's two consecutive votes came only at 4.87 us in the rerun and near 5.75 us in CI. The step to code 3 drops range leg 3 from every unit, the unit conductance falls by one range step (a factor between 1.12 and 1.17 at tt, doc/notes/supply_compensation.md), and the orbit moves from samples at +29 and -82 mV to +57 and -32 mV. Where it falls inside the 5 to 20 us window, the window holds both levels. This is a real effect, and any supply near a threshold gives it. The range search must finish well inside the start-up instead, which needs a check that decides at 10 mV from its threshold, and tap settling that the controller gives time for (range_tap_settling in signoff/pending).

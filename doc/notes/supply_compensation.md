@@ -42,7 +42,7 @@ The thresholds and the leg lengths were found together. Leg A was sized for 0.30
 
 ## Unit current
 
-`signoff sim signoff/dldo.toml unit_current --corner NAME` forces each code, sweeps VIN over the code's full width in 10 mV steps (and at its upper end), with one unit on at 1.3 V and the auxiliary unit alone in a second copy. A missing or failed point prints the current figures as nan.
+`signoff sim signoff/dldo.toml unit_current --corner NAME` forces each code, sweeps VIN over the code's full width in 10 mV steps (and at its upper end), with one unit on at 1.3 V and the auxiliary unit alone in a second copy. A missing or failed point prints the current figures as nan. The iaux_ratio column below was taken while aux_ratio was 0.5.
 
 | Corner | iu_min_ma | at VIN, code | iu_max_ma | at VIN, code | iaux_ratio |
 |---|---|---|---|---|---|
@@ -55,7 +55,7 @@ Every point holds between 0.165 mA and 0.30 mA at every corner. The same bench w
 
 ## Auxiliary unit
 
-The auxiliary unit has the same legs as a unit, gated by the same RANGE_N bits. Its conductance against a unit is set by one parameter, `aux_ratio`, in the code block of cells/pass_array.sch (0.5 today). Its pfet widths are the unit's times aux_ratio, and each poly length L becomes (L + 1.116) / aux_ratio - 1.116, where 1.116 um is the contact head of a 0.69 um leg written as body length at tt. To change the ratio, edit that one line, run `make`, and read iaux_ratio from the unit_current bench.
+The auxiliary unit has the same legs as a unit, gated by the same RANGE_N bits. Its conductance against a unit is set by one parameter, `aux_ratio`, in the code block of cells/pass_array.sch. It is 2.6, from the orbit calculation (doc/notes/loop_orbits.md). Its pfet widths are the unit's times aux_ratio, and each poly length L becomes (L + 1.116) / aux_ratio - 1.116, where 1.116 um is the contact head of a 0.69 um leg written as body length at tt. To change the ratio, edit that one line, run `make`, and read iaux_ratio from the unit_current bench.
 
 | aux_ratio | iaux_ratio, ss_hot | iaux_ratio, ff_cold |
 |---|---|---|
@@ -63,7 +63,7 @@ The auxiliary unit has the same legs as a unit, gated by the same RANGE_N bits. 
 | 0.5 | 0.491 to 0.495 | 0.488 to 0.497 |
 | 1 | 1 | 1 |
 
-The head's own corner skew leaves the ratio up to 5% low at 0.25.
+The head's own corner skew leaves the ratio up to 5% low at 0.25. The ratios in the table were taken before the auxiliary unit was resized to 2.6.
 
 ## Range divider
 
