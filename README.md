@@ -21,13 +21,13 @@ A StrongARM comparator samples VOUT against VREF on the rising edge of the loop 
 
 Every figure below is from the schematic, with junction areas and estimated wire loads, at the corner named, from the run named. None comes from an extracted layout or from the model yet. The layout of the comparator and pulse generator is the next step of the work.
 
-The first table comes from the CI run of commit 9edc3f8 on a clean clone (`signoff run signoff/dldo.toml`), the second from `make sweep CORNER=tt` at commit 6156132 and `make crossings` at commit 9edc3f8. The three commits hold the same circuits and the same steady deck; from 9edc3f8 on, the steady script also prints the output figures of an orbit that does not repeat.
+The first table comes from the CI runs of commits 9edc3f8 and 2bda81f on a clean clone (`signoff run signoff/dldo.toml`), which gave the same figures, the second from `make sweep CORNER=tt` at commit 6156132 and `make crossings` at commit 9edc3f8. The commits hold the same circuits and the same steady and step decks; from 9edc3f8 on, the steady script also prints the output figures of an orbit that does not repeat. Both level steps come from known causes (doc/notes/loop_orbits.md): at ss_cold the steady deck's trtol 5 lets ngspice step across a register clock edge and lose a ring unit, and at tt the supply-range code steps late because VIN sits 10 mV above a range threshold.
 
 | Figure | Value | Corner | Specification's limit |
 |---|---|---|---|
 | Mean output error, slow mode, 1 mA | 7.4 mV (function_tt met) | tt | 80 mV |
 | Mean output error, slow mode, 1 mA | 11.1, 13.4 mV; ff_cold stopped by its 75 minute time-out | ss_hot, ss_cold | 80 mV |
-| Limit-cycle period, slow mode, 1 mA | 2 clocks; no period at tt and ss_cold, whose two-clock orbits step in level by about 50 mV | ss_hot | 4 clocks |
+| Limit-cycle period, slow mode, 1 mA | 2 clocks; no period at tt and ss_cold, whose two-clock orbits step in level by about 50 mV (at tt a late supply-range step, at ss_cold ring units lost to solver errors) | ss_hot | 4 clocks |
 | Ripple, slow mode, 1 mA | 179.9, 66.7, 194.9 mV (91.6 mV at tt over 6 to 20 us) | tt, ss_hot, ss_cold | 150 mV |
 | Controller current, slow mode, 1 mA | 29.5 uA | tt | 50 uA |
 | Start-up from reset release | 1.54, 1.65, 1.83 us | tt, ss_hot, ss_cold | 10 us |
@@ -51,7 +51,7 @@ The whole sign-off table, with every row of the specification, is written by `si
 
 ## Run time of CI
 
-CI took 84 minutes (5,038 s) on this 8-core machine, on a clean clone of commit 9edc3f8 with an empty HOME, with one other whole-circuit run beside it: under a minute to build and test, 75 minutes for the specification rows and 9 minutes for the planted fault. Its four steady runs took 50 to 59 minutes at tt, ss_hot and ss_cold, and the ff_cold run was stopped by its 75 minute time-out; the four step runs took 40 to 52 minutes (doc/notes/cpu_time.md). Each whole-circuit run holds about 1.75 GB, so the wave of eight needs about 14 GB.
+CI took 83 minutes (4,987 s) on this 8-core machine, on a clean clone of commit 2bda81f with an empty HOME and nothing else running: under a minute to build and test, 75 minutes for the specification rows and 8 minutes for the planted fault. Its steady runs took 47.5, 53.7 and 54.5 minutes at ss_hot, tt and ss_cold, and the ff_cold run was stopped by its 75 minute time-out, because the kit's registers and clock gates need about twice the Newton iterations at ff and -40 C; the four step runs took 36 to 49 minutes (doc/notes/cpu_time.md). Each whole-circuit run holds about 1.75 GB, so the wave of eight needs about 14 GB.
 
 The aim of 30 minutes for CI is out of reach for this circuit in ngspice. A 20 us run of the whole regulator on transistors evaluates about 2,850 transistors at every Newton iteration, and the 100 MHz bench clock alone sets about three time points a nanosecond, so one steady run takes most of an hour on one core (doc/notes/cpu_time.md). CI holds one wave of long runs, four steady runs and four step runs side by side, each with a 75 minute time-out. A machine with fewer than 8 cores cannot run CI within 120 minutes.
 

@@ -119,10 +119,10 @@ The slower CLK edge helped the controller alone, but a 2.5 us whole-circuit slic
 | steady at ff_cold, 1 mA, in CI | same | eight | 20 us | stopped by the 75 minute time-out |
 | steady at ff_res_high, 1 mA, crossings | same | eight, and up to eleven for its first 15 minutes | 20 us | about 83 min |
 | step at tt, ss_hot, ss_cold and ff_cold, in CI | same | eight | 3.65 us | 42.4, 40.4, 47.0 and 51.5 min |
-| steady at ss_hot, 1 mA | trtol 3, vntol 1 mV, abstol 1 nA | six | 20 us | 68.5 min |
-| step at ss_cold | trtol 3, vntol 1 mV, abstol 1 nA | six | 3.65 us | 57.5 min |
+| steady at ss_hot, 1 mA | trtol 3, vntol 1 mV, abstol 1 nA | six to eight | 20 us | 68.5 min |
+| step at ss_cold | trtol 3, vntol 1 mV, abstol 1 nA | six to eight | 3.65 us | 57.5 min |
 
-The 75 minute time-outs of the long benches are the ceiling that CI can give them, because CI runs its four steady and four step runs side by side and must finish within 120 minutes.
+The two runs at trtol 3 gave the figures of CI's runs at trtol 5 within 0.1 mV (ss_hot: period 2 clocks, ripple 66.6 mV, error 11.1 mV; ss_cold: droop 127.1 to 129.7 mV, recovery 0.132 us), at 1.36 and 1.22 times their wall time. The steady runs at tt, ss_cold and ff_cold at trtol 3 had not finished after 70 minutes and were stopped. The 75 minute time-outs of the long benches are the ceiling that CI can give them, because CI runs its four steady and four step runs side by side and must finish within 120 minutes.
 
 ## Memory
 
@@ -137,3 +137,7 @@ The CI run of the previous version, with trtol 3 in the decks and the 5.9 us ste
 ### This version
 
 The whole .ci/run on a clean clone of commit 9edc3f8 with an empty HOME took 5,038 s (84 minutes): the build and tests under a minute, the spec check 4,500 s and the fault run 530 s. The crossings' steady run shared the machine with it for its whole length, so eight CI runs and one other whole-circuit run ran side by side. It ended SIGNOFF FAIL, because the rows that it missed were not yet in signoff/pending; they are now. The ff_cold steady run stopped at its 75 minute ceiling: the 2.5 us slices put ff_cold at 1.56 times the time of tt, and tt took 56.7 minutes, so ff_cold needs about 80 to 90 minutes with the other runs beside it. Its rows stand open with that reason. Why ff_cold needs more iterations is explained above.
+
+### The run of commit 2bda81f
+
+The whole .ci/run on a clean clone of commit 2bda81f with an empty HOME, with nothing else running on the machine, took 4,987 s (83 minutes) and ended SIGNOFF OPEN: the spec check 4,500 s and the fault run 480 s. The steady and step decks were those of commit 9edc3f8, and every figure came out the same. The steady runs took 47.5 minutes at ss_hot, 53.7 at tt and 54.5 at ss_cold, and ff_cold was stopped at 75 minutes again. The step runs took 35.7 minutes at ss_hot, 39.8 at tt, 44.4 at ss_cold and 48.5 at ff_cold.
