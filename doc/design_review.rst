@@ -286,8 +286,9 @@ signoff/pending.
        in CI at tt (179.9 mV) and ss_cold (194.9 mV), where the decisions
        then never repeat.
      - blocker
-     - At ss_cold the steps were solver errors (K7), which trtol 3 removes
-       but CI's steady runs still carry. At tt the range code
+     - At ss_cold the first double decision came from a solver error
+       (K7), which trtol 3 removes; the later ones in CI's 20 us run were
+       not examined. At tt the range code
        steps from 2 to 3 late in the run, because VIN sits 10 mV above the
        rising threshold of range 2 and the up-check there decides low at
        every other check (doc/notes/loop_orbits.md). No fix is built for
@@ -299,12 +300,12 @@ signoff/pending.
        75 minute ceiling in CI, and 13 whole-circuit runs side by side,
        about 1.75 GB each, ran this 24 GB machine out of memory.
      - blocker
-     - vntol 1 mV and abstol 1 nA, checked against the 20 ps reference; a
-       3.65 us step deck with 0.6 us windows. CI's wave of eight
-       whole-circuit runs needs about 14 GB. ff_cold still needs about 1.6
-       times the iterations of tt, because every kit register and clock
-       gate takes more Newton iterations at its clock edge at ff and -40 C,
-       and no option removed that.
+     - trtol 5, vntol 1 mV and abstol 1 nA, checked against the 20 ps
+       reference; a 3.65 us step deck with 0.6 us windows. CI's wave of
+       eight whole-circuit runs needs about 14 GB. ff_cold still needs
+       about 1.6 times the iterations of tt, because the kit registers and
+       clock gates that were tried take more Newton iterations at their
+       clock edge at ff and -40 C, and no option removed that.
      - doc/notes/cpu_time.md, tests/step.test.tcl, CI's wall time.
    * - K7
      - At trtol 5 ngspice stepped 0.53 ns across a CLKR edge at ss_cold,

@@ -21,7 +21,7 @@ A StrongARM comparator samples VOUT against VREF on the rising edge of the loop 
 
 Every figure below is from the schematic, with junction areas and estimated wire loads, at the corner named, from the run named. None comes from an extracted layout or from the model yet. The layout of the comparator and pulse generator is the next step of the work.
 
-The first table comes from the CI runs of commits 9edc3f8 and 2bda81f on a clean clone (`signoff run signoff/dldo.toml`), which gave the same figures, the second from `make sweep CORNER=tt` at commit 6156132 and `make crossings` at commit 9edc3f8. The commits hold the same circuits and the same steady and step decks; from 9edc3f8 on, the steady script also prints the output figures of an orbit that does not repeat. Both level steps come from known causes (doc/notes/loop_orbits.md): at ss_cold the steady deck's trtol 5 lets ngspice step across a register clock edge and lose a ring unit, and at tt the supply-range code steps late because VIN sits 10 mV above a range threshold.
+The first table comes from the CI runs of commits 9edc3f8 and 2bda81f on a clean clone (`signoff run signoff/dldo.toml`), which gave the same figures, the second from `make sweep CORNER=tt` at commit 6156132 and `make crossings` at commit 9edc3f8. The commits hold the same circuits and the same steady and step decks; from 9edc3f8 on, the steady script also prints the output figures of an orbit that does not repeat. The level steps have two causes found so far (doc/notes/loop_orbits.md): at ss_cold the steady deck's trtol 5 let ngspice step across a register clock edge and lose a ring unit at the first double decision (the later ones were not examined), and at tt the supply-range code steps late because VIN sits 10 mV above a range threshold.
 
 | Figure | Value | Corner | Specification's limit |
 |---|---|---|---|

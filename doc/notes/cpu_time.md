@@ -82,7 +82,7 @@ ff_cold takes about 1.6 times the Newton iterations of tt for a similar number o
 | ff, cold, 1.8 V | ff | 1.80 V | -40 C | 51,562 | 7,368 |
 | tt, cold, 1.98 V | tt | 1.98 V | -40 C | 38,281 | 7,005 |
 
-The low temperature with fast devices is the cause, and the supply is not. The res and cap corner changed no count. The controller alone (CLK, UP from a source, CLKR from the pulse generator, 800 ns) shows the same, with 36,034 iterations at ff_cold against 16,432 at ff and 27 C. Counting between stops on the clock's own corners puts the extra iterations in the first nanosecond after each rising CLK edge, at 12.7 to 14.4 iterations a point against 5.5 to 6.5 at 27 C, when clk_half and the two clock gates switch. Eight copies of one kit cell on CLK give the same picture per cell: a dfrtn_1 takes 60% more iterations at ff_cold than at 27 C, a dlclkp_4 34%, a dlclkp_1 27%, a dfrtp_1 16%, and an inv_1 none. The registers and clock gates are the cells that hold special_nfet_01v8 devices.
+The low temperature with fast devices is the cause, and the supply is not. The res and cap corner changed no count. The controller alone (CLK, UP from a source, CLKR from the pulse generator, 800 ns) shows the same, with 36,034 iterations at ff_cold against 16,432 at ff and 27 C. Counting between stops on the clock's own corners puts the extra iterations in the first nanosecond after each rising CLK edge, at 12.7 to 14.4 iterations a point against 5.5 to 6.5 at 27 C, when clk_half and the two clock gates switch. Eight copies of one kit cell on CLK give the same picture per cell: a dfrtn_1 takes 60% more iterations at ff_cold than at 27 C, a dlclkp_4 34%, a dlclkp_1 27%, a dfrtp_1 16%, and an inv_1 none. Every cell that showed it holds special_nfet_01v8 devices, and the inverter holds none.
 
 No option removed it. These are iterations of the controller alone at ff_cold over 800 ns:
 

@@ -56,6 +56,6 @@ At 1 mA with mismatch, sample 2 kept a two-clock orbit, but its mean sat at 1.31
 
 Two causes were found by rerunning slices of the same deck with the unit gates, the range code and the controller registers saved.
 
-At ss_cold the level steps were solver errors. At trtol 5 a ring register cleared although its next state had been high for 2.9 ns before CLKR, because ngspice took one 0.53 ns step across the clock edge. Each lost unit pulled the next sample down through VREF, and the loop answered with a double up decision. At trtol 3 the same 2.9 us slice kept every ring step at one unit, and its orbit settled with samples 32 mV above and 33 mV below VREF. So the asymmetric samples at ss_cold were the lost units, not the orbit. The steady deck still runs at trtol 5, because at trtol 3 it takes longer than CI's 75 minutes (doc/notes/cpu_time.md), so CI's ss_cold figures keep these errors and stand open.
+At ss_cold the first level step was a solver error. At trtol 5 a ring register cleared although its next state had been high for 2.9 ns before CLKR, because ngspice took one 0.53 ns step across the clock edge. Each lost unit pulled the next sample down through VREF, and the loop answered with a double up decision. At trtol 3 the same 2.9 us slice kept every ring step at one unit, and its orbit settled with samples 32 mV above and 33 mV below VREF. So the asymmetric samples at ss_cold came from the lost units, not from the orbit. Only the slice's first 2.9 us were rerun, so the later double decisions of CI's 20 us run were not examined. The steady deck still runs at trtol 5, because at trtol 3 it takes longer than CI's 75 minutes (doc/notes/cpu_time.md), so CI's ss_cold figures keep these errors and stand open.
 
-At tt the level step is a change of supply range late in the run. VIN is 1.80 V, 10 mV above the rising threshold of range 2 (1.790 V). The range code reached 2 at 2.1 us, but the up-check on the rising tap of threshold 2 then decided VHI low at every other check, with the tap at the same 1.3451 V before each, so the filter's two consecutive votes came only at 4.87 us in the rerun and near 5.75 us in CI. The step to code 3 drops range leg 3 from every unit, the unit conductance falls by one range step (a factor between 1.12 and 1.17 at tt, doc/notes/supply_compensation.md), and the orbit moves from samples at +29 and -82 mV to +57 and -32 mV. Where it falls inside the 5 to 20 us window, the window holds both levels. This is a real effect, and any supply near a threshold gives it. The range search must finish well inside the start-up instead, which needs a check that decides at 10 mV from its threshold, and tap settling that the controller gives time for (range_tap_settling in signoff/pending).
+At tt the level step is a change of supply range late in the run. VIN is 1.80 V, 10 mV above the rising threshold of range 2 (1.790 V). The range code reached 2 at 2.1 us, but the up-check on the rising tap of threshold 2 then decided VHI low at every other check, with the tap at the same 1.3451 V before each, so the filter's two consecutive votes came only at 4.87 us in the rerun. CI saved no range code, and its controller current and VOUT slope put the step near 5.75 us. The step to code 3 drops range leg 3 from every unit, the unit conductance falls by one range step (a factor between 1.12 and 1.17 at tt, doc/notes/supply_compensation.md), and the orbit moves from samples at +29 and -82 mV to +57 and -32 mV. Where it falls inside the 5 to 20 us window, the window holds both levels. This is a real effect, and any supply near a threshold gives it. The range search must finish well inside the start-up instead, which needs a check that decides at 10 mV from its threshold, and tap settling that the controller gives time for (range_tap_settling in signoff/pending).
