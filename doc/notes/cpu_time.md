@@ -106,7 +106,7 @@ The slower CLK edge helped the controller alone, but a 2.5 us whole-circuit slic
 
 ### Which registers carry the extra iterations
 
-A diagnostic, not a design: copies of the kit's register cells with their special_nfet_01v8 and special_pfet_01v8_hvt devices replaced by nfet_01v8 and pfet_01v8_hvt (W 0.36 and 0.39 um raised to 0.42 um, the narrowest plain bin) were given to chosen controller registers in a 1.8 us steady slice at ff_cold (the deck of the table above, five runs side by side). The iterations that each group carries are the difference to the unchanged slice.
+A diagnostic, not a design: copies of the kit's register cells with their special_nfet_01v8 and special_pfet_01v8_hvt devices replaced by nfet_01v8 and pfet_01v8_hvt (W 0.36 and 0.39 um raised to 0.42 um, because nfet_01v8 has no model bin at 0.36 um and L 0.15 um) were given to chosen controller registers in a 1.8 us steady slice at ff_cold (the deck of the table above; the five runs of this table side by side, the later runs three at a time). Each row's saving is its difference to the unchanged slice; the savings do not add, as the end of this section shows.
 
 | Registers given plain devices | Iterations | Points |
 |---|---|---|
@@ -116,7 +116,7 @@ A diagnostic, not a design: copies of the kit's register cells with their specia
 | the three of the twisted ring on clk_half | 48,408 | 7,350 |
 | the 33 on the register clock (ring and pointer bit 0) | 54,084 | 7,532 |
 
-The special devices account for 17,085 iterations, 30% of the slice, and the three twisted-ring registers alone for 8,430 of them, three times as many as the 33 ring registers, which see a tenth of the clock edges. Buffering clk_half with a clkbuf_2 or a clkbuf_4 before the twisted ring, or clk_half, clk_slow and slow_half each with a kit clock buffer, changed the count by less than 1% (56,242, 57,090 and 56,465), so the edge rate at the register clocks is not the cause. Given plain devices one at a time, the three twisted-ring registers saved only 822, 462 and 1,056 iterations, against 8,430 together, so the counts do not add: Newton iterates at a time point until every device has converged, and any register with special devices that switches in the same nanosecond keeps the count up. A saving therefore needs every register event near a CLK edge gone, not one cell type, and the kit cells cannot be changed; the plain-device copies are in no product netlist. The lever left is the cost of each iteration, 64% of it device evaluation: a controller within its own row of 2,000 transistors, against 2,594 now, would take about a fifth of the transistors out of every iteration.
+The special devices account for 17,085 iterations, 30% of the slice. The three twisted-ring registers together saved 8,430, three times what the 33 ring registers saved, although in slow mode those see a fifth as many clock edges each (10 MHz against 50 MHz). Buffering clk_half with a clkbuf_2 or a clkbuf_4 before the twisted ring, or clk_half, clk_slow and slow_half each with a kit clock buffer, changed the count by less than 1% (56,242, 57,090 and 56,465), so the edge rate at the register clocks is not the cause. Given plain devices one at a time, the three twisted-ring registers saved only 822, 462 and 1,056 iterations, against 8,430 together, so the counts do not add: Newton iterates at a time point until every device has converged, and any register with special devices that switches in the same nanosecond keeps the count up. A saving therefore needs every register event near a CLK edge gone, not one cell type, and the kit cells cannot be changed; the plain-device copies are in no product netlist. The lever left is the cost of each iteration, 64% of it device evaluation: a controller within its own row of 2,000 transistors, against 2,594 now, would take 594 of the 2,845 transistors, about a fifth, out of every iteration (a count, not a timed run).
 
 ## Whole runs
 
