@@ -33,13 +33,14 @@ Rrst rst_src rst_n 1k
 Xdut vin vddc 0 vout vref clk slow rst_n dldo
 Rload vout 0 {rload}
 
-* trtol 5 rather than the default 7, because the default lets a single step
-* hold the StrongARM's regeneration and resolve it wrongly. trtol 3 also
-* keeps the ring's registers right at ss_cold, where trtol 5 lost units,
-* but it takes longer than the 75 minutes that CI gives this bench.
-* vntol 1 mV and abstol 1 nA let device bypass skip settled logic
+* trtol 3, because the default 7 lets a single step hold the StrongARM's
+* regeneration and resolve it wrongly, and trtol 5 let ngspice step across
+* a CLKR edge at ss_cold, so that a ring register captured the wrong state.
+* vntol 1 mV and abstol 1 nA let device bypass skip settled logic; with them
+* a register clocked by another register's output once toggled with its
+* clock still, which the default tolerances avoid at 1.4 times the run time
 * (doc/notes/cpu_time.md).
-.options klu bypass=1 trtol=5 vntol=1e-3 abstol=1e-9
+.options klu bypass=1 trtol=3 vntol=1e-3 abstol=1e-9
 .param tstop=20u
 .tran 2n {tstop}
 
