@@ -6,9 +6,10 @@ drawn, and again by reading the cases that a second review raised. Each
 row below is a failing case that the review could show, its severity, the
 fix that the design carries, and the run or test that covers it. Findings
 R1 to R9 come from the first review, C1 to C3 from the second, A1 to A5
-from the review of the clock-gate change, and D1 to D10 from the review
+from the review of the clock-gate change, D1 to D10 from the review
 of the plan after the first cut, with K1 to K7 found while the changes
-were built and run. A row that says "not covered yet" is open and stands in
+were built and run, and D11 to D24 from the review of the whole-circuit
+runs and the waveforms of the current-sink runs. A row that says "not covered yet" is open and stands in
 signoff/pending.
 
 .. list-table::
@@ -171,11 +172,11 @@ signoff/pending.
        divider miscount.
      - blocker
      - Every whole-circuit deck keeps the pulse clock's breakpoints, KLU
-       and bypass. The steady and step decks set trtol 5, vntol 1 mV and
-       abstol 1 nA, which gave the reference's decisions at tt but let a
-       ring register capture the wrong state at ss_cold (K7). trtol 3 with
-       the same vntol and abstol gave the reference's decisions and kept
-       the ring right, but does not fit CI's ceiling.
+       and bypass. The steady and step decks set trtol 3, vntol 1 mV and
+       abstol 1 nA, which gave the reference's decisions and kept the ring
+       right at ss_cold. trtol 5 with the same vntol and abstol gave the
+       reference's decisions at tt but let a ring register capture the
+       wrong state at ss_cold (K7).
      - The comparison of decision sequences against a 20 ps step limit over
        a 2.5 us slice at tt, and the ring count at every decision of a
        2.9 us slice at ss_cold, in doc/notes/cpu_time.md.
@@ -300,8 +301,9 @@ signoff/pending.
        75 minute ceiling in CI, and 13 whole-circuit runs side by side,
        about 1.75 GB each, ran this 24 GB machine out of memory.
      - blocker
-     - trtol 5, vntol 1 mV and abstol 1 nA, checked against the 20 ps
-       reference; a 3.65 us step deck with 0.6 us windows. CI's wave of
+     - vntol 1 mV and abstol 1 nA, checked against the 20 ps reference,
+       first at trtol 5 and at trtol 3 once the 20 us rows at ff_cold left
+       CI (D12); a 3.65 us step deck with 0.6 us windows. CI's wave of
        eight whole-circuit runs needs about 14 GB. ff_cold still needs
        about 1.6 times the iterations of tt, because the kit registers and
        clock gates that were tried take more Newton iterations at their
@@ -312,9 +314,115 @@ signoff/pending.
        and a ring register cleared although its next state had been high
        for 2.9 ns, so the ring lost a unit at three of 20 decisions.
      - blocker
-     - None in CI yet. trtol 3 kept every ring step of the same slice at
-       one unit, as did a 50 ps step limit, but a 20 us steady run at
-       trtol 3 took 68.5 minutes at ss_hot and longer at the other corners,
-       so CI's ss_cold figures keep the errors.
+     - The steady and step decks at trtol 3, which kept every ring step of
+       the same slice at one unit, as did a 50 ps step limit. With the 20
+       us rows at ff_cold in the release sweep (D12), CI's ceiling leaves
+       room for it.
      - The ring count at every decision of the slice, in
-       doc/notes/cpu_time.md. Open, listed in signoff/pending.
+       doc/notes/cpu_time.md. Locked ss_cold rows in CI.
+   * - D11
+     - At trtol 5 ngspice stepped across a CLKR edge at ss_cold and a ring
+       register captured the wrong state, although every decision matched
+       the 20 ps reference.
+     - blocker
+     - The steady and step decks run at trtol 3, which kept every ring step
+       of the ss_cold slice at one unit (K7). A change of options must now
+       match the reference in the ring count at every CLKR edge too.
+     - Locked ss_cold rows in CI at trtol 3, doc/notes/cpu_time.md.
+   * - D12
+     - A 20 us steady run at ff_cold does not finish inside CI's ceiling.
+     - blocker
+     - Lock v3 holds the 20 us rows at ff_cold in the release sweep at
+       the same limits. The long benches' time-outs come from whole runs
+       at trtol 3 (100 minutes for the 20 us steady deck).
+     - CI's wall time in the README and doc/notes/cpu_time.md. The ff_cold
+       rows of the sweep are not run yet (listed).
+   * - D13
+     - The supply-range search can end inside the 5 to 20 us reading
+       window, where a range step moves the orbit by about 50 mV.
+     - minor
+     - None built yet. At trtol 3 the code stood at 2.88 us at tt, 10 mV
+       above a threshold, which is too close to the 3 us target.
+     - Not covered yet, listed as late_range_step and range_tap_settling.
+   * - D14
+     - Whole-unit steps put about 150 mV between the two samples of the
+       orbit at ff_cold, so the error reaches 71 to 84 mV near 1 mA in
+       the calculation.
+     - major
+     - Quarter-unit steps in slow mode under a two-bit fine count, with
+       the auxiliary unit split. Not built yet.
+     - Not covered yet, listed as quarter_steps. The calculation's table
+       in doc/notes/loop_orbits.md.
+   * - D15
+     - A resistive load hides six- to fourteen-clock orbits that a current
+       sink near 1 mA shows.
+     - major
+     - The loop is to be sized for both loads (D14), and the release
+       sweep is to carry current-sink rows near 1 mA at tt and ff_cold.
+       Not built yet.
+     - Not covered yet, listed as current_sink_rows.
+   * - D16
+     - .ci/run passed over any configuration named signoff/scratch_*.
+     - minor
+     - .ci/run skips only the included limits files.
+     - Reading .ci/run.
+   * - D17
+     - The controller is 30 % over its own 2,000 transistor row.
+     - minor
+     - None yet. The ring clocked only on carry and borrow and a smaller
+       marker come with the fine count.
+     - Own logic_transistors row, open in signoff/pending.
+   * - D18
+     - The own nominal_error row kept a 20 us run at ff_cold in CI.
+     - major
+     - The row lists tt, ss_hot and ss_cold in signoff/dldo.toml, and its
+       ff_cold row is in sweep/dldo_sweep.toml.
+     - signoff/dldo.toml, CI's wall time.
+   * - D19
+     - With the 20 us rows at ff_cold in the release sweep, no CI row
+       runs slow mode at the fast corner.
+     - major
+     - An 8 us steady run at ff_cold, 1 mA, read over its last 3 us, with
+       own rows short_period, short_ripple and short_error at 4 clocks,
+       150 mV and 60 mV.
+     - Those own rows in CI.
+   * - D20
+     - A timing bench that only alternates its decisions never fires a
+       ring clock gated on carry and borrow.
+     - major
+     - Applies once the fine count gates the ring clock. The timing bench
+       then needs a pattern that carries and borrows, with the gate's
+       enable as an endpoint.
+     - Not covered yet, part of quarter_steps.
+   * - D21
+     - Beat patterns between unit counts read as a repeat period give a
+       mode far above the predictor's.
+     - major
+     - The model sweep compares the orbit's longest run of equal
+       decisions with the predictor, and lco_period keeps the repeat
+       period.
+     - Locked model_modes row, with the model (not built yet).
+   * - D22
+     - The ring, divider, synchronisers and range filter alone exceed
+       2,000 transistors before any marker or fine count.
+     - minor
+     - None yet. The floor of the required function is to be counted in
+       doc/notes/controller.md.
+     - Own logic_transistors row, open in signoff/pending.
+   * - D23
+     - The tail pointer overrides its unit at every decision, so one wrong
+       pointer state splits the ring until reset. In a current-sink run a
+       pointer register clocked by another register toggled with its
+       clock still, at vntol 1 mV and abstol 1 nA with bypass.
+     - major
+     - None built yet. The marker must act only on a full or empty ring,
+       every register must be clocked from the clock tree, and the long
+       runs must count stray register toggles.
+     - Not covered yet, listed as ring_upset and register_tolerances.
+   * - D24
+     - The orbit calculation gives 66 mV of ripple at ss_cold where the
+       transistors gave 101.4 mV.
+     - minor
+     - None yet. The calculation is to take its delays and currents from
+       block runs at each corner and carry a transistor column.
+     - Not covered yet, listed as orbit_calculation_ss_cold.
