@@ -8,7 +8,14 @@ LOGIC_PORTS := CLK SLOW RST_N CLKC CLKR UP UPB G GAUX CLKV VHI TAP_N RANGE_N
 
 # corners of the orbit calculation: NAME=VIN,C_PF,UNIT_MA,AUX_RATIO
 # Unit currents and ratios from unit_current at each corner's VIN and range code.
-ORBIT_CORNERS := ss_hot=1.62,444,0.179,2.67 ss_cold=1.62,444,0.171,2.65 tt=1.8,400,0.214,2.62 ff_cold=1.98,356,0.287,2.58
+# ff_res_high takes the greatest unit current that make crossings found there and ff_cold's ratio.
+ORBIT_CORNERS := ss_hot=1.62,444,0.179,2.67 ss_cold=1.62,444,0.171,2.65 tt=1.8,400,0.214,2.62 ff_cold=1.98,356,0.287,2.58 \
+	ff_res_high=1.98,444,0.249,2.58
+
+# step law of make orbits, whole or quarter
+LAW ?= whole
+ORBIT_LAW_whole := --law whole
+ORBIT_LAW_quarter := --law quarter --aux 1.25 --fine 0.5/0.25,0.525/0.2625,0.475/0.2375
 
 # block benches run at the crossings
 CROSSING_BENCHES := comparator_delay pulsegen unit_current range_sense comparator_offset timing steady
@@ -67,9 +74,10 @@ crossings: netlist
 	status=0; signoff sim crossings/dldo_crossings.toml $(CROSSING_BENCHES) $(if $(JOBS),-j $(JOBS)) --out build/signoff/crossings || status=$$?; \
 	tclsh scripts/results.tcl "Crossings" "make crossings" build/signoff/crossings/spec doc/results/crossings.md && exit $$status
 
-# loop orbit table of the slow mode
+# loop orbit tables of the slow mode, two jobs
 orbits:
-	tclsh scripts/loop_orbits.tcl $(ORBIT_CORNERS)
+	$(if $(ORBIT_LAW_$(LAW)),,$(error LAW must be whole or quarter))
+	tclsh scripts/loop_orbits.tcl $(ORBIT_LAW_$(LAW)) --load resistor,sink --loads 0.2,5,0.01 --reset 0.2,1,5 --jobs 2 $(ORBIT_CORNERS)
 
 test:
 	tclsh tests/run.tcl
