@@ -19,6 +19,28 @@ proc run_orbits {args} {
     return [list $status $output $errors]
 }
 
+# Result of a command in the form that failed reads
+proc orbits_result {args} {
+    lassign [run_orbits {*}$args] status output errors
+    regsub {\n?child process exited abnormally$} $output "" output
+    return [dict create code $status output $output errors $errors figures {}]
+}
+
+# Array levels (ring * 4 + fine) after each of the first clocks of a run
+proc levels_of {point state clocks} {
+    set result [orbits::run $point $state $clocks]
+    set levels {}
+    for {set cycle 0} {$cycle < $clocks} {incr cycle} {
+        lappend levels [lindex [dict get $result levels] [orbits::stored $result $cycle]]
+    }
+    return $levels
+}
+
+# A plant too weak to move VOUT, so that the start sets every decision
+proc frozen {law} {
+    return [dict create vin 1.8 capacitance 1e-6 unit_ma 1e-6 aux_ratio 1.25 load_ma 1e-6 law $law]
+}
+
 case loop_orbits.period_of_known_sequences {
     check {[orbits::period_clocks [repeated {1 0} 30]] == 2} "mode 1"
     check {[orbits::period_clocks [repeated {1 1 0 0} 20]] == 4} "mode 2"
@@ -73,7 +95,135 @@ case loop_orbits.larger_unit_larger_ripple {
 case loop_orbits.command_table {
     lassign [run_orbits tt=1.8,400,0.30,0.5 --loads 1.0,1.0,0.1] status output
     check {$status == 0} "exit status $status"
-    check {[regexp {\| tt \| 1.80 V \| 400 pF \| 0.300 mA \| 0.50 \| 1.0 to 1.0 mA \| 4 clocks \| none \|} $output]} "row: $output"
+    check {[regexp {\| tt \| 1.80 V \| 400 pF \| 0.300 mA \| 0.50 \|} $output]} "corner row: $output"
+    check {[regexp {\| tt \| resistor \| 4 clocks \| none \| 120 mV \| 12 mV \|} $output]} "figure row: $output"
+}
+
+case loop_orbits.carry_steps_the_ring {
+    # Up decisions from ring 5, fine 2: one quarter, then the carry
+    set state [dict create ring 5 fine 2 vout 0.5 aux 0 turned 1]
+    set levels [levels_of [frozen quarter] $state 6]
+    check {$levels eq {23 24 25 26 27 28}} "levels $levels"
+}
+
+case loop_orbits.borrow_steps_the_ring {
+    # Down decisions from ring 5, fine 1: one quarter, then the borrow
+    set state [dict create ring 5 fine 1 vout 1.5 aux 1 turned 1]
+    set levels [levels_of [frozen quarter] $state 6]
+    check {$levels eq {20 19 18 17 16 15}} "levels $levels"
+}
+
+case loop_orbits.fine_unit_ratios {
+    set point [dict create vin 1.8 capacitance 400e-12 unit_ma 0.2 aux_ratio 1.25 load_ma 1.0 law quarter]
+    set fine [dict get [orbits::plant $point] fine_units]
+    check {$fine eq {0.0 0.25 0.5 0.75}} "nominal fine units $fine"
+    set fine [dict get [orbits::plant [dict replace $point half 0.525 quarter 0.2375]] fine_units]
+    foreach value $fine expected {0.0 0.2375 0.525 0.7625} {
+        near $value $expected 1e-12 "fine unit"
+    }
+}
+
+case loop_orbits.saturation_at_full_and_empty {
+    # The fine count stops at 3 on a full ring and at 0 on an empty one
+    set levels [levels_of [frozen quarter] [dict create ring 31 fine 2 vout 0.5 aux 1 turned 1] 7]
+    check {$levels eq {127 128 129 130 131 131 131}} "quarter steps up $levels"
+    set levels [levels_of [frozen quarter] [dict create ring 1 fine 1 vout 1.5 aux 0 turned 1] 7]
+    check {$levels eq {4 3 2 1 0 0 0}} "quarter steps down $levels"
+    set levels [levels_of [frozen whole] [dict create ring 30 fine 0 vout 0.5 aux 1 turned 1] 4]
+    check {$levels eq {124 128 128 128}} "whole steps up $levels"
+    set levels [levels_of [frozen whole] [dict create ring 2 fine 0 vout 1.5 aux 0 turned 1] 4]
+    check {$levels eq {4 0 0 0}} "whole steps down $levels"
+}
+
+case loop_orbits.whole_steps_until_the_turn {
+    # From reset at tt the ring climbs a whole unit a clock to 6 units,
+    # the first down decision is still whole, then quarter steps follow
+    set point [dict create vin 1.8 capacitance 400e-12 unit_ma 0.214 aux_ratio 1.25 load_ma 1.0 law quarter]
+    set state [dict create ring 0 fine 0 vout 0.0 aux 0 turned 0]
+    set levels [levels_of $point $state 16]
+    check {[lrange $levels 0 6] eq {4 8 12 16 20 24 20}} "levels before the turn $levels"
+    set previous 20
+    foreach level [lrange $levels 7 end] {
+        check {abs($level - $previous) == 1} "step from $previous to $level after the turn: $levels"
+        set previous $level
+    }
+
+    # The whole-unit law keeps whole steps after the turn
+    set levels [levels_of [dict replace $point law whole] $state 16]
+    check {[lrange $levels 0 6] eq {4 8 12 16 20 24 20}} "whole law before the turn $levels"
+    set previous 20
+    foreach level [lrange $levels 7 end] {
+        check {abs($level - $previous) == 4} "whole law step from $previous to $level: $levels"
+        set previous $level
+    }
+}
+
+case loop_orbits.sink_interval {
+    # No unit on: a 1 mA sink ramps 100 pF down by 0.5 V in 50 ns
+    lassign [orbits::interval 1.3 0.0 0.0 1.8 100e-12 50e-9 1e-3] end area
+    near $end 0.8 1e-9 "end of ramp"
+    near $area [expr {1.05 * 50e-9}] 1e-15 "area of ramp"
+
+    # The ramp stops at 0 V, 20 ns into the interval
+    lassign [orbits::interval 0.2 0.0 0.0 1.8 100e-12 50e-9 1e-3] end area
+    near $end 0.0 1e-12 "end of clipped ramp"
+    near $area [expr {0.1 * 20e-9}] 1e-16 "area of clipped ramp"
+
+    # Units against the sink settle where their current meets it
+    lassign [orbits::interval 0.5 1e-3 0.0 1.8 100e-12 10e-6 0.5e-3] end
+    near $end 1.3 1e-6 "end of charge against the sink"
+    lassign [orbits::interval 1.0 1e-3 0.0 1.8 100e-12 100e-9 0.5e-3] end
+    near $end [expr {1.3 - 0.3 * exp(-1.0)}] 1e-9 "one time constant against the sink"
+}
+
+case loop_orbits.sink_orbits {
+    # A current sink holds six clocks at tt near 0.93 mA with whole steps
+    # (design review finding D15), and quarter steps hold two
+    set point [dict create vin 1.8 capacitance 400e-12 unit_ma 0.214 aux_ratio 2.62 load_ma 0.93 load sink]
+    set result [orbits::worst $point]
+    check {[dict get $result period_clocks] == 6} "whole period [dict get $result period_clocks]"
+    near [dict get $result ripple_mv] 196 10 "whole ripple"
+
+    set result [orbits::worst [dict replace $point law quarter aux_ratio 1.25]]
+    check {[dict get $result period_clocks] == 2} "quarter period [dict get $result period_clocks]"
+    near [dict get $result ripple_mv] 40 6 "quarter ripple"
+}
+
+case loop_orbits.settle_from_reset {
+    set point [dict create vin 1.8 capacitance 400e-12 unit_ma 0.214 aux_ratio 1.25 load_ma 1.0 law quarter]
+    set result [orbits::reset $point]
+    near [dict get $result settle_us] 1.4 0.15 "settle time at tt"
+    check {[dict get $result period_clocks] == 2} "period after reset [dict get $result period_clocks]"
+
+    # 33 units of 0.1 mA cannot carry 5 mA, so VOUT never settles
+    set result [orbits::reset [dict replace $point unit_ma 0.1 load_ma 5.0]]
+    check {[dict get $result settle_us] eq "Inf"} "settle time [dict get $result settle_us]"
+    near [dict get $result error_mv] 160 10 "error of the starved array"
+}
+
+case loop_orbits.two_jobs_match_one {
+    set corners {ss_hot=1.62,444,0.179,1.25 tt=1.8,400,0.214,1.25 ff_cold=1.98,356,0.287,1.25}
+    lassign [run_orbits --law quarter --load resistor,sink --loads 0.9,1.1,0.1 --reset 1 {*}$corners] status single
+    check {$status == 0} "one job: $single"
+    lassign [run_orbits --law quarter --load resistor,sink --loads 0.9,1.1,0.1 --reset 1 --jobs 2 {*}$corners] status double
+    check {$status == 0} "two jobs: $double"
+    set single [lsearch -all -inline [split $single \n] |*]
+    set double [lsearch -all -inline [split $double \n] |*]
+    check {[llength $single] == 21} "[llength $single] table lines"
+    check {$single eq $double} "tables differ"
+}
+
+case loop_orbits.wrong_option_fails {
+    failed [orbits_result --law half tt=1.8,400,0.30,0.5] "*whole or quarter*"
+    failed [orbits_result --load diode tt=1.8,400,0.30,0.5] "*resistor or sink*"
+    failed [orbits_result --fine 0.5 tt=1.8,400,0.30,0.5] "*HALF/QUARTER*"
+    failed [orbits_result --fine 0.6/0.5 tt=1.8,400,0.30,0.5] "*whole unit*"
+    failed [orbits_result --fine 0.5/-0.25 tt=1.8,400,0.30,0.5] "*positive*"
+    failed [orbits_result --jobs 3 tt=1.8,400,0.30,0.5] "*1 or 2*"
+    failed [orbits_result --loads 1.1,0.9,0.01 tt=1.8,400,0.30,0.5] "*below its start*"
+    failed [orbits_result --reset one tt=1.8,400,0.30,0.5] "*positive*"
+    failed [orbits_result --frobnicate 1 tt=1.8,400,0.30,0.5] "*unknown option*"
+    failed [orbits_result tt=1.8,400,0.30,0.5 --aux] "*needs a value*"
 }
 
 case loop_orbits.garbled_corner_fails {
