@@ -77,7 +77,7 @@ make steady          # builds every netlist and runs the 20 us steady bench at t
 make test            # runs the tests of the measurement scripts
 ```
 
-`make step` runs the load-step bench, and CORNER=ss_hot (or any corner of signoff/dldo.toml) moves either bench to another corner. `make slice` times a 2.5 us slice of the steady bench at tt. `make orbits` prints the loop orbit table of doc/notes/loop_orbits.md.
+`make step` runs the load-step bench, and CORNER=ss_hot (or any corner of signoff/dldo.toml) moves either bench to another corner. `make slice` times a 2.5 us slice of the steady bench at tt. `make orbits` prints the loop orbit tables of doc/notes/loop_orbits.md for whole-unit steps, and `make orbits LAW=quarter` for quarter-unit steps.
 
 ## Sign-off
 

@@ -4,7 +4,7 @@ The first cut held six-clock orbits at ss_hot and ff_cold at 1 mA (design review
 
 ## The calculation
 
-Between two decisions VOUT follows the exact exponential of the output capacitor, charged by the units that are on and discharged by the resistive load. A unit is a conductance that carries its measured current at 1.3 V, so a corner reduces to VIN, C, the unit current and the auxiliary ratio. The auxiliary unit switches 0.5 ns after the clock edge and the register 3.5 ns after it. Every load point is started from 96 states (0 to 10 units on, VOUT from 0.9 to 1.6 V, the auxiliary unit on or off), and the worst orbit that holds after 144 clocks is kept. The period is read as the steady bench reads it.
+Between two decisions VOUT follows the exact exponential of the output capacitor, charged by the units that are on and discharged by the resistive load. A unit is a conductance that carries its measured current at 1.3 V, so a corner reduces to VIN, C, the unit current and the auxiliary ratio. The auxiliary unit switches 0.5 ns after the clock edge and the register 3.5 ns after it. Every load point is started from 96 states (0 to 10 units on, VOUT from 0.9 to 1.6 V, the auxiliary unit on or off), and the worst orbit that holds over 96 clocks is kept. Those clocks start 144 clocks after the first change of decision. The period is read as the steady bench reads it.
 
 With the first cut's unit currents the calculation gives the orbits that the transistors showed:
 
@@ -22,7 +22,7 @@ This has a price. Both samples of the mode-1 orbit lie one step apart, so the ri
 
 ## Chosen ratio
 
-The auxiliary unit is 2.6 times a unit, with the same range legs, so its ratio holds over the supply ranges. Unit currents are those of the compensated array at each corner's VIN and range code (0 at 1.62 V, 3 at 1.80 V, 4 at 1.98 V), from a unit_current operating point on the schematic.
+The auxiliary unit is 2.6 times a unit, with the same range legs, so its ratio holds over the supply ranges. Unit currents are those of the compensated array at each corner's VIN and range code (0 at 1.62 V, 3 at 1.80 V, 4 at 1.98 V), from a unit_current operating point on the schematic. The table is the resistor rows over 0.9 to 1.1 mA of `make orbits`.
 
 | Corner | VIN | C | Unit at 1.3 V | Aux ratio | Loads | Worst period | Ripple | Error |
 |---|---|---|---|---|---|---|---|---|
@@ -59,3 +59,98 @@ Two causes were found by rerunning slices of the same deck with the unit gates, 
 At ss_cold the first level step was a solver error. At trtol 5 a ring register cleared although its next state had been high for 2.9 ns before CLKR, because ngspice took one 0.53 ns step across the clock edge. Each lost unit pulled the next sample down through VREF, and the loop answered with a double up decision. At trtol 3 the same 2.9 us slice kept every ring step at one unit, and its orbit settled with samples 32 mV above and 33 mV below VREF. So the asymmetric samples at ss_cold came from the lost units, not from the orbit. Only the slice's first 2.9 us were rerun, so the later double decisions of CI's 20 us run were not examined. The steady deck still runs at trtol 5, because at trtol 3 it takes longer than CI's 75 minutes (doc/notes/cpu_time.md), so CI's ss_cold figures keep these errors and stand open.
 
 At tt the level step is a change of supply range late in the run. VIN is 1.80 V, 10 mV above the rising threshold of range 2 (1.790 V). The range code reached 2 at 2.1 us, but the up-check on the rising tap of threshold 2 then decided VHI low at every other check, with the tap at the same 1.3451 V before each, so the filter's two consecutive votes came only at 4.87 us in the rerun. CI saved no range code, and its controller current and VOUT slope put the step near 5.75 us. The step to code 3 drops range leg 3 from every unit, the unit conductance falls by one range step (a factor between 1.12 and 1.17 at tt, doc/notes/supply_compensation.md), and the orbit moves from samples at +29 and -82 mV to +57 and -32 mV. Where it falls inside the 5 to 20 us window, the window holds both levels. This is a real effect, and any supply near a threshold gives it. The range search must finish well inside the start-up instead, which needs a check that decides at 10 mV from its threshold, and tap settling that the controller gives time for (range_tap_settling in signoff/pending).
+
+## Quarter-unit steps
+
+The next design moves the array by a quarter unit at each slow-mode decision (shared/architecture.md, The uDSR). A two-bit fine count below the ring switches a half and a quarter unit, and its carry (up from 3) and borrow (down from 0) step the ring by one unit. From reset until the first down decision the ring steps a whole unit at every decision, with the fine count held. The auxiliary unit on GAUX shrinks to about 1.25 units and still follows the decision. The calculation takes this law with `--law quarter`. `--fine HALF/QUARTER` sets the ratios of the two fine units, so that their mismatch can be followed, and `--aux` sets one auxiliary ratio at every corner.
+
+Where the design leaves a detail open, the calculation takes it as follows:
+
+- The first down decision is still a whole step, because the turn is registered on the same clock edge as the step.
+- The ring stops at 0 and 32 units. On a full ring the fine count stops at 3 (32.75 units), and on an empty ring at 0.
+- The auxiliary ratio of 1.25 applies at every corner, without the spread of its range legs.
+
+A current sink (`--load sink`) draws a constant current from VOUT, so the load adds no damping (design review finding D15). VOUT is held at 0 V where a sink pulls it there. The start states are the 96 above, with the fine count at 0 and the turn behind them. The kept clocks start 144 clocks after the first change of decision, because quarter steps need up to about 130 clocks to ramp from a few units to 5 mA. A run ends early once its ring, fine count, auxiliary unit and VOUT (to 1 nV) repeat, and the kept clocks are read from the repeating part. On 84 points of both laws and both loads this gave the same figures as the full run within 0.001 mV.
+
+A start from reset (`--reset`) begins at VOUT = 0 with every unit off. Its settle time is the end of the first clock from which the mean of VOUT over the last 12 clocks (1.2 us) stays within 80 mV of 1.3 V to the end of the 40 us run. The mean is read at the clock edges, so the settle time is known to one clock (0.1 us).
+
+| Corner | VIN | C | Unit at 1.3 V | Aux ratio, whole-unit steps | Aux ratio, quarter-unit steps |
+|---|---|---|---|---|---|
+| ss_hot | 1.62 V | 444 pF | 0.179 mA | 2.67 | 1.25 |
+| ss_cold | 1.62 V | 444 pF | 0.171 mA | 2.65 | 1.25 |
+| tt | 1.80 V | 400 pF | 0.214 mA | 2.62 | 1.25 |
+| ff_cold | 1.98 V | 356 pF | 0.287 mA | 2.58 | 1.25 |
+| ff_res_high | 1.98 V | 444 pF | 0.249 mA | 2.58 | 1.25 |
+
+ff_res_high is corner C3 of finding D14 (ff, 1.98 V, -40 C, high res and cap). doc/results/crossings.md holds no unit current at 1.98 V alone there, so the calculation takes the greatest that `make crossings` found at that corner over every range code and its VIN span (unit_current_high, 0.249 mA). The unit at 1.98 V can be a little smaller. Its auxiliary ratio for whole-unit steps is that of ff_cold, at the same VIN and range code.
+
+### Figures of the calculation
+
+These figures come from `make orbits LAW=quarter` and `make orbits LAW=whole` at commit cd82fee, which took 554 s and 161 s with two jobs on this machine. They are calculation figures and leave out the comparator's offset and noise, the spread of tc and of the comparator delay, and any unit mismatch beyond the fine ratios given. Each cell gives the worst period, ripple and mean error over the loads of the band, in 0.01 mA steps, from every start state. The fine units are nominal (0.5 and 0.25), or 5 % off in the same direction (0.525 and 0.2625, or 0.475 and 0.2375), and the 5 % column gives the worse of the two. Periods are read as the steady bench reads them, and "no repeat" is an orbit that does not repeat within a third of its 96 kept clocks.
+
+The period and ripple rows bind from 0.9 to 1.1 mA (at most 4 clocks and 150 mV):
+
+| Corner | Load | Quarter, nominal fine units | Quarter, 5 % off | Whole, aux 2.6 |
+|---|---|---|---|---|
+| ss_hot | resistor | 2 clocks, 30 mV, 14 mV | 2 clocks, 30 mV, 15 mV | 2 clocks, 77 mV, 35 mV |
+| ss_hot | sink | 2 clocks, 30 mV, 14 mV | 2 clocks, 31 mV, 14 mV | 2 clocks, 79 mV, 36 mV |
+| ss_cold | resistor | 2 clocks, 29 mV, 14 mV | 2 clocks, 29 mV, 14 mV | 2 clocks, 73 mV, 33 mV |
+| ss_cold | sink | 2 clocks, 29 mV, 14 mV | 2 clocks, 29 mV, 14 mV | 2 clocks, 75 mV, 35 mV |
+| tt | resistor | 2 clocks, 40 mV, 19 mV | 2 clocks, 41 mV, 19 mV | 2 clocks, 102 mV, 46 mV |
+| tt | sink | 2 clocks, 41 mV, 19 mV | 2 clocks, 41 mV, 19 mV | 6 clocks, 196 mV, 42 mV |
+| ff_cold | resistor | 2 clocks, 61 mV, 29 mV | 2 clocks, 62 mV, 28 mV | 2 clocks, 154 mV, 71 mV |
+| ff_cold | sink | 2 clocks, 62 mV, 28 mV | 2 clocks, 63 mV, 28 mV | 14 clocks, 308 mV, 59 mV |
+| ff_res_high | resistor | 2 clocks, 42 mV, 20 mV | 2 clocks, 43 mV, 19 mV | 6 clocks, 197 mV, 50 mV |
+| ff_res_high | sink | 6 clocks, 84 mV, 21 mV | 8 clocks, 84 mV, 21 mV | 10 clocks, 213 mV, 49 mV |
+
+At the four corners of ORBIT_CORNERS quarter steps hold two clocks with either load and either fine offset, with 29 to 63 mV of ripple and at most 29 mV of mean error, where whole steps give 73 to 308 mV and up to 71 mV. At ff_res_high the resistor holds two clocks, but the current sink holds 6 clocks at 0.90 mA with nominal fine units and 8 clocks at 0.97 mA with both 5 % high (84 mV each, 4 clocks at most with both 5 % low). By the calculation the period row therefore misses at C3 with a current sink, while its ripple row holds. Whole steps miss there too, at more loads and at 197 to 213 mV.
+
+
+From 0.2 to 5 mA the target is a mean error of at most 40 mV:
+
+| Corner | Load | Quarter, nominal fine units | Quarter, 5 % off | Whole, aux 2.6 |
+|---|---|---|---|---|
+| ss_hot | resistor | 12 clocks, 64 mV, 15 mV | 16 clocks, 63 mV, 15 mV | 19 clocks, 158 mV, 37 mV |
+| ss_hot | sink | 26 clocks, 66 mV, 14 mV | 26 clocks, 66 mV, 15 mV | 18 clocks, 164 mV, 37 mV |
+| ss_cold | resistor | 10 clocks, 61 mV, 14 mV | 14 clocks, 62 mV, 14 mV | 25 clocks, 151 mV, 36 mV |
+| ss_cold | sink | 10 clocks, 61 mV, 14 mV | 20 clocks, 62 mV, 14 mV | 31 clocks, 157 mV, 35 mV |
+| tt | resistor | 28 clocks, 86 mV, 20 mV | 18 clocks, 86 mV, 20 mV | 27 clocks, 207 mV, 53 mV |
+| tt | sink | no repeat, 89 mV, 19 mV | no repeat, 89 mV, 20 mV | no repeat, 220 mV, 52 mV |
+| ff_cold | resistor | 23 clocks, 129 mV, 30 mV | no repeat, 130 mV, 30 mV | 16 clocks, 303 mV, 83 mV |
+| ff_cold | sink | no repeat, 132 mV, 29 mV | no repeat, 135 mV, 30 mV | no repeat, 327 mV, 93 mV |
+| ff_res_high | resistor | 20 clocks, 90 mV, 20 mV | no repeat, 93 mV, 20 mV | no repeat, 222 mV, 56 mV |
+| ff_res_high | sink | no repeat, 94 mV, 21 mV | no repeat, 95 mV, 21 mV | 29 clocks, 235 mV, 67 mV |
+
+Loads from 0.2 to 5 mA whose period exceeds four clocks, as a count and the highest such load:
+
+| Corner | Load | Quarter, nominal | Quarter, +5 % | Quarter, -5 % | Whole, aux 2.6 |
+|---|---|---|---|---|---|
+| ss_hot | resistor | 3, to 0.25 mA | 4, to 0.34 mA | 1, to 0.20 mA | 12, to 0.44 mA |
+| ss_hot | sink | 5, to 0.34 mA | 7, to 0.43 mA | 5, to 0.33 mA | 18, to 0.61 mA |
+| ss_cold | resistor | 4, to 0.28 mA | 2, to 0.32 mA | 3, to 0.32 mA | 13, to 0.57 mA |
+| ss_cold | sink | 6, to 0.36 mA | 5, to 0.37 mA | 6, to 0.36 mA | 19, to 0.74 mA |
+| tt | resistor | 7, to 0.35 mA | 5, to 0.40 mA | 6, to 0.40 mA | 17, to 0.69 mA |
+| tt | sink | 13, to 0.51 mA | 15, to 0.62 mA | 11, to 0.39 mA | 30, to 0.93 mA |
+| ff_cold | resistor | 8, to 0.47 mA | 8, to 0.47 mA | 9, to 0.46 mA | 23, to 0.68 mA |
+| ff_cold | sink | 20, to 0.75 mA | 19, to 0.69 mA | 18, to 0.68 mA | 43, to 1.24 mA |
+| ff_res_high | resistor | 11, to 0.47 mA | 15, to 0.54 mA | 17, to 0.58 mA | 31, to 1.07 mA |
+| ff_res_high | sink | 31, to 0.90 mA | 30, to 0.97 mA | 30, to 0.84 mA | 53, to 1.57 mA |
+
+Quarter steps keep the mean error at or below 30 mV at every corner, load and fine offset, against up to 83 mV (resistor) and 93 mV (sink) with whole steps at ff_cold, so the 40 mV target holds before the comparator's offset. Both laws still hold orbits longer than four clocks at light load, where no row binds the period, and many of them do not repeat. With quarter steps they end by 0.5 mA at the slow and typical corners and by 0.75 mA at ff_cold, but reach 0.90 to 0.97 mA at ff_res_high with a current sink, and their ripple stays at or below 135 mV. With whole steps they reach up to 1.57 mA, with up to 327 mV.
+
+Starting from reset, VOUT settles within 2.9 us with quarter steps at every corner and load (the 10 us start-up row). The table gives the settle times at 0.2, 1 and 5 mA with nominal fine units. The 5 % offsets move them by at most 0.1 us.
+
+| Corner | Load | Quarter steps | Whole steps |
+|---|---|---|---|
+| ss_hot | resistor | 1.8, 1.4, 2.6 us | 1.2, 1.3, 2.5 us |
+| ss_hot | sink | 1.9, 1.5, 2.8 us | 1.2, 1.4, 2.7 us |
+| ss_cold | resistor | 2.4, 1.4, 2.7 us | 1.3, 1.4, 2.6 us |
+| ss_cold | sink | 2.5, 1.5, 2.9 us | 1.3, 1.4, 2.8 us |
+| tt | resistor | 2.3, 1.4, 2.5 us | 1.3, 1.3, 2.3 us |
+| tt | sink | 2.4, 1.5, 2.7 us | 1.3, 1.4, 2.5 us |
+| ff_cold | resistor | 2.6, 1.4, 2.1 us | 1.8, 1.3, 2.0 us |
+| ff_cold | sink | 2.8, 1.4, 2.3 us | none at 0.2 mA, 1.3, 2.2 us |
+| ff_res_high | resistor | 2.5, 1.4, 2.3 us | 2.0, 1.4, 2.2 us |
+| ff_res_high | sink | 2.6, 1.5, 2.5 us | 2.1, 1.4, 2.4 us |
+
+Quarter steps settle later at 0.2 mA, because after the turn they take four clocks to remove each unit of the overshoot. With whole steps at ff_cold and 0.2 mA with a sink, the mean stays about 80 mV from 1.3 V, so it never stays inside the band. The full tables, with the orbit that each start from reset settles into, are printed by the commands above.
