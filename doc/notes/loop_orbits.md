@@ -70,7 +70,7 @@ Where the design leaves a detail open, the calculation takes it as follows:
 - The ring stops at 0 and 32 units. On a full ring the fine count stops at 3 (32.75 units), and on an empty ring at 0.
 - The auxiliary ratio of 1.25 applies at every corner, without the spread of its range legs.
 
-A current sink (`--load sink`) draws a constant current from VOUT, so the load adds no damping (design review finding D15). VOUT is held at 0 V where a sink pulls it there. The start states are the 96 above, with the fine count at 0 and the turn behind them. The kept clocks start 144 clocks after the first change of decision, because quarter steps need up to about 130 clocks to ramp from a few units to 5 mA. A run ends early once its ring, fine count, auxiliary unit and VOUT (to 1 nV) repeat, and the kept clocks are read from the repeating part. On 84 points of both laws and both loads this gave the same figures as the full run within 0.001 mV.
+A current sink (`--load sink`) draws a constant current from VOUT, so the load adds no damping (design review finding D15). VOUT is held at 0 V where a sink pulls it there. The start states are the 96 above, with the fine count at 0 and the turn behind them. The kept clocks start 144 clocks after the first change of decision, because quarter steps need up to 131 clocks to ramp from no unit to the full array. A run ends early once its ring, fine count, auxiliary unit and VOUT (to 1 nV) repeat, and the kept clocks are read from the repeating part. On 84 points of both laws and both loads this gave the same figures as the full run within 0.001 mV.
 
 A start from reset (`--reset`) begins at VOUT = 0 with every unit off. Its settle time is the end of the first clock from which the mean of VOUT over the last 12 clocks (1.2 us) stays within 80 mV of 1.3 V to the end of the 40 us run. The mean is read at the clock edges, so the settle time is known to one clock (0.1 us).
 
@@ -136,9 +136,9 @@ Loads from 0.2 to 5 mA whose period exceeds four clocks, as a count and the high
 | ff_res_high | resistor | 11, to 0.47 mA | 15, to 0.54 mA | 17, to 0.58 mA | 31, to 1.07 mA |
 | ff_res_high | sink | 31, to 0.90 mA | 30, to 0.97 mA | 30, to 0.84 mA | 53, to 1.57 mA |
 
-Quarter steps keep the mean error at or below 30 mV at every corner, load and fine offset, against up to 83 mV (resistor) and 93 mV (sink) with whole steps at ff_cold, so the 40 mV target holds before the comparator's offset. Both laws still hold orbits longer than four clocks at light load, where no row binds the period, and many of them do not repeat. With quarter steps they end by 0.5 mA at the slow and typical corners and by 0.75 mA at ff_cold, but reach 0.90 to 0.97 mA at ff_res_high with a current sink, and their ripple stays at or below 135 mV. With whole steps they reach up to 1.57 mA, with up to 327 mV.
+Quarter steps keep the mean error at or below 30 mV at every corner, load and fine offset, against up to 83 mV (resistor) and 93 mV (sink) with whole steps at ff_cold, so the 40 mV target holds before the comparator's offset. Both laws still hold orbits longer than four clocks at light load, where no row binds the period, and many of them do not repeat. With quarter steps they end by 0.43 mA at the slow corners, 0.62 mA at tt and 0.75 mA at ff_cold, but reach 0.90 to 0.97 mA at ff_res_high with a current sink, and their ripple stays at or below 135 mV. With whole steps they reach up to 1.57 mA, with up to 327 mV.
 
-Starting from reset, VOUT settles within 2.9 us with quarter steps at every corner and load (the 10 us start-up row). The table gives the settle times at 0.2, 1 and 5 mA with nominal fine units. The 5 % offsets move them by at most 0.1 us.
+Starting from reset, VOUT settles within 2.9 us with quarter steps at every corner and load, well inside the 10 us start-up row. The table gives the settle times at 0.2, 1 and 5 mA with nominal fine units. The 5 % offsets move them by at most 0.1 us.
 
 | Corner | Load | Quarter steps | Whole steps |
 |---|---|---|---|
@@ -153,4 +153,4 @@ Starting from reset, VOUT settles within 2.9 us with quarter steps at every corn
 | ff_res_high | resistor | 2.5, 1.4, 2.3 us | 2.0, 1.4, 2.2 us |
 | ff_res_high | sink | 2.6, 1.5, 2.5 us | 2.1, 1.4, 2.4 us |
 
-Quarter steps settle later at 0.2 mA, because after the turn they take four clocks to remove each unit of the overshoot. With whole steps at ff_cold and 0.2 mA with a sink, the mean stays about 80 mV from 1.3 V, so it never stays inside the band. The full tables, with the orbit that each start from reset settles into, are printed by the commands above.
+Quarter steps settle up to 1.1 us later than whole steps at 0.2 mA. With whole steps at ff_cold and 0.2 mA with a sink, the mean stays about 80 mV from 1.3 V, so it never stays inside the band. The full tables, with the orbit that each start from reset settles into, are printed by the commands above.
