@@ -1,22 +1,42 @@
 * Crold pass unit current over each supply range
 
-* One unit on at 1.3 V, the rest of its array off
+* One part of the array on at 1.3 V in each copy, the rest off
 vin vin 0 {vdd}
 vunit vunit 0 1.3
+vhalf vhalf 0 1.3
+vquarter vquarter 0 1.3
 vaux vaux 0 1.3
+vauxf vauxf 0 1.3
 vgon gon 0 0
 er0 rn0 0 vin 0 0
 er1 rn1 0 vin 0 0
 er2 rn2 0 vin 0 0
 er3 rn3 0 vin 0 0
-xunit vin vunit vin vin vin vin vin vin vin vin vin vin vin vin vin vin vin vin
-+ vin vin vin vin vin vin vin vin vin vin vin vin vin vin vin gon vin
-+ rn3 rn2 rn1 rn0 pass_array
 
-* Auxiliary unit alone in a second copy
+* Unit on G[0]
+xunit vin vunit vin vin vin vin vin vin vin vin vin vin vin vin vin vin vin vin
++ vin vin vin vin vin vin vin vin vin vin vin vin vin vin vin gon
++ vin vin vin vin rn3 rn2 rn1 rn0 pass_array
+
+* Half unit on GF[1]
+xhalf vin vhalf vin vin vin vin vin vin vin vin vin vin vin vin vin vin vin vin
++ vin vin vin vin vin vin vin vin vin vin vin vin vin vin vin vin
++ gon vin vin vin rn3 rn2 rn1 rn0 pass_array
+
+* Quarter unit on GF[0]
+xquarter vin vquarter vin vin vin vin vin vin vin vin vin vin vin vin vin vin vin vin
++ vin vin vin vin vin vin vin vin vin vin vin vin vin vin vin vin
++ vin gon vin vin rn3 rn2 rn1 rn0 pass_array
+
+* Auxiliary part on GAUX
 xaux vin vaux vin vin vin vin vin vin vin vin vin vin vin vin vin vin vin vin
-+ vin vin vin vin vin vin vin vin vin vin vin vin vin vin vin vin gon
-+ rn3 rn2 rn1 rn0 pass_array
++ vin vin vin vin vin vin vin vin vin vin vin vin vin vin vin vin
++ vin vin gon vin rn3 rn2 rn1 rn0 pass_array
+
+* Auxiliary part on GAUXF
+xauxf vin vauxf vin vin vin vin vin vin vin vin vin vin vin vin vin vin vin vin
++ vin vin vin vin vin vin vin vin vin vin vin vin vin vin vin vin
++ vin vin vin gon rn3 rn2 rn1 rn0 pass_array
 
 .control
 * Falling thresholds in V, the rising ones are hyst higher
@@ -33,8 +53,12 @@ set iu_min_vin = 0
 set iu_min_code = -1
 set iu_max_vin = 0
 set iu_max_code = -1
-set ratio_min = 10
-set ratio_max = 0
+set half_error = 0
+set quarter_error = 0
+set aux_min = 10
+set aux_max = 0
+set auxf_min = 10
+set auxf_max = 0
 set points = 0
 set missing = 0
 
@@ -99,13 +123,19 @@ foreach code 0 1 2 3 4
     end
 
     let iu = 1000 * i(vunit)
-    let iaux = 1000 * i(vaux)
+    let half = 1000 * i(vhalf) / (0.5 * iu)
+    let quarter = 1000 * i(vquarter) / (0.25 * iu)
+    let aux = 1000 * i(vaux) / iu
+    let auxf = 1000 * i(vauxf) / iu
     let j = $skip
     while j lt n
       let v = vsweep[j]
       let cur = iu[j]
-      let ratio = iaux[j] / iu[j]
-      echo "point code $code vin $&v iu_ma $&cur ratio $&ratio"
+      let h = half[j]
+      let q = quarter[j]
+      let a = aux[j]
+      let af = auxf[j]
+      echo "point code $code vin $&v iu_ma $&cur half $&h quarter $&q aux $&a auxf $&af"
       if cur lt $iu_min
         set iu_min = "$&cur"
         set iu_min_vin = "$&v"
@@ -116,11 +146,29 @@ foreach code 0 1 2 3 4
         set iu_max_vin = "$&v"
         set iu_max_code = $code
       end
-      if ratio lt $ratio_min
-        set ratio_min = "$&ratio"
+
+      * Track the fine units' deviation from their shares in percent
+      let dev = 100 * abs(h - 1)
+      if dev gt $half_error
+        set half_error = "$&dev"
       end
-      if ratio gt $ratio_max
-        set ratio_max = "$&ratio"
+      let dev = 100 * abs(q - 1)
+      if dev gt $quarter_error
+        set quarter_error = "$&dev"
+      end
+
+      * Track both auxiliary ratios
+      if a lt $aux_min
+        set aux_min = "$&a"
+      end
+      if a gt $aux_max
+        set aux_max = "$&a"
+      end
+      if af lt $auxf_min
+        set auxf_min = "$&af"
+      end
+      if af gt $auxf_max
+        set auxf_max = "$&af"
       end
       let j = j + 1
     end
@@ -138,13 +186,22 @@ if $missing = 0
   echo "iu_max_ma = $iu_max"
   echo "iu_max_vin = $iu_max_vin"
   echo "iu_max_code = $iu_max_code"
-  * Both ends of the ratio are printed under one name, so a row judges each
-  echo "iaux_ratio = $ratio_min"
-  echo "iaux_ratio = $ratio_max"
+  echo "fine_half_error_pct = $half_error"
+  echo "fine_quarter_error_pct = $quarter_error"
+  echo "aux_ratio_min = $aux_min"
+  echo "aux_ratio_max = $aux_max"
+  echo "auxf_ratio_min = $auxf_min"
+  echo "auxf_ratio_max = $auxf_max"
 else
   echo "unit_current: $missing points missing"
   echo "iu_min_ma = nan"
   echo "iu_max_ma = nan"
+  echo "fine_half_error_pct = nan"
+  echo "fine_quarter_error_pct = nan"
+  echo "aux_ratio_min = nan"
+  echo "aux_ratio_max = nan"
+  echo "auxf_ratio_min = nan"
+  echo "auxf_ratio_max = nan"
 end
 .endc
 
