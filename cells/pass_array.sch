@@ -57,7 +57,7 @@ C {devices/lab_pin.sym} 1500 -410 0 0 {name=l30 lab=N[31:0]}
 C {devices/lab_pin.sym} 1480 -440 0 0 {name=l31 lab=VIN}
 T {range legs 1 to 4, each off while its RANGE_N bit is high} 400 -380 0 0 0.2 0.2 {}
 T {lengths step the unit conductance by 1.12 to 1.17 at the thresholds} 400 -360 0 0 0.2 0.2 {}
-T {2 um series pfets keep RANGE_N near 100 fF and spread less than the poly} 400 -340 0 0 0.2 0.2 {}
+T {2 um series pfets keep RANGE_N near 110 fF and spread less than the poly} 400 -340 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 20 -240 0 0 {name=XM[31:0] L=0.15 W=8 nf=2 mult=1 model=pfet_01v8 spiceprefix=X ad=1.16 as=2.32 pd=8.58 ps=17.16 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 40 -270 0 0 {name=l32 lab=N[31:0]}
 C {devices/lab_pin.sym} 0 -240 0 0 {name=l33 lab=G[31:0]}

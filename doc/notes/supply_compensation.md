@@ -1,6 +1,6 @@
 # Supply compensation of the pass array
 
-A pass unit is a pfet_01v8 switch fed from VIN through parallel res_high_po legs. Leg A is always connected. Four range legs, each with its own series pfet, are dropped one by one as VIN rises, so the unit conductance falls in steps while the drop across the unit (VIN minus 1.3 V) grows from 0.32 V to 0.68 V. A range comparator compares one tap of a resistor divider on VIN against VREF, and the controller turns the decisions into the range code c (0 to 4), the number of thresholds that VIN is above. RANGE_N[j] is high, and range leg j+1 of every unit is off, while c > j.
+A pass unit is a pfet_01v8 switch fed from VIN through parallel res_high_po legs. Leg A is always connected. Four range legs, each with its own series pfet, are dropped one by one as VIN rises, so the unit conductance falls in steps while the drop across the unit (VIN minus 1.3 V) grows from 0.32 V to 0.68 V. A range comparator compares one tap of a resistor divider on VIN against VREF, and the controller turns the decisions into the range code c (0 to 4), the number of thresholds that VIN is above. RANGE_N[j] is high, and range leg j+1 of every unit, fine unit and auxiliary part is off, while c > j.
 
 Every figure in this note comes from the schematic.
 
@@ -15,7 +15,17 @@ Every figure in this note comes from the schematic.
 
 The series pfet sits at the VIN end of its leg, so it sees the full VIN as gate drive when RANGE_N is low and is cut off with its gate at VIN. All pfet bodies and all resistor bodies are on VIN. The switch and the series pfets spread less over the corners than the poly does, because at about 1.4 V of gate drive the pfet's mobility and threshold move against each other with temperature. Their share of the unit resistance therefore narrows the corner spread, and ss_cold, where the pfets are weakest, sets the low limit as often as ss_hot.
 
-The array holds 32 units and one auxiliary unit, ten devices each, so it has 330 devices against 67 in the fixed array (263 more).
+The array holds 32 units, a half and a quarter unit on GF[1:0] and an auxiliary unit in two parts on GAUX and GAUXF. A unit and each auxiliary part have ten devices, the half unit 20 and the quarter unit 40, so the array has 400 devices against 67 in the fixed array.
+
+| Port | Direction | Description |
+|---|---|---|
+| VIN | supply | feeds every leg, and the body of every device |
+| VOUT | output | drain of every switch |
+| G[31:0] | input | unit switches, a unit is on while its bit is low |
+| GF[1:0] | input | half unit on GF[1], quarter unit on GF[0], on while low |
+| GAUX | input | auxiliary part of 1.25 units, on while low |
+| GAUXF | input | auxiliary part of 1.35 units for fast mode, on while low |
+| RANGE_N[3:0] | input | range legs 1 to 4, each leg off while its bit is high |
 
 ## Thresholds
 
@@ -42,20 +52,65 @@ The thresholds and the leg lengths were found together. Leg A was sized for 0.30
 
 ## Unit current
 
-`signoff sim signoff/dldo.toml unit_current --corner NAME` forces each code, sweeps VIN over the code's full width in 10 mV steps (and at its upper end), with one unit on at 1.3 V and the auxiliary unit alone in a second copy. A missing or failed point prints the current figures as nan. The iaux_ratio column below was taken while aux_ratio was 0.5.
+`signoff sim signoff/dldo.toml unit_current --corner NAME` forces each code and sweeps VIN over the code's full width in 10 mV steps (and at its upper end). Five copies of the array sit at 1.3 V, each with one part on: the unit on G[0], the half unit, the quarter unit, and each auxiliary part. The bench prints every point, then the figures below. A missing or failed point prints every figure as nan.
 
-| Corner | iu_min_ma | at VIN, code | iu_max_ma | at VIN, code | iaux_ratio |
-|---|---|---|---|---|---|
-| tt | 0.1966 | 1.700, 2 | 0.2542 | 1.705, 0 | 0.492 to 0.497 |
-| ss_hot | 0.1729 | 1.835, 4 | 0.2287 | 1.705, 0 | 0.491 to 0.495 |
-| ss_cold | 0.1708 | 1.620, 0 | 0.2208 | 1.810, 2 | 0.490 to 0.497 |
-| ff_cold | 0.2214 | 1.620, 0 | 0.2870 | 1.980, 4 | 0.488 to 0.497 |
+| Figure | Meaning |
+|---|---|
+| iu_min_ma, iu_max_ma | least and greatest unit current, with the VIN and code of each (iu_min_vin, iu_min_code and so on) |
+| fine_half_error_pct | largest deviation of the half unit from half the unit current, in % of that share |
+| fine_quarter_error_pct | the same for the quarter unit against a quarter |
+| aux_ratio_min, aux_ratio_max | range of the GAUX part's current over the unit current |
+| auxf_ratio_min, auxf_ratio_max | the same for the GAUXF part |
+
+The figures below come from the schematic of commit ae4a90b, one `signoff sim` run at each corner.
+
+| Corner | iu_min_ma | at VIN, code | iu_max_ma | at VIN, code |
+|---|---|---|---|---|
+| tt | 0.1966 | 1.700, 2 | 0.2542 | 1.705, 0 |
+| ss_hot | 0.1729 | 1.835, 4 | 0.2287 | 1.705, 0 |
+| ss_cold | 0.1708 | 1.620, 0 | 0.2208 | 1.810, 2 |
+| ff_cold | 0.2214 | 1.620, 0 | 0.2870 | 1.980, 4 |
 
 Every point holds between 0.165 mA and 0.30 mA at every corner. The same bench with the offset set to 30 mV, which adds the divider's largest trip error below, still holds (lowest 0.1658 mA at ss_cold, code 1, 1.645 V, highest 0.2916 mA at ff_cold, code 0, 1.715 V).
 
+## Fine units
+
+The half and the quarter unit are the unit itself at a half and a quarter of its conductance. Every device of the unit is repeated in a series stack, two deep in the half unit and four deep in the quarter unit, so each leg, each series pfet and the switch has the unit's own size. The ratio then holds over the corners, because the contact heads, the poly body and the pfets keep the unit's proportions, and only the small change of gate drive down a stack is left.
+
+| Device | Half unit | Quarter unit | Size of each |
+|---|---|---|---|
+| switch (XMH, XMQ) | 2 in series, gate GF[1] | 4 in series, gate GF[0] | pfet_01v8, W 8 (nf 2), L 0.15 |
+| leg A (XRHA, XRQA) | 2 in series | 4 in series | res_high_po_0p69, L 3.01 |
+| series pfets of leg j (XMHRj, XMQRj) | 2 in series | 4 in series | pfet_01v8, W 2, L 0.15, gate RANGE_N[j-1] |
+| range leg j (XRHRj, XRQRj) | 2 in series | 4 in series | res_high_po_0p69, L as the unit's leg j |
+
+Narrower devices do not track the unit. A trial netlist with single devices scaled in width (1 um series pfets and a 4 um switch in the half unit, 0.5 um and 2 um in the quarter unit) ran up to 2.4% low for the half unit and 5.0% low for the quarter unit, both at ss_cold in code 0, because the kit shifts the pfet threshold by a term in 1/W. Its switch alone (code 4) ran 1% and 2% low. Longer poly in place of series legs changes the share of the contact head, which skews the ratio over the corners (see the table of the auxiliary unit below).
+
+The stacks add gate load. At tt, with every gate at VIN, GF[1] carries 10.5 fF and GF[0] 20.8 fF against 5.3 fF for a unit's G, and RANGE_N[0] carries 110 fF with its legs on (55 fF off) against 94 fF (47 fF) before the fine units. These loads come from a 1 MHz AC run of the schematic.
+
+The ratios below come from the same runs as the unit currents, and they hold at every code and at every VIN of its full width. A ratio of 1 is the exact share.
+
+| Corner | fine_half_error_pct | half over its share | fine_quarter_error_pct | quarter over its share |
+|---|---|---|---|---|
+| tt | 0.12 | 1.0001 to 1.0012 | 0.19 | 1.0002 to 1.0019 |
+| ss_hot | 0.13 | 1.0007 to 1.0013 | 0.26 | 1.0020 to 1.0026 |
+| ss_cold | 0.29 | 0.9971 to 0.9980 | 0.45 | 0.9955 to 0.9967 |
+| ff_cold | 0.31 | 1.0007 to 1.0031 | 0.47 | 1.0011 to 1.0048 |
+
+These figures have no mismatch. The loop calculation held its orbits with the fine units 5% off in either direction (design review D14), which leaves 4.5% for mismatch.
+
 ## Auxiliary unit
 
-The auxiliary unit has the same legs as a unit, gated by the same RANGE_N bits. Its conductance against a unit is set by one parameter, `aux_ratio`, in the code block of cells/pass_array.sch. It is 2.6, from the orbit calculation (doc/notes/loop_orbits.md). Its pfet widths are the unit's times aux_ratio, and each poly length L becomes (L + 1.116) / aux_ratio - 1.116, where 1.116 um is the contact head of a 0.69 um leg written as body length at tt. To change the ratio, edit that one line, run `make`, and read iaux_ratio from the unit_current bench.
+The auxiliary unit is split in two parts with their own gates: about 1.25 units on GAUX, which acts at both speeds, and the rest of the first cut's 2.6 units, about 1.35, on GAUXF, which acts in fast mode only. Each part has the legs of a unit, its own series pfets and its own switch, gated by the same RANGE_N bits, so its ratio holds over the ranges. The conductance of each part against a unit is set by one parameter in the code block of cells/pass_array.sch, `aux_ratio` (1.25) for GAUX and `auxf_ratio` (1.35) for GAUXF. A part's pfet widths are the unit's times its ratio, and each poly length L becomes (L + 1.116) / ratio - 1.116, where 1.116 um is the contact head of a 0.69 um leg written as body length at tt. To change a ratio, you edit that line, run `make`, and read aux_ratio or auxf_ratio from the unit_current bench.
+
+| Corner | aux_ratio_min to max | auxf_ratio_min to max | both parts together |
+|---|---|---|---|
+| tt | 1.254 to 1.257 | 1.356 to 1.361 | 2.609 to 2.618 |
+| ss_hot | 1.256 to 1.258 | 1.360 to 1.362 | 2.616 to 2.620 |
+| ss_cold | 1.253 to 1.259 | 1.355 to 1.362 | 2.608 to 2.621 |
+| ff_cold | 1.252 to 1.258 | 1.353 to 1.362 | 2.606 to 2.620 |
+
+The parts come out 0.2% to 0.9% above their ratios, and together they keep the 2.6 units of fast mode within 1%. The length scaling is close to exact for ratios near 1. Far from 1 the head's own corner skew shows, as this earlier trial of a single auxiliary unit did.
 
 | aux_ratio | iaux_ratio, ss_hot | iaux_ratio, ff_cold |
 |---|---|---|
@@ -63,7 +118,7 @@ The auxiliary unit has the same legs as a unit, gated by the same RANGE_N bits. 
 | 0.5 | 0.491 to 0.495 | 0.488 to 0.497 |
 | 1 | 1 | 1 |
 
-The head's own corner skew leaves the ratio up to 5% low at 0.25. The ratios in the table were taken before the auxiliary unit was resized to 2.6.
+At 0.25 the skew left the ratio up to 5% low, which is why the fine units use series stacks instead.
 
 ## Range divider
 
