@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CELL_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-LOGIC_PORTS := CLK SLOW RST_N CLKC CLKR UP UPB G GAUX CLKV VHI TAP_N RANGE_N
+LOGIC_PORTS := CLK SLOW RST_N CLKC CLKR UP UPB G GF GAUX GAUXF CLKV VHI TAP_N RANGE_N
 
 # corners of the orbit calculation: NAME=VIN,C_PF,UNIT_MA,AUX_RATIO
 # Unit currents and ratios from unit_current at each corner's VIN and range code.

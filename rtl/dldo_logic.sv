@@ -9,7 +9,9 @@ module dldo_logic (
     input  logic        UP,
     input  logic        UPB,
     output logic [31:0] G,
+    output logic [1:0]  GF,
     output logic        GAUX,
+    output logic        GAUXF,
     output logic        CLKV,
     input  logic        VHI,
     output logic [7:0]  TAP_N,
@@ -79,39 +81,33 @@ module dldo_logic (
 
     assign range_enable = slow_half & clk_half & twist[2] & twist[0];
 
-    sky130_fd_sc_hd__dlclkp_1 range_gate (.CLK(CLK), .GATE(range_enable), .GCLK(CLKV));
+    sky130_fd_sc_hd__dlclkp_2 range_gate (.CLK(CLK), .GATE(range_enable), .GCLK(CLKV));
 
-    // Supply-range filter
-    // The filter steps when slow_half falls, 70 ns after CLKV, and the tap
-    // then has 130 ns to settle before the next CLKV. Code 0 and code 4
-    // check their one tap at every decision, the codes between alternate
-    // between the rising tap above and the falling tap below. Each check
-    // keeps its last vote, and a step clears both votes, because the taps
-    // change with the code.
-    logic       up_phase;
-    logic       rise_vote, fall_vote;
+    // Supply-range filter on the falling edge of CLKV
+    // The range comparator's latch holds VHI from a nanosecond after CLKV
+    // rises until the next CLKV, so the filter takes it 5 ns after the
+    // decision, and the tap then has 195 ns to settle. A check that votes
+    // for a step is repeated at the same tap, and a second vote steps the
+    // code. A check that votes against alternates to the other tap. The
+    // next check is therefore the rising tap exactly when VHI was high,
+    // and phase is simply the last VHI.
+    logic       phase, vote;
     logic [3:0] above;
-    logic       check_rise, step_up, step_down;
+    logic       check_rise, step_vote, step_up, step_down;
 
-    assign check_rise = ~above[3] & (up_phase | ~above[0]);
-    assign step_up    = check_rise & VHI & rise_vote;
-    assign step_down  = ~check_rise & ~VHI & fall_vote;
+    assign check_rise = ~above[3] & (phase | ~above[0]);
+    assign step_vote  = ~(check_rise ^ VHI);
+    assign step_up    = check_rise & vote & VHI;
+    assign step_down  = ~check_rise & vote & ~VHI;
 
-    always_ff @(negedge slow_half or negedge running)
+    always_ff @(negedge CLKV or negedge running)
         if (!running) begin
-            up_phase  <= 1'b0;
-            rise_vote <= 1'b0;
-            fall_vote <= 1'b0;
-            above     <= 4'b0000;
+            phase <= 1'b0;
+            vote  <= 1'b0;
+            above <= 4'b0000;
         end else begin
-            up_phase <= ~up_phase;
-            if (check_rise) begin
-                rise_vote <= VHI & ~rise_vote;
-                fall_vote <= fall_vote & ~step_up;
-            end else begin
-                rise_vote <= rise_vote & ~step_down;
-                fall_vote <= ~VHI & ~fall_vote;
-            end
+            phase <= VHI;
+            vote  <= step_vote & ~vote;
             if (step_up)        above <= {above[2:0], 1'b1};
             else if (step_down) above <= {1'b0, above[3:1]};
         end
@@ -131,66 +127,114 @@ module dldo_logic (
         sky130_fd_sc_hd__inv_2 leg_driver (.A(~above[leg]), .Y(RANGE_N[leg]));
     end
 
-    // Buffer the decision and the register clock
-    logic down, clkr_tree;
+    // Buffer the decision
+    logic down;
 
     sky130_fd_sc_hd__inv_4 down_buffer (.A(UP), .Y(down));
-    sky130_fd_sc_hd__clkbuf_8 clkr_buffer (.A(CLKR), .X(clkr_tree));
 
-    // Ring of on units with a tail pointer
-    // Each unit follows maj3(own, previous, UP), and the unit at the tail
-    // pointer follows UP. Wherever the run of on units has a boundary, the
-    // pointer unit is on and its previous unit is off, so maj3 gives UP
-    // there anyway. The override therefore only acts on a full or an empty
-    // ring and needs no full or empty detection. The pointer advances with
-    // every unit that is turned off, so it names the oldest on unit, and on
-    // an empty ring the unit after the last one turned off.
+    // Detect a full and an empty ring
+    // Every odd bit's pair gate is low when the bit and the bit before it
+    // are on, so the sixteen odd pairs cover the whole ring.
     logic [31:0] units;
     logic [31:0] units_next;
-    logic [4:0]  tail;
-    logic [3:0]  row;
-    logic [7:0]  column;
-    logic        advance;
+    logic [15:0] pair_n, pair_off;
+    logic        full, empty;
 
-    assign row     = 4'b0001 << tail[1:0];
-    assign column  = 8'b00000001 << tail[4:2];
-    assign advance = down & (|units);
+    assign full  = ~|pair_n;
+    assign empty = &pair_off;
+
+    // Count quarter units in slow mode, once the loop has turned
+    // The ring steps on the fine count's carry and borrow, and on every
+    // decision in fast mode or before the first down decision. The count
+    // holds at 3 on a full ring and at 0 on an empty one.
+    logic [1:0] fine;
+    logic       turned, quarter, carry, borrow, ring_step;
+
+    assign quarter   = slow_sync & turned;
+    assign carry     = UP & fine[1] & fine[0];
+    assign borrow    = ~UP & ~fine[1] & ~fine[0];
+    assign ring_step = ~quarter | carry | borrow;
+
+    always_ff @(posedge CLKR or negedge running)
+        if (!running) begin
+            fine   <= 2'b00;
+            turned <= 1'b0;
+        end else begin
+            turned <= turned | ~UP;
+            if (quarter & ~(carry & full) & ~(borrow & empty))
+                fine <= UP ? fine + 2'd1 : fine - 2'd1;
+        end
+
+    assign GF = ~fine;
+
+    // Clock the ring only when it steps
+    logic ring_clock;
+
+    sky130_fd_sc_hd__dlclkp_4 ring_gate (.CLK(CLKR), .GATE(ring_step), .GCLK(ring_clock));
+
+    // Marker for a full or an empty ring
+    // The marker names one of eight units, every fourth from unit 0. A down
+    // decision on a full ring turns that unit off, and an up decision on an
+    // empty ring turns it on. Elsewhere the marker is not used, so a wrong
+    // marker state can only move the restart. It advances each time it acts,
+    // which spreads the restarts at light load over its eight units.
+    logic [1:0] marker;
+    logic [3:0] select_n;
+    logic       restart;
+
+    assign restart = (full & ~UP) | (empty & UP);
+
+    for (genvar position = 0; position < 4; position++) begin : marker_decode
+        assign select_n[position] = ~(restart & (marker == position));
+    end
+
+    always_ff @(posedge ring_clock or negedge running)
+        if (!running) marker <= 2'd0;
+        else          marker <= marker + {1'b0, restart};
 
     // Place the ring logic by hand
-    // With the override folded in, each unit's next state is
-    // ~(~pointer & ~own & ~previous | ~UP & (pointer | ~own | ~previous)),
-    // one nand3 and one a32oi beside the decoder's own nand2. The gate
+    // Each unit follows maj3(own, previous, UP), as
+    // ~(~own & ~previous | ~UP & ~(own & previous)), one a22oi beside the
+    // pair's nand2. A marker unit follows UP while selected, through a
+    // nand3 and an a32oi in place of the nand2 and the a22oi. The gate
     // driver's output doubles as the inverted state for both neighbours.
     for (genvar index = 0; index < 32; index++) begin : ring_bit
         localparam int previous = (index + 31) % 32;
-        logic pointer_n, free;
 
-        sky130_fd_sc_hd__nand2_1 pointer_gate (.A(row[index % 4]), .B(column[index / 4]), .Y(pointer_n));
-        sky130_fd_sc_hd__nand3_1 free_gate (.A(units[index]), .B(units[previous]), .C(pointer_n), .Y(free));
-        sky130_fd_sc_hd__a32oi_1 next_gate (.A1(pointer_n), .A2(G[index]), .A3(G[previous]),
-                                            .B1(down), .B2(free), .Y(units_next[index]));
+        if (index % 8 == 0) begin : marked
+            logic free;
+
+            sky130_fd_sc_hd__nand3_1 free_gate (.A(units[index]), .B(units[previous]),
+                                                .C(select_n[index / 8]), .Y(free));
+            sky130_fd_sc_hd__a32oi_1 next_gate (.A1(select_n[index / 8]), .A2(G[index]), .A3(G[previous]),
+                                                .B1(down), .B2(free), .Y(units_next[index]));
+        end else if (index % 2 == 1) begin : odd
+            logic both_on_n, both_off;
+
+            sky130_fd_sc_hd__nand2_1 pair_gate (.A(units[index]), .B(units[previous]), .Y(both_on_n));
+            sky130_fd_sc_hd__nor2_1 off_gate (.A(units[index]), .B(units[previous]), .Y(both_off));
+            sky130_fd_sc_hd__a21oi_1 next_gate (.A1(down), .A2(both_on_n), .B1(both_off),
+                                                .Y(units_next[index]));
+            assign pair_n[index / 2]   = both_on_n;
+            assign pair_off[index / 2] = both_off;
+        end else begin : plain
+            logic both_on_n;
+
+            sky130_fd_sc_hd__nand2_1 pair_gate (.A(units[index]), .B(units[previous]), .Y(both_on_n));
+            sky130_fd_sc_hd__a22oi_1 next_gate (.A1(G[index]), .A2(G[previous]),
+                                                .B1(down), .B2(both_on_n), .Y(units_next[index]));
+        end
+
         sky130_fd_sc_hd__inv_1 gate_driver (.A(units[index]), .Y(G[index]));
     end
 
-    always_ff @(posedge clkr_tree or negedge running)
+    always_ff @(posedge ring_clock or negedge running)
         if (!running) units <= '0;
         else          units <= units_next;
 
-    // Count the pointer as a ripple counter
-    // Only the lowest bit is on the register clock. Each higher bit toggles
-    // when the bit below falls and settles a few gate delays after CLKR,
-    // long before the next decision.
-    always_ff @(posedge clkr_tree or negedge running)
-        if (!running) tail[0] <= 1'b0;
-        else          tail[0] <= tail[0] ^ advance;
-
-    for (genvar bit_index = 1; bit_index < 5; bit_index++) begin : pointer_bit
-        always_ff @(negedge tail[bit_index - 1] or negedge running)
-            if (!running) tail[bit_index] <= 1'b0;
-            else          tail[bit_index] <= ~tail[bit_index];
-    end
-
-    // Auxiliary unit follows the latch, off during reset
-    assign GAUX = UPB | ~running;
+    // Auxiliary units follow the latch, off during reset
+    // GAUXF adds the rest of the auxiliary current in fast mode only.
+    assign GAUX  = UPB | ~running;
+    assign GAUXF = UPB | ~running | slow_sync;
 
 endmodule
