@@ -4,18 +4,18 @@ module dldo_logic (
     input  logic        CLK,
     input  logic        SLOW,
     input  logic        RST_N,
-    output logic        CLKC,
+    output wire         CLKC,
     input  logic        CLKR,
     input  logic        UP,
     input  logic        UPB,
-    output logic [31:0] G,
+    output wire  [31:0] G,
     output logic [1:0]  GF,
     output logic        GAUX,
     output logic        GAUXF,
-    output logic        CLKV,
+    output wire         CLKV,
     input  logic        VHI,
     output logic [7:0]  TAP_N,
-    output logic [3:0]  RANGE_N
+    output wire  [3:0]  RANGE_N
 );
 
     // Divide by 2, the only register on CLK
@@ -42,24 +42,26 @@ module dldo_logic (
     // the latch is closed when RST_N rises and opens on the first slow
     // clock edge, two to three CLK periods later, with its input settled.
     // running therefore rises just after a CLK edge.
-    logic running;
+    wire running;
 
     sky130_fd_sc_hd__dlrtp_1 reset_latch (.D(RST_N), .GATE(clk_slow), .RESET_B(RST_N), .Q(running));
 
-    // Sample the speed select
-    // One stage is enough, because the sample has most of a CLK period to
-    // settle before the clock gate latches it. It needs no reset, because
-    // running masks it until the first slow clock edge, which loads it.
+    // Sample the speed select when the loop clock falls
+    // The mode then changes while CLKR is high or long before it rises,
+    // so it never races a decision into the ring clock gate, and it has
+    // at least 5 ns to resolve before the loop clock gate latches it. A
+    // change takes effect from the second decision after it.
     logic slow_sync;
 
-    always_ff @(posedge clk_slow)
-        slow_sync <= SLOW;
+    always_ff @(negedge CLKC or negedge running)
+        if (!running) slow_sync <= 1'b0;
+        else          slow_sync <= SLOW;
 
     // Pass one CLK pulse in ten in slow mode, every pulse in fast mode
     // The window is high for one CLK period, while clk_half is high in
     // state 000. The gate cell latches its enable while CLK is low, and
-    // every input of the enable changes just after a CLK rising edge, so
-    // the loop clock never carries a runt pulse, also when SLOW changes.
+    // every input of the enable changes just after a CLK edge, so the
+    // loop clock never carries a runt pulse, also when SLOW changes.
     logic loop_window, loop_enable;
 
     assign loop_window = clk_half & ~twist[2] & ~twist[0];
@@ -92,8 +94,14 @@ module dldo_logic (
     // next check is therefore the rising tap exactly when VHI was high,
     // and phase is simply the last VHI.
     logic       phase, vote;
-    logic [3:0] above;
+    logic [3:0] above, held;
     logic       check_rise, step_vote, step_up, step_down;
+
+    // Keep the code a thermometer
+    // Each bit is held only while every bit below it is set, so a code
+    // upset by a single flip becomes a thermometer code again at the next
+    // decision and never leaves two taps selected for longer.
+    assign held = {&above, &above[2:0], &above[1:0], above[0]};
 
     assign check_rise = ~above[3] & (phase | ~above[0]);
     assign step_vote  = ~(check_rise ^ VHI);
@@ -108,8 +116,9 @@ module dldo_logic (
         end else begin
             phase <= VHI;
             vote  <= step_vote & ~vote;
-            if (step_up)        above <= {above[2:0], 1'b1};
-            else if (step_down) above <= {1'b0, above[3:1]};
+            if (step_up)        above <= {held[2:0], 1'b1};
+            else if (step_down) above <= {1'b0, held[3:1]};
+            else                above <= held;
         end
 
     // Select one divider tap, none during reset
@@ -128,7 +137,7 @@ module dldo_logic (
     end
 
     // Buffer the decision
-    logic down;
+    wire down;
 
     sky130_fd_sc_hd__inv_4 down_buffer (.A(UP), .Y(down));
 
@@ -136,7 +145,7 @@ module dldo_logic (
     // Every odd bit's pair gate is low when the bit and the bit before it
     // are on, so the sixteen odd pairs cover the whole ring.
     logic [31:0] units;
-    logic [31:0] units_next;
+    wire  [31:0] units_next;
     logic [15:0] pair_n, pair_off;
     logic        full, empty;
 
@@ -168,7 +177,7 @@ module dldo_logic (
     assign GF = ~fine;
 
     // Clock the ring only when it steps
-    logic ring_clock;
+    wire ring_clock;
 
     sky130_fd_sc_hd__dlclkp_4 ring_gate (.CLK(CLKR), .GATE(ring_step), .GCLK(ring_clock));
 
@@ -202,14 +211,14 @@ module dldo_logic (
         localparam int previous = (index + 31) % 32;
 
         if (index % 8 == 0) begin : marked
-            logic free;
+            wire free;
 
             sky130_fd_sc_hd__nand3_1 free_gate (.A(units[index]), .B(units[previous]),
                                                 .C(select_n[index / 8]), .Y(free));
             sky130_fd_sc_hd__a32oi_1 next_gate (.A1(select_n[index / 8]), .A2(G[index]), .A3(G[previous]),
                                                 .B1(down), .B2(free), .Y(units_next[index]));
         end else if (index % 2 == 1) begin : odd
-            logic both_on_n, both_off;
+            wire both_on_n, both_off;
 
             sky130_fd_sc_hd__nand2_1 pair_gate (.A(units[index]), .B(units[previous]), .Y(both_on_n));
             sky130_fd_sc_hd__nor2_1 off_gate (.A(units[index]), .B(units[previous]), .Y(both_off));
@@ -218,7 +227,7 @@ module dldo_logic (
             assign pair_n[index / 2]   = both_on_n;
             assign pair_off[index / 2] = both_off;
         end else begin : plain
-            logic both_on_n;
+            wire both_on_n;
 
             sky130_fd_sc_hd__nand2_1 pair_gate (.A(units[index]), .B(units[previous]), .Y(both_on_n));
             sky130_fd_sc_hd__a22oi_1 next_gate (.A1(G[index]), .A2(G[previous]),
