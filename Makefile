@@ -16,7 +16,7 @@ CROSSING_BENCHES := comparator_delay pulsegen unit_current range_sense comparato
 LEAVES := comparator pulsegen pass_array out_cap range_divider
 NETLISTS := $(LEAVES:%=build/spice/%.spice) build/spice/dldo_logic.spice
 
-.PHONY: all netlist logic steady step slice sweep crossings orbits test clean
+.PHONY: all netlist logic logic_test steady step slice sweep crossings orbits test clean
 
 all: netlist
 
@@ -71,8 +71,13 @@ crossings: netlist
 orbits:
 	tclsh scripts/loop_orbits.tcl $(ORBIT_CORNERS)
 
-test:
+# controller tests in Icarus Verilog, RTL and gate netlist
+logic_test: build/synth/dldo_logic.v
+	tclsh tests/logic/run.tcl
+
+test: build/synth/dldo_logic.v
 	tclsh tests/run.tcl
+	tclsh tests/logic/run.tcl
 
 clean:
 	rm -rf build

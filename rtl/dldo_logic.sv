@@ -182,24 +182,28 @@ module dldo_logic (
     sky130_fd_sc_hd__dlclkp_4 ring_gate (.CLK(CLKR), .GATE(ring_step), .GCLK(ring_clock));
 
     // Marker for a full or an empty ring
-    // The marker names one of eight units, every fourth from unit 0. A down
-    // decision on a full ring turns that unit off, and an up decision on an
-    // empty ring turns it on. Elsewhere the marker is not used, so a wrong
-    // marker state can only move the restart. It advances each time it acts,
-    // which spreads the restarts at light load over its eight units.
+    // The marker names one of four units, every eighth from unit 0. On a
+    // full or an empty ring that unit follows UP, so a down decision on a
+    // full ring turns it off and an up decision on an empty ring turns it
+    // on, and the other decision leaves the ring as maj3 would. Elsewhere
+    // the marker is not used, so a wrong marker state can only move the
+    // restart. The select leaves UP out to keep the decision's path to
+    // the ring two gates long. The marker advances at each ring step on a
+    // full or an empty ring, which spreads the restarts at light load over
+    // its four units.
     logic [1:0] marker;
     logic [3:0] select_n;
-    logic       restart;
+    logic       ends;
 
-    assign restart = (full & ~UP) | (empty & UP);
+    assign ends = full | empty;
 
     for (genvar position = 0; position < 4; position++) begin : marker_decode
-        assign select_n[position] = ~(restart & (marker == position));
+        assign select_n[position] = ~(ends & (marker == position));
     end
 
     always_ff @(posedge ring_clock or negedge running)
         if (!running) marker <= 2'd0;
-        else          marker <= marker + {1'b0, restart};
+        else          marker <= marker + {1'b0, ends};
 
     // Place the ring logic by hand
     // Each unit follows maj3(own, previous, UP), as

@@ -178,45 +178,38 @@ module dldo_logic_tb;
         model_turned = 1'b0;
     endtask
 
-    task automatic model_ring_up();
-        if (model_count == 32) return;
-        if (model_count == 0) begin
-            model_tail = 8 * model_marker;
-            model_marker = (model_marker + 1) % 4;
+    // One ring step; the marker advances at every step on a full or an empty ring
+    task automatic model_ring_step(input bit up);
+        bit ends;
+        ends = model_count == 0 || model_count == 32;
+        if (up && model_count < 32) begin
+            if (model_count == 0) model_tail = 8 * model_marker;
+            model_count++;
+        end else if (!up && model_count > 0) begin
+            if (model_count == 32) model_tail = (8 * model_marker + 1) % 32;
+            else model_tail = (model_tail + 1) % 32;
+            model_count--;
         end
-        model_count++;
-    endtask
-
-    task automatic model_ring_down();
-        if (model_count == 0) return;
-        if (model_count == 32) begin
-            model_tail = (8 * model_marker + 1) % 32;
-            model_marker = (model_marker + 1) % 4;
-        end else begin
-            model_tail = (model_tail + 1) % 32;
-        end
-        model_count--;
+        if (ends) model_marker = (model_marker + 1) % 4;
     endtask
 
     task automatic model_decide(input bit up, input bit fast);
         if (!fast && model_turned) begin
             if (up) begin
                 if (model_fine < 3) model_fine++;
-                else if (model_count < 32) begin
-                    model_ring_up();
-                    model_fine = 0;
+                else begin
+                    if (model_count < 32) model_fine = 0;
+                    model_ring_step(1'b1);
                 end
             end else begin
                 if (model_fine > 0) model_fine--;
-                else if (model_count > 0) begin
-                    model_ring_down();
-                    model_fine = 3;
+                else begin
+                    if (model_count > 0) model_fine = 3;
+                    model_ring_step(1'b0);
                 end
             end
-        end else if (up) begin
-            model_ring_up();
         end else begin
-            model_ring_down();
+            model_ring_step(up);
         end
         if (!up) model_turned = 1'b1;
     endtask
@@ -323,7 +316,7 @@ module dldo_logic_tb;
                 range_vote = vote;
             end
             range_phase = VHI;
-            #1;
+            #3;
             if (check_range) begin
                 if (RANGE_N !== thermometer(range_code)) error($sformatf("RANGE_N %b, model code %0d", RANGE_N, range_code));
                 if (TAP_N !== model_taps()) error($sformatf("TAP_N %b, model %b", TAP_N, model_taps()));
@@ -478,7 +471,18 @@ module dldo_logic_tb;
                     approach(4 * orbits[o] + fine);
                     @(posedge CLKR);
                     #20;
+`ifdef GATES
+                    begin
+                        logic before_flip;
+                        before_flip = register_value(index);
+                        flip_register(index);
+                        #1.2;
+                        if (register_value(index) === before_flip && index != 4)
+                            error($sformatf("%s did not flip", register_name(index)));
+                    end
+`else
                     flip_register(index);
+`endif
                     total++;
 
                     // Allow 40 decisions, then require 20 clean ones
