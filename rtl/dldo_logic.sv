@@ -15,7 +15,7 @@ module dldo_logic (
     output wire         CLKV,
     input  logic        VHI,
     output logic [7:0]  TAP_N,
-    output wire  [3:0]  RANGE_N
+    output logic [3:0]  RANGE_N
 );
 
     // Divide by 2, the only register on CLK
@@ -131,10 +131,11 @@ module dldo_logic (
         assign TAP_N[2 * threshold]     = ~(running & ~check_rise & at_code[threshold + 1]);
     end
 
-    // Drive the range legs, high turns a leg off
-    for (genvar leg = 0; leg < 4; leg++) begin : range_leg
-        sky130_fd_sc_hd__inv_2 leg_driver (.A(~above[leg]), .Y(RANGE_N[leg]));
-    end
+    // Drive the range legs from the code, high turns a leg off
+    // The code register drives the legs of every unit itself, about 100 fF
+    // against the 175 fF that the kit allows, because a slow edge on a leg
+    // gate costs nothing.
+    assign RANGE_N = above;
 
     // Buffer the decision
     wire down;
