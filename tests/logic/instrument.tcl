@@ -21,12 +21,15 @@ if {![file readable $netlist_path]} {
 }
 
 # Registers in testbench order, with the net of each output
+# The range code drives RANGE_N and the middle twisted-ring bit is the
+# slow clock, so those registers carry the port and the clock names.
 set registers {clk_half clk_half twist[0] {\twist[0] } twist[1] clk_slow twist[2] {\twist[2] }
     running running slow_sync slow_sync slow_half slow_half phase phase vote vote}
-foreach {prefix count} {above 4 fine 2} {
-    for {set bit 0} {$bit < $count} {incr bit} {
-        lappend registers "$prefix\[$bit\]" "\\$prefix\[$bit\] "
-    }
+for {set bit 0} {$bit < 4} {incr bit} {
+    lappend registers "above\[$bit\]" "RANGE_N\[$bit\]"
+}
+for {set bit 0} {$bit < 2} {incr bit} {
+    lappend registers "fine\[$bit\]" "\\fine\[$bit\] "
 }
 lappend registers turned turned
 foreach {prefix count} {marker 2 units 32} {
