@@ -4,7 +4,7 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CELL_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-LOGIC_PORTS := CLK SLOW RST_N CLKC CLKR UP UPB G GAUX CLKV VHI TAP_N RANGE_N
+LOGIC_PORTS := CLK SLOW RST_N CLKC CLKR UP UPB G GF GAUX GAUXF CLKV VHI TAP_N RANGE_N
 
 # corners of the orbit calculation: NAME=VIN,C_PF,UNIT_MA,AUX_RATIO
 # Unit currents and ratios from unit_current at each corner's VIN and range code.
@@ -23,7 +23,7 @@ CROSSING_BENCHES := comparator_delay pulsegen unit_current range_sense comparato
 LEAVES := comparator pulsegen pass_array out_cap range_divider
 NETLISTS := $(LEAVES:%=build/spice/%.spice) build/spice/dldo_logic.spice
 
-.PHONY: all netlist logic steady step slice sweep crossings orbits test clean
+.PHONY: all netlist logic logic_test steady step slice sweep crossings orbits test clean
 
 all: netlist
 
@@ -79,8 +79,13 @@ orbits:
 	$(if $(ORBIT_LAW_$(LAW)),,$(error LAW must be whole or quarter))
 	tclsh scripts/loop_orbits.tcl $(ORBIT_LAW_$(LAW)) --load resistor,sink --loads 0.2,5,0.01 --reset 0.2,1,5 --jobs 2 $(ORBIT_CORNERS)
 
-test:
+# controller tests in Icarus Verilog, RTL and gate netlist
+logic_test: build/synth/dldo_logic.v
+	tclsh tests/logic/run.tcl
+
+test: build/synth/dldo_logic.v
 	tclsh tests/run.tcl
+	tclsh tests/logic/run.tcl
 
 clean:
 	rm -rf build

@@ -4,13 +4,15 @@ module dldo_logic (
     input  logic        CLK,
     input  logic        SLOW,
     input  logic        RST_N,
-    output logic        CLKC,
+    output wire         CLKC,
     input  logic        CLKR,
     input  logic        UP,
     input  logic        UPB,
-    output logic [31:0] G,
+    output wire  [31:0] G,
+    output logic [1:0]  GF,
     output logic        GAUX,
-    output logic        CLKV,
+    output logic        GAUXF,
+    output wire         CLKV,
     input  logic        VHI,
     output logic [7:0]  TAP_N,
     output logic [3:0]  RANGE_N
@@ -40,24 +42,26 @@ module dldo_logic (
     // the latch is closed when RST_N rises and opens on the first slow
     // clock edge, two to three CLK periods later, with its input settled.
     // running therefore rises just after a CLK edge.
-    logic running;
+    wire running;
 
     sky130_fd_sc_hd__dlrtp_1 reset_latch (.D(RST_N), .GATE(clk_slow), .RESET_B(RST_N), .Q(running));
 
-    // Sample the speed select
-    // One stage is enough, because the sample has most of a CLK period to
-    // settle before the clock gate latches it. It needs no reset, because
-    // running masks it until the first slow clock edge, which loads it.
+    // Sample the speed select when the loop clock falls
+    // The mode then changes while CLKR is high or long before it rises,
+    // so it never races a decision into the ring clock gate, and it has
+    // at least 5 ns to resolve before the loop clock gate latches it. A
+    // change takes effect from the second decision after it.
     logic slow_sync;
 
-    always_ff @(posedge clk_slow)
-        slow_sync <= SLOW;
+    always_ff @(negedge CLKC or negedge running)
+        if (!running) slow_sync <= 1'b0;
+        else          slow_sync <= SLOW;
 
     // Pass one CLK pulse in ten in slow mode, every pulse in fast mode
     // The window is high for one CLK period, while clk_half is high in
     // state 000. The gate cell latches its enable while CLK is low, and
-    // every input of the enable changes just after a CLK rising edge, so
-    // the loop clock never carries a runt pulse, also when SLOW changes.
+    // every input of the enable changes just after a CLK edge, so the
+    // loop clock never carries a runt pulse, also when SLOW changes.
     logic loop_window, loop_enable;
 
     assign loop_window = clk_half & ~twist[2] & ~twist[0];
@@ -79,41 +83,42 @@ module dldo_logic (
 
     assign range_enable = slow_half & clk_half & twist[2] & twist[0];
 
-    sky130_fd_sc_hd__dlclkp_1 range_gate (.CLK(CLK), .GATE(range_enable), .GCLK(CLKV));
+    sky130_fd_sc_hd__dlclkp_2 range_gate (.CLK(CLK), .GATE(range_enable), .GCLK(CLKV));
 
-    // Supply-range filter
-    // The filter steps when slow_half falls, 70 ns after CLKV, and the tap
-    // then has 130 ns to settle before the next CLKV. Code 0 and code 4
-    // check their one tap at every decision, the codes between alternate
-    // between the rising tap above and the falling tap below. Each check
-    // keeps its last vote, and a step clears both votes, because the taps
-    // change with the code.
-    logic       up_phase;
-    logic       rise_vote, fall_vote;
-    logic [3:0] above;
-    logic       check_rise, step_up, step_down;
+    // Supply-range filter on the falling edge of CLKV
+    // The range comparator's latch holds VHI from a nanosecond after CLKV
+    // rises until the next CLKV, so the filter takes it 5 ns after the
+    // decision, and the tap then has 195 ns to settle. A check that votes
+    // for a step is repeated at the same tap, and a second vote steps the
+    // code. A check that votes against alternates to the other tap. The
+    // next check is therefore the rising tap exactly when VHI was high,
+    // and phase is simply the last VHI.
+    logic       phase, vote;
+    logic [3:0] above, held;
+    logic       check_rise, step_vote, step_up, step_down;
 
-    assign check_rise = ~above[3] & (up_phase | ~above[0]);
-    assign step_up    = check_rise & VHI & rise_vote;
-    assign step_down  = ~check_rise & ~VHI & fall_vote;
+    // Keep the code a thermometer
+    // Each bit is held only while every bit below it is set, so a code
+    // upset by a single flip becomes a thermometer code again at the next
+    // decision and never leaves two taps selected for longer.
+    assign held = {&above, &above[2:0], &above[1:0], above[0]};
 
-    always_ff @(negedge slow_half or negedge running)
+    assign check_rise = ~above[3] & (phase | ~above[0]);
+    assign step_vote  = ~(check_rise ^ VHI);
+    assign step_up    = check_rise & vote & VHI;
+    assign step_down  = ~check_rise & vote & ~VHI;
+
+    always_ff @(negedge CLKV or negedge running)
         if (!running) begin
-            up_phase  <= 1'b0;
-            rise_vote <= 1'b0;
-            fall_vote <= 1'b0;
-            above     <= 4'b0000;
+            phase <= 1'b0;
+            vote  <= 1'b0;
+            above <= 4'b0000;
         end else begin
-            up_phase <= ~up_phase;
-            if (check_rise) begin
-                rise_vote <= VHI & ~rise_vote;
-                fall_vote <= fall_vote & ~step_up;
-            end else begin
-                rise_vote <= rise_vote & ~step_down;
-                fall_vote <= ~VHI & ~fall_vote;
-            end
-            if (step_up)        above <= {above[2:0], 1'b1};
-            else if (step_down) above <= {1'b0, above[3:1]};
+            phase <= VHI;
+            vote  <= step_vote & ~vote;
+            if (step_up)        above <= {held[2:0], 1'b1};
+            else if (step_down) above <= {1'b0, held[3:1]};
+            else                above <= held;
         end
 
     // Select one divider tap, none during reset
@@ -126,71 +131,124 @@ module dldo_logic (
         assign TAP_N[2 * threshold]     = ~(running & ~check_rise & at_code[threshold + 1]);
     end
 
-    // Drive the range legs, high turns a leg off
-    for (genvar leg = 0; leg < 4; leg++) begin : range_leg
-        sky130_fd_sc_hd__inv_2 leg_driver (.A(~above[leg]), .Y(RANGE_N[leg]));
-    end
+    // Drive the range legs from the code, high turns a leg off
+    // The code register drives the legs of every unit itself, about 100 fF
+    // against the 175 fF that the kit allows, because a slow edge on a leg
+    // gate costs nothing.
+    assign RANGE_N = above;
 
-    // Buffer the decision and the register clock
-    logic down, clkr_tree;
+    // Buffer the decision
+    wire down;
 
     sky130_fd_sc_hd__inv_4 down_buffer (.A(UP), .Y(down));
-    sky130_fd_sc_hd__clkbuf_8 clkr_buffer (.A(CLKR), .X(clkr_tree));
 
-    // Ring of on units with a tail pointer
-    // Each unit follows maj3(own, previous, UP), and the unit at the tail
-    // pointer follows UP. Wherever the run of on units has a boundary, the
-    // pointer unit is on and its previous unit is off, so maj3 gives UP
-    // there anyway. The override therefore only acts on a full or an empty
-    // ring and needs no full or empty detection. The pointer advances with
-    // every unit that is turned off, so it names the oldest on unit, and on
-    // an empty ring the unit after the last one turned off.
+    // Detect a full and an empty ring
+    // Every odd bit's pair gate is low when the bit and the bit before it
+    // are on, so the sixteen odd pairs cover the whole ring.
     logic [31:0] units;
-    logic [31:0] units_next;
-    logic [4:0]  tail;
-    logic [3:0]  row;
-    logic [7:0]  column;
-    logic        advance;
+    wire  [31:0] units_next;
+    logic [15:0] pair_n, pair_off;
+    logic        full, empty;
 
-    assign row     = 4'b0001 << tail[1:0];
-    assign column  = 8'b00000001 << tail[4:2];
-    assign advance = down & (|units);
+    assign full  = ~|pair_n;
+    assign empty = &pair_off;
+
+    // Count quarter units in slow mode, once the loop has turned
+    // The ring steps on the fine count's carry and borrow, and on every
+    // decision in fast mode or before the first down decision. The count
+    // holds at 3 on a full ring and at 0 on an empty one.
+    logic [1:0] fine;
+    logic       turned, quarter, carry, borrow, ring_step;
+
+    assign quarter   = slow_sync & turned;
+    assign carry     = UP & fine[1] & fine[0];
+    assign borrow    = ~UP & ~fine[1] & ~fine[0];
+    assign ring_step = ~quarter | carry | borrow;
+
+    always_ff @(posedge CLKR or negedge running)
+        if (!running) begin
+            fine   <= 2'b00;
+            turned <= 1'b0;
+        end else begin
+            turned <= turned | ~UP;
+            if (quarter & ~(carry & full) & ~(borrow & empty))
+                fine <= UP ? fine + 2'd1 : fine - 2'd1;
+        end
+
+    assign GF = ~fine;
+
+    // Clock the ring only when it steps
+    wire ring_clock;
+
+    sky130_fd_sc_hd__dlclkp_4 ring_gate (.CLK(CLKR), .GATE(ring_step), .GCLK(ring_clock));
+
+    // Marker for a full or an empty ring
+    // The marker names one of four units, every eighth from unit 0. On a
+    // full or an empty ring that unit follows UP, so a down decision on a
+    // full ring turns it off and an up decision on an empty ring turns it
+    // on, and the other decision leaves the ring as maj3 would. Elsewhere
+    // the marker is not used, so a wrong marker state can only move the
+    // restart. The select leaves UP out to keep the decision's path to
+    // the ring two gates long. The marker advances at each ring step on a
+    // full or an empty ring, which spreads the restarts at light load over
+    // its four units.
+    logic [1:0] marker;
+    logic [3:0] select_n;
+    logic       ends;
+
+    assign ends = full | empty;
+
+    for (genvar position = 0; position < 4; position++) begin : marker_decode
+        assign select_n[position] = ~(ends & (marker == position));
+    end
+
+    always_ff @(posedge ring_clock or negedge running)
+        if (!running) marker <= 2'd0;
+        else          marker <= marker + {1'b0, ends};
 
     // Place the ring logic by hand
-    // With the override folded in, each unit's next state is
-    // ~(~pointer & ~own & ~previous | ~UP & (pointer | ~own | ~previous)),
-    // one nand3 and one a32oi beside the decoder's own nand2. The gate
+    // Each unit follows maj3(own, previous, UP), as
+    // ~(~own & ~previous | ~UP & ~(own & previous)), one a22oi beside the
+    // pair's nand2. A marker unit follows UP while selected, through a
+    // nand3 and an a32oi in place of the nand2 and the a22oi. The gate
     // driver's output doubles as the inverted state for both neighbours.
     for (genvar index = 0; index < 32; index++) begin : ring_bit
         localparam int previous = (index + 31) % 32;
-        logic pointer_n, free;
 
-        sky130_fd_sc_hd__nand2_1 pointer_gate (.A(row[index % 4]), .B(column[index / 4]), .Y(pointer_n));
-        sky130_fd_sc_hd__nand3_1 free_gate (.A(units[index]), .B(units[previous]), .C(pointer_n), .Y(free));
-        sky130_fd_sc_hd__a32oi_1 next_gate (.A1(pointer_n), .A2(G[index]), .A3(G[previous]),
-                                            .B1(down), .B2(free), .Y(units_next[index]));
+        if (index % 8 == 0) begin : marked
+            wire free;
+
+            sky130_fd_sc_hd__nand3_1 free_gate (.A(units[index]), .B(units[previous]),
+                                                .C(select_n[index / 8]), .Y(free));
+            sky130_fd_sc_hd__a32oi_1 next_gate (.A1(select_n[index / 8]), .A2(G[index]), .A3(G[previous]),
+                                                .B1(down), .B2(free), .Y(units_next[index]));
+        end else if (index % 2 == 1) begin : odd
+            wire both_on_n, both_off;
+
+            sky130_fd_sc_hd__nand2_1 pair_gate (.A(units[index]), .B(units[previous]), .Y(both_on_n));
+            sky130_fd_sc_hd__nor2_1 off_gate (.A(units[index]), .B(units[previous]), .Y(both_off));
+            sky130_fd_sc_hd__a21oi_1 next_gate (.A1(down), .A2(both_on_n), .B1(both_off),
+                                                .Y(units_next[index]));
+            assign pair_n[index / 2]   = both_on_n;
+            assign pair_off[index / 2] = both_off;
+        end else begin : plain
+            wire both_on_n;
+
+            sky130_fd_sc_hd__nand2_1 pair_gate (.A(units[index]), .B(units[previous]), .Y(both_on_n));
+            sky130_fd_sc_hd__a22oi_1 next_gate (.A1(G[index]), .A2(G[previous]),
+                                                .B1(down), .B2(both_on_n), .Y(units_next[index]));
+        end
+
         sky130_fd_sc_hd__inv_1 gate_driver (.A(units[index]), .Y(G[index]));
     end
 
-    always_ff @(posedge clkr_tree or negedge running)
+    always_ff @(posedge ring_clock or negedge running)
         if (!running) units <= '0;
         else          units <= units_next;
 
-    // Count the pointer as a ripple counter
-    // Only the lowest bit is on the register clock. Each higher bit toggles
-    // when the bit below falls and settles a few gate delays after CLKR,
-    // long before the next decision.
-    always_ff @(posedge clkr_tree or negedge running)
-        if (!running) tail[0] <= 1'b0;
-        else          tail[0] <= tail[0] ^ advance;
-
-    for (genvar bit_index = 1; bit_index < 5; bit_index++) begin : pointer_bit
-        always_ff @(negedge tail[bit_index - 1] or negedge running)
-            if (!running) tail[bit_index] <= 1'b0;
-            else          tail[bit_index] <= ~tail[bit_index];
-    end
-
-    // Auxiliary unit follows the latch, off during reset
-    assign GAUX = UPB | ~running;
+    // Auxiliary units follow the latch, off during reset
+    // GAUXF adds the rest of the auxiliary current in fast mode only.
+    assign GAUX  = UPB | ~running;
+    assign GAUXF = UPB | ~running | slow_sync;
 
 endmodule
