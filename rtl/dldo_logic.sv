@@ -18,33 +18,40 @@ module dldo_logic (
     output logic [3:0]  RANGE_N
 );
 
-    // Divide by 2, the only register on CLK
+    // Divide by 2 on CLK
     logic clk_half;
 
     always_ff @(posedge CLK or negedge RST_N)
         if (!RST_N) clk_half <= 1'b0;
         else        clk_half <= ~clk_half;
 
+    // Divided clock, every other CLK pulse
+    // A clock gate on CLK passes the pulses that end a high clk_half, so
+    // every register below is clocked from the clock tree and none from
+    // another register's output: each D pin is an endpoint of the delay
+    // sum, and no solver glitch on a register output can clock another.
+    wire div_clock;
+
+    sky130_fd_sc_hd__dlclkp_1 div_gate (.CLK(CLK), .GATE(clk_half), .GCLK(div_clock));
+
     // Divide by 5 with a twisted-ring sequence 000 001 011 111 110
     // The slow clock is one register bit, so it cannot glitch, and
     // every unused state returns to the sequence within two clocks.
     logic [2:0] twist;
-    logic       clk_slow;
 
-    always_ff @(posedge clk_half or negedge RST_N)
+    always_ff @(posedge div_clock or negedge RST_N)
         if (!RST_N) twist <= 3'b000;
         else        twist <= {twist[1] & twist[0], twist[0], ~twist[2]};
 
-    assign clk_slow = twist[1];
+    // Release reset on the divided clock
+    // running rises on the first divided clock edge after RST_N, one to
+    // two CLK periods after it, just after a CLK edge. D is tied high, so
+    // the register cannot capture a changing input.
+    logic running;
 
-    // Release reset on the slow clock
-    // A latch is enough here. The divider is held while RST_N is low, so
-    // the latch is closed when RST_N rises and opens on the first slow
-    // clock edge, two to three CLK periods later, with its input settled.
-    // running therefore rises just after a CLK edge.
-    wire running;
-
-    sky130_fd_sc_hd__dlrtp_1 reset_latch (.D(RST_N), .GATE(clk_slow), .RESET_B(RST_N), .Q(running));
+    always_ff @(posedge div_clock or negedge RST_N)
+        if (!RST_N) running <= 1'b0;
+        else        running <= 1'b1;
 
     // Sample the speed select when the loop clock falls
     // The mode then changes while CLKR is high or long before it rises,
@@ -72,14 +79,15 @@ module dldo_logic (
     // Range comparator clock, one CLK pulse in twenty
     // It fires in state 111 of every other slow period, 60 ns after the
     // slow loop clock, so its kickback onto VREF misses the loop decision.
-    // slow_half rises on the same slow clock edge as running, so it also
-    // keeps the clock off during reset.
+    // slow_half toggles as the twisted ring leaves state 001, the only
+    // state with bit 0 set and bit 1 clear, and is clear during reset, so
+    // it also keeps the clock off then.
     logic slow_half;
     logic range_enable;
 
-    always_ff @(posedge clk_slow or negedge RST_N)
+    always_ff @(posedge div_clock or negedge RST_N)
         if (!RST_N) slow_half <= 1'b0;
-        else        slow_half <= ~slow_half;
+        else        slow_half <= slow_half ^ (twist[0] & ~twist[1]);
 
     assign range_enable = slow_half & clk_half & twist[2] & twist[0];
 

@@ -7,12 +7,12 @@ Xcomparator VDDC VSS clkc VREF VOUT up upb comparator
 Xpulsegen VDDC VSS clkc clkr pulsegen
 Xlogic VDDC VSS CLK SLOW RST_N clkc clkr up upb
 + g31 g30 g29 g28 g27 g26 g25 g24 g23 g22 g21 g20 g19 g18 g17 g16
-+ g15 g14 g13 g12 g11 g10 g9 g8 g7 g6 g5 g4 g3 g2 g1 g0 gaux
++ g15 g14 g13 g12 g11 g10 g9 g8 g7 g6 g5 g4 g3 g2 g1 g0 gf1 gf0 gaux gauxf
 + clkv vhi tap_n7 tap_n6 tap_n5 tap_n4 tap_n3 tap_n2 tap_n1 tap_n0
 + range_n3 range_n2 range_n1 range_n0 dldo_logic
 Xpass VIN VOUT
 + g31 g30 g29 g28 g27 g26 g25 g24 g23 g22 g21 g20 g19 g18 g17 g16
-+ g15 g14 g13 g12 g11 g10 g9 g8 g7 g6 g5 g4 g3 g2 g1 g0 gaux
++ g15 g14 g13 g12 g11 g10 g9 g8 g7 g6 g5 g4 g3 g2 g1 g0 gf1 gf0 gaux gauxf
 + range_n3 range_n2 range_n1 range_n0 pass_array
 Xcap VOUT VSS out_cap
 
@@ -30,6 +30,9 @@ Cw_clkr clkr VSS 10f
 Cw_up up VSS 20f
 Cw_upb upb VSS 10f
 Cw_gaux gaux VSS 8f
+Cw_gauxf gauxf VSS 8f
+Cw_gf1 gf1 VSS 6f
+Cw_gf0 gf0 VSS 6f
 Cw_vref VREF VSS 20f
 Cw_clkv clkv VSS 10f
 Cw_vhi vhi VSS 5f

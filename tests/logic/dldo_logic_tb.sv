@@ -395,14 +395,7 @@ module dldo_logic_tb;
     task automatic flip_register(input int index);
         if (index == 0)       dut.clk_half = ~dut.clk_half;
         else if (index < 4)   dut.twist[index - 1] = ~dut.twist[index - 1];
-        else if (index == 4) begin
-            // The latch holds a flip until its gate next opens
-            upset_value = ~dut.running;
-            force dut.running = upset_value;
-            if (!dut.clk_slow) @(posedge dut.clk_slow);
-            #0.1;
-            release dut.running;
-        end
+        else if (index == 4)  dut.running = ~dut.running;
         else if (index == 5)  dut.slow_sync = ~dut.slow_sync;
         else if (index == 6)  dut.slow_half = ~dut.slow_half;
         else if (index == 7)  dut.phase = ~dut.phase;

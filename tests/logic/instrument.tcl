@@ -21,9 +21,8 @@ if {![file readable $netlist_path]} {
 }
 
 # Registers in testbench order, with the net of each output
-# The range code drives RANGE_N and the middle twisted-ring bit is the
-# slow clock, so those registers carry the port and the clock names.
-set registers {clk_half clk_half twist[0] {\twist[0] } twist[1] clk_slow twist[2] {\twist[2] }
+# The range code drives RANGE_N, so those registers carry the port names.
+set registers {clk_half clk_half twist[0] {\twist[0] } twist[1] {\twist[1] } twist[2] {\twist[2] }
     running running slow_sync slow_sync slow_half slow_half phase phase vote vote}
 for {set bit 0} {$bit < 4} {incr bit} {
     lappend registers "above\[$bit\]" "RANGE_N\[$bit\]"
