@@ -1,8 +1,9 @@
-* Crold steady state and start-up, slow mode, resistive load
+* Crold steady state and start-up, slow mode
 
 .include spice/dldo.spice
 .param iload=1m
 .param rload={1.3/iload}
+.param sink=0
 .param tramp=1u
 .param vpeak={vdd}
 .param tfall=4u
@@ -29,9 +30,14 @@ Rslow vddc slow 1k
 VRST rst_src 0 pwl(0 0 {trelease} 0 {trelease+1n} {vpeak*(trelease+1n)/tramp} {tramp} {vpeak} {tfall} {vpeak} {tfall+tramp} {vdd})
 Rrst rst_src rst_n 1k
 
-* Regulator and resistive load
+* Regulator and load
+* sink = 1 swaps the resistor for a current sink, which adds no damping
+* and holds longer orbits near 1 mA (design review D15). The sink needs
+* 0.2 V, below which it falls linearly, so that VOUT does not start far
+* below ground while every unit is off.
 Xdut vin vddc 0 vout vref clk slow rst_n dldo
-Rload vout 0 {rload}
+Rload vout 0 {sink > 0.5 ? 1e12 : rload}
+Bsink vout 0 I = {sink > 0.5 ? iload : 0} * min(v(vout), 0.2) / 0.2
 
 * trtol 3, because the default 7 lets a single step hold the StrongARM's
 * regeneration and resolve it wrongly, and trtol 5 let ngspice step across
