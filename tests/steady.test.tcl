@@ -28,7 +28,9 @@ case steady.six_clock_sequence {
 }
 
 case steady.run_folder {
+    # The run folder holds registers.dat too
     file copy -force [case_file steady_six.dat] [scratch_file steady.dat]
+    file copy -force [case_file registers_clean.dat] [scratch_file registers.dat]
     check_six [measure steady -env [list SIGNOFF_DIR [file dirname [scratch_file steady.dat]]]]
 }
 

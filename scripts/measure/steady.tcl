@@ -1,6 +1,7 @@
 # Steady-state loop figures and start-up
 
 source [file join [file dirname [info script]] trace.tcl]
+source [file join [file dirname [info script]] registers.tcl]
 
 # Settling time after the reset release
 # VOUT is averaged over a trailing 1.2 us, twelve slow clocks, which holds
@@ -92,4 +93,5 @@ proc measure {arguments} {
     return $figures
 }
 
-trace::run steady {measure $argv}
+# The bench's figures, then the stray toggles and the range-code time from registers.dat
+registers::run steady $argv measure {stray_toggles range_us}

@@ -1,6 +1,7 @@
 # Load step droop and recovery
 
 source [file join [file dirname [info script]] trace.tcl]
+source [file join [file dirname [info script]] registers.tcl]
 
 proc measure {arguments} {
     # The mean before a step and the final mean after it are read over
@@ -88,4 +89,5 @@ proc measure {arguments} {
     return $figures
 }
 
-trace::run step {measure $argv}
+# The bench's figures, then the stray toggles from registers.dat
+registers::run step $argv measure {stray_toggles}

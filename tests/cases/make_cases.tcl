@@ -287,6 +287,88 @@ proc timing_trace {path tc_list tdc_list tdl_list decided} {
     write_trace $path $signals
 }
 
+# Register traces, vddc, the six clocks and every register output
+# vddc ramps from 0 to 1.8 V over the first 50 ns. Clock pulses are 5 ns
+# high, and every edge is 0.2 ns wide, centred on its half-supply time.
+# Each change is a register, a time in ns and its new level; registers
+# not named stay low. The base changes follow their own clocks' active
+# edges by 0.4 to 2.7 ns.
+proc register_names {} {
+    set names {clk_half twist_0 twist_1 twist_2 running slow_half slow_sync phase vote fine_0 fine_1 turned marker_0 marker_1}
+    for {set index 0} {$index < 32} {incr index} {
+        lappend names units_$index
+    }
+    lappend names range_n0 range_n1 range_n2 range_n3
+    return [lmap name $names {set name q_$name}]
+}
+
+proc register_trace {path changes pulses} {
+    global high
+    set vddc [list {0.0 0.0} [list 50e-9 $high]]
+    set signals [list vddc $vddc]
+    foreach clock {c_clk c_div_clock c_clkc c_clkr c_ring_clock c_clkv} {
+        set signal [start 0.0]
+        foreach time [lsort -real [dict get $pulses $clock]] {
+            ramp signal [expr {$time * 1e-9}] $high 0.2e-9
+            ramp signal [expr {($time + 5) * 1e-9}] 0.0 0.2e-9
+        }
+        lappend signals $clock $signal
+    }
+    foreach name [register_names] {
+        set signal [start 0.0]
+        foreach {register time level} [lsort -real -stride 3 -index 1 $changes] {
+            if {$register eq $name} {
+                ramp signal [expr {$time * 1e-9}] [expr {$level * $high}] 0.2e-9
+            }
+        }
+        lappend signals $name $signal
+    }
+    write_trace $path $signals [list 1e-6]
+}
+
+# Base pulses and changes
+# running rises 0.6 ns after the first divided clock, at 150.6 ns. The last
+# range change is q_range_n1, 2.3456 ns after the falling CLKV edge at
+# 605 ns, at 607.3456 ns.
+proc register_pulses {} {
+    set clk {}
+    for {set time 100} {$time < 900} {incr time 50} {
+        lappend clk $time
+    }
+    return [dict create c_clk $clk c_div_clock {150 250 350 450} c_clkc {300} \
+        c_clkr {420 520 620 720} c_ring_clock {420.3 520.3 720.3} c_clkv {400 600}]
+}
+
+proc register_changes {{range 1} {reset 0}} {
+    set changes {}
+    set level 0
+    for {set time 100} {$time < 900} {incr time 50} {
+        if {$reset && $time > 780} {
+            break
+        }
+        set level [expr {1 - $level}]
+        lappend changes q_clk_half [expr {$time + 0.4}] $level
+    }
+    lappend changes q_twist_0 150.5 1 q_running 150.6 1 q_twist_1 250.7 1 \
+        q_slow_half 350.8 1 q_twist_2 350.9 1 q_twist_0 450.5 0 \
+        q_slow_sync 306.1 1 \
+        q_vote 405.9 1 q_phase 406.3 1 q_vote 605.8 0 \
+        q_turned 420.5 1 q_fine_0 420.6 1 q_fine_1 520.8 1 q_fine_0 620.7 0 \
+        q_units_0 420.9 1 q_units_1 520.9 1 q_marker_0 521.0 1 q_units_31 720.9 1 q_units_0 723.0 0
+    if {$range} {
+        lappend changes q_range_n0 406.5 1 q_range_n1 607.3456 1
+    }
+    if {$reset} {
+        # RST_N falls at 780 ns: running and the registers that RST_N
+        # clears fall with it, one 0.05 ns before running, and the
+        # registers that running clears fall after it
+        lappend changes q_twist_1 780.15 0 q_running 780.2 0 q_twist_2 780.25 0 q_slow_half 780.3 0 \
+            q_slow_sync 780.5 0 q_units_1 780.6 0 q_units_31 780.6 0 q_marker_0 780.7 0 \
+            q_fine_1 780.7 0 q_turned 780.7 0 q_phase 780.8 0 q_range_n0 780.8 0 q_range_n1 780.9 0
+    }
+    return $changes
+}
+
 proc main {folder} {
     global high
     file mkdir $folder
@@ -318,6 +400,20 @@ proc main {folder} {
     timing_trace [file join $folder timing_cycles.dat] $tc $tdc $tdl {1 1 1 1 1 1}
     timing_trace [file join $folder timing_reversed.dat] [lreverse $tc] [lreverse $tdc] [lreverse $tdl] {1 1 1 1 1 1}
     timing_trace [file join $folder timing_few.dat] $tc $tdc $tdl {1 0 1 0 1 0}
+    set pulses [register_pulses]
+    set base [register_changes]
+    register_trace [file join $folder registers_clean.dat] $base $pulses
+    register_trace [file join $folder registers_flat_range.dat] [register_changes 0] $pulses
+    register_trace [file join $folder registers_reset.dat] [register_changes 1 1] $pulses
+    # q_units_5 rises at 700 ns, while the ring clock stands still
+    register_trace [file join $folder registers_still.dat] [list {*}$base q_units_5 700.0 1] $pulses
+    # q_phase falls 0.5 ns after the rising CLKV edge at 600 ns, and q_fine_1
+    # falls 0.5 ns after the falling CLKR edge at 725 ns
+    register_trace [file join $folder registers_wrong_edge.dat] [list {*}$base q_phase 600.5 0 q_fine_1 725.5 0] $pulses
+    # Two strays in both orders: q_vote rises 4 ns after the falling CLKV
+    # edge at 605 ns, q_marker_1 at 660 ns, and then the other way round
+    register_trace [file join $folder registers_two_vote_first.dat] [list {*}$base q_vote 609.0 1 q_marker_1 660.0 1] $pulses
+    register_trace [file join $folder registers_two_marker_first.dat] [list {*}$base q_marker_1 609.0 1 q_vote 660.0 1] $pulses
 }
 
 main [expr {$argc > 0 ? [lindex $argv 0] : [file dirname [file normalize [info script]]]}]
