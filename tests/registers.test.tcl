@@ -76,6 +76,25 @@ case registers.reset_without_running {
     check {[lindex [strays $result] 0 1] eq "q_twist_1"} "first stray [lindex [strays $result] 0]"
 }
 
+case registers.same_solver_step {
+    # q_fine_1 is at 0.5 V at 519.9 ns and 1.8 V at 520.1 ns, the rows on
+    # either side of the rising CLKR edge at 520 ns, so straight lines put
+    # its crossing at 519.96 ns, before the edge, in the same solver step
+    set path [derive registers_clean.dat registers_same_step.dat {q_fine_1 {$time > 5.2009e-7 ? 1.8 : ($time > 5.1989e-7 ? 0.5 : 0.0)}}]
+    set result [measure registers $path]
+    check_strays $result {}
+    check {[string match "*1 in the solver step of their clock edge*" [dict get $result output]]} "log: [dict get $result output]"
+}
+
+case registers.step_before_edge {
+    # q_fine_1 at 1.8 V at 519.9 ns has crossed in the step before the
+    # CLKR edge, while the clock was still low, as in the 2 us tt slice
+    set path [derive registers_clean.dat registers_early.dat {q_fine_1 {$time > 5.1989e-7 ? 1.8 : ($time > 5.051e-7 ? 0.5 : 0.0)}}]
+    set result [measure registers $path]
+    check {[figure $result stray_toggles] == 1} "stray_toggles [figure $result stray_toggles]"
+    check {[lindex [strays $result] 0 1] eq "q_fine_1"} "strays [strays $result]"
+}
+
 case registers.range_never_changes {
     # The range time is then the time running rises
     set result [measure registers [case_file registers_flat_range.dat]]

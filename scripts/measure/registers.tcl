@@ -48,11 +48,14 @@ namespace eval registers {
     unset name clock edge
 
     # A register may change within this time after an active edge of its
-    # own clock. It covers clock-to-Q at ss_cold, 1.62 V, with the slow
-    # edges of a loaded clock and of the range outputs, which drive about
-    # 100 fF of leg gates, each about 1.5 ns at most, with room for the
-    # half-supply crossings of both. It stays under the 4.8 ns that CLK is
-    # high, so that a change after the wrong edge of a clock is caught.
+    # own clock. A lone dfrtp_1 at ss, -40 C, 1.62 V took 0.46 ns from
+    # clock to Q into 10 fF and 1.66 ns into the 100 fF of leg gates that a
+    # range output drives, and the slowest change in a 2 us tt slice of the
+    # steady bench, on its supply ramp, took 1.45 ns, so 3 ns covers them
+    # with room for slow clock edges. It stays under the 4.8 ns that CLK is
+    # high, so that a change after the wrong edge of a clock is caught. On
+    # the steady bench's supply ramp at ss_cold, near 1.1 V, clock to Q
+    # reaches about 7 ns, which this window does not cover.
     variable window 3e-9
 
     # Logic levels are read only where vddc is at least this: at 0 V every
@@ -62,8 +65,10 @@ namespace eval registers {
 }
 
 # Bits of the registers and edges of the clocks, streamed from a file
-# Returns a dict: transitions, a list of {time register value} in row
-# order, edges, a dict of each clock's active edge times, and rows.
+# Returns a dict: transitions, a list of {time register value step} in row
+# order, edges, a dict of each clock's active edge times, steps, the same
+# with the solver step of each, and rows. A step is the number of the row
+# that ends it.
 proc registers::scan {path} {
     if {![file exists $path]} {
         error "data file $path does not exist"
@@ -101,9 +106,11 @@ proc registers::scan_channel {channel path} {
     # register
     set tracked {}
     set edges [dict create]
+    set steps [dict create]
     dict for {name edge} $clocks {
         set active($name) [expr {$edge eq "rise"}]
         dict set edges $name {}
+        dict set steps $name {}
     }
     foreach name [list {*}[dict keys $clocks] {*}[dict keys $registers]] {
         lappend tracked [lsearch -exact $names $name] $name
@@ -160,9 +167,10 @@ proc registers::scan_channel {channel path} {
                 if {[info exists active($name)]} {
                     if {$bit == $active($name)} {
                         dict lappend edges $name $crossing
+                        dict lappend steps $name $rows
                     }
                 } else {
-                    lappend transitions [list $crossing $name $bit]
+                    lappend transitions [list $crossing $name $bit $rows]
                 }
             }
         }
@@ -173,7 +181,7 @@ proc registers::scan_channel {channel path} {
     if {$rows < 2} {
         error "data file $path has fewer than two points"
     }
-    return [dict create transitions $transitions edges $edges rows $rows]
+    return [dict create transitions $transitions edges $edges steps $steps rows $rows]
 }
 
 # Index of the last time at or before a time in a sorted list, or -1
@@ -216,6 +224,7 @@ proc registers::measure {path {bench registers}} {
     set scanned [scan $path]
     set transitions [dict get $scanned transitions]
     set edges [dict get $scanned edges]
+    set steps [dict get $scanned steps]
 
     # running, its first rise and its falls
     set running_times {}
@@ -242,8 +251,9 @@ proc registers::measure {path {bench registers}} {
     set slowest_name ""
     set clockless {}
     set range_time $start
+    set same_step 0
     foreach transition $transitions {
-        lassign $transition time name value
+        lassign $transition time name value step
         if {$time <= $start} {
             continue
         }
@@ -261,10 +271,15 @@ proc registers::measure {path {bench registers}} {
             dict set clockless $name "$clock has no [expr {$edge eq "rise" ? "rising" : "falling"}] edge"
             continue
         }
+        # A change that crosses in the same solver step as the next edge is
+        # taken as that edge's: within one step, straight lines can put
+        # the output's crossing before the clock's
         set index [last_at $times $time]
         set delay [expr {$index < 0 ? Inf : $time - [lindex $times $index]}]
-        if {$delay > $window} {
-            lappend strays $transition
+        if {$delay > $window && [lindex [dict get $steps $clock] $index+1] eq $step} {
+            incr same_step
+        } elseif {$delay > $window} {
+            lappend strays [lrange $transition 0 2]
         } elseif {$delay > $slowest} {
             set slowest $delay
             set slowest_name $name
@@ -275,7 +290,7 @@ proc registers::measure {path {bench registers}} {
         error "in $path [join $reasons {, }]"
     }
 
-    trace::say "$bench: $checked register changes after it, $resets falls under reset"
+    trace::say "$bench: $checked register changes after it, $same_step in the solver step of their clock edge, $resets falls under reset"
     if {$slowest_name ne ""} {
         trace::say "$bench: latest change after its clock edge [format %.3f [expr {1e9 * $slowest}]] ns, $slowest_name, against a [format %.3g [expr {1e9 * $window}]] ns window"
     }

@@ -27,6 +27,19 @@ signoff sim CONFIG steady --corner tt --at tstop=4u
 tclsh scripts/measure/steady.tcl build/signoff/CONFIG.sim.steady/spec/steady/tt_tstop_4u/steady.dat --from 1.95e-6 --to 4e-6
 ```
 
+## Register toggles and the range-code time
+
+Both long decks also write registers.dat: vddc, every clock that clocks a controller register (c_*) and every register output (q_*). scripts/measure/registers.tcl streams it a line at a time, reads every column against half of vddc at that point (only where vddc is at least 0.5 V), and finds each clock's active edges and each register's changes by straight-line crossings. steady.tcl prints its figures after its own, step.tcl prints stray_toggles.
+
+| Figure | Meaning |
+|---|---|
+| stray_toggles | register changes after running first rises that follow no active edge of their own clock within 3 ns, other than a fall to 0 while running is low (design review D23); each is logged with its time, register and new level |
+| range_us | time from the start of the run of the last change of any q_range_n* after running rises, else the time running rises (steady only, D13) |
+
+A change that crosses in the same solver step as its clock's next edge is taken as that edge's. RST_N is not in the file, so running stands in for it, and a fall of running itself is always taken as a reset. The post reads registers.dat from SIGNOFF_DIR; when a data file is given by hand, pass the register file with `--registers PATH`, or the toggles are not counted. A register file that is missing or bad fails the script, after the bench's own figures are printed.
+
+The 2 us tt slice (`--at tstop=2u`) wrote a 6.9 MB registers.dat and counted one stray toggle: q_fine_1 fell at 1.67281 us, at a row where CLKR was still 0 V, in the solver step before CLKR rose. The 3 ns window holds clock to Q at full supply (a lone dfrtp_1 at ss, -40 C, 1.62 V: 1.66 ns into 100 fF), but not on the steady bench's supply ramp at ss_cold, where it took 6.8 ns at 1.1 V.
+
 ## Load step
 
 benches/step.sp runs fast mode for 3.65 us with a 1 mA load and applies two steps to 3 mA, each with 10 ns edges. Each step is started by a trigger on UP, so that it lands at a set phase of the fast limit cycle. VOUT starts at 1.3 V (`.ic`), so the loop has only to turn on its first units after the reset release. In a 1.5 us slice at tt its 100 ns mean was within 3 mV of 1.3 V from 0.15 us on, well before the first step's 0.6 us pre-step window.
