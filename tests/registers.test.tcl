@@ -112,6 +112,18 @@ case registers.half_supply_threshold {
     near [lindex [strays $result] 0 0] 0.700062 0.00001 "time of q_units_5"
 }
 
+case registers.late_at_full_supply {
+    set result [measure registers [case_file registers_late.dat]]
+    check_strays $result {{0.5283 q_marker_1 1}}
+}
+
+case registers.late_on_ramp {
+    # Below 1.5 V a change gets 15 ns after its clock edge
+    set path [derive registers_late.dat registers_late_ramp.dat {vddc {$vddc * 0.75}}]
+    set result [measure registers $path]
+    check_strays $result {}
+}
+
 case registers.run_folder {
     file copy -force [case_file registers_still.dat] [scratch_file registers.dat]
     set result [measure registers -env [list SIGNOFF_DIR [file dirname [scratch_file registers.dat]]]]

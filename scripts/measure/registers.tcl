@@ -1,10 +1,4 @@
-# Stray register toggles and the range-code time (design review D23, D13)
-#
-# Reads registers.dat, which the steady and step decks write with every
-# controller register output (q_*), every clock that clocks one (c_*) and
-# the logic supply vddc. Sourced by steady.tcl and step.tcl; run on its own
-# it prints the figures of one file:
-#     tclsh scripts/measure/registers.tcl [registers.dat]
+# Stray register toggles and the range-code time
 
 package require Tcl 8.6
 
@@ -55,8 +49,11 @@ namespace eval registers {
     # with room for slow clock edges. It stays under the 4.8 ns that CLK is
     # high, so that a change after the wrong edge of a clock is caught. On
     # the steady bench's supply ramp at ss_cold, near 1.1 V, clock to Q
-    # reaches about 7 ns, which this window does not cover.
+    # reaches about 7 ns, so below 1.5 V, under the lowest supply of the
+    # specification, a change gets 15 ns.
     variable window 3e-9
+    variable ramp_window 15e-9
+    variable full_supply 1.5
 
     # Logic levels are read only where vddc is at least this: at 0 V every
     # column sits at the threshold, and below it the cells do not switch
@@ -85,6 +82,7 @@ proc registers::scan_channel {channel path} {
     variable registers
     variable clocks
     variable floor
+    variable full_supply
     set number $trace::number
 
     if {[gets $channel header] < 0 || [string trim $header] eq ""} {
@@ -170,7 +168,7 @@ proc registers::scan_channel {channel path} {
                         dict lappend steps $name $rows
                     }
                 } else {
-                    lappend transitions [list $crossing $name $bit $rows]
+                    lappend transitions [list $crossing $name $bit $rows [expr {$supply < $full_supply}]]
                 }
             }
         }
@@ -221,6 +219,7 @@ proc registers::under_reset {times values time} {
 proc registers::measure {path {bench registers}} {
     variable registers
     variable window
+    variable ramp_window
     set scanned [scan $path]
     set transitions [dict get $scanned transitions]
     set edges [dict get $scanned edges]
@@ -253,7 +252,8 @@ proc registers::measure {path {bench registers}} {
     set range_time $start
     set same_step 0
     foreach transition $transitions {
-        lassign $transition time name value step
+        lassign $transition time name value step low
+        set allowed [expr {$low ? $ramp_window : $window}]
         if {$time <= $start} {
             continue
         }
@@ -276,9 +276,9 @@ proc registers::measure {path {bench registers}} {
         # the output's crossing before the clock's
         set index [last_at $times $time]
         set delay [expr {$index < 0 ? Inf : $time - [lindex $times $index]}]
-        if {$delay > $window && [lindex [dict get $steps $clock] $index+1] eq $step} {
+        if {$delay > $allowed && [lindex [dict get $steps $clock] $index+1] eq $step} {
             incr same_step
-        } elseif {$delay > $window} {
+        } elseif {$delay > $allowed} {
             lappend strays [lrange $transition 0 2]
         } elseif {$delay > $slowest} {
             set slowest $delay

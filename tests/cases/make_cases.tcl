@@ -414,6 +414,9 @@ proc main {folder} {
     # edge at 605 ns, q_marker_1 at 660 ns, and then the other way round
     register_trace [file join $folder registers_two_vote_first.dat] [list {*}$base q_vote 609.0 1 q_marker_1 660.0 1] $pulses
     register_trace [file join $folder registers_two_marker_first.dat] [list {*}$base q_marker_1 609.0 1 q_vote 660.0 1] $pulses
+    # q_marker_1 rises 8 ns after the ring clock edge at 520.3 ns, late at
+    # full supply and in time on the supply ramp
+    register_trace [file join $folder registers_late.dat] [list {*}$base q_marker_1 528.3 1] $pulses
 }
 
 main [expr {$argc > 0 ? [lindex $argv 0] : [file dirname [file normalize [info script]]]}]
