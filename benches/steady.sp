@@ -42,11 +42,11 @@ Bsink vout 0 I = {sink > 0.5 ? iload : 0} * min(v(vout), 0.2) / 0.2
 * trtol 3, because the default 7 lets a single step hold the StrongARM's
 * regeneration and resolve it wrongly, and trtol 5 let ngspice step across
 * a CLKR edge at ss_cold, so that a ring register captured the wrong state.
-* ngspice's default vntol and abstol: with vntol 1 mV and abstol 1 nA beside
-* device bypass a register clocked by another register's output once
-* toggled with its clock still, which the defaults avoided at 1.4 times the
-* run time (design review D23, doc/notes/cpu_time.md).
-.options klu bypass=1 trtol=3
+* Device bypass off and ngspice's default vntol and abstol, because with
+* bypass a register toggled with its clock still, at vntol 1 mV and abstol
+* 1 nA in a current-sink run and at the default tolerances in a 2 us slice
+* at tt (design review D23, doc/notes/cpu_time.md).
+.options klu bypass=0 trtol=3
 .param tstop=20u
 .tran 2n {tstop}
 
