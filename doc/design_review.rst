@@ -288,12 +288,12 @@ signoff/pending.
        then never repeat.
      - blocker
      - At ss_cold the first double decision came from a solver error
-       (K7), which trtol 3 removes; the later ones in CI's 20 us run were
-       not examined. At tt the range code
-       steps from 2 to 3 late in the run, because VIN sits 10 mV above the
-       rising threshold of range 2 and the up-check there decides low at
-       every other check (doc/notes/loop_orbits.md). No fix is built for
-       the late range step yet.
+       (K7), which trtol 3 removes. At tt the range code stepped from 2
+       to 3 late in the run, because VIN sits 10 mV above the rising
+       threshold of range 2 and the up-check there decided low at every
+       other check. The range filter now takes VHI on the falling edge of
+       CLKV, so the tap settles for 195 ns before each check, and the own
+       range_code_time row holds the last range step before 3 us (D13).
      - Locked lco_period and ripple rows in CI, and the release sweep's
        mismatch rows, open in signoff/pending.
    * - K6
@@ -326,41 +326,50 @@ signoff/pending.
        the 20 ps reference.
      - blocker
      - The steady and step decks run at trtol 3, which kept every ring step
-       of the ss_cold slice at one unit (K7). A change of options must now
-       match the reference in the ring count at every CLKR edge too.
-     - Locked ss_cold rows in CI at trtol 3, doc/notes/cpu_time.md.
+       of the ss_cold slice at one unit (K7), with device bypass off at the
+       default tolerances (D23).
+     - Locked ss_cold rows in CI at trtol 3; the own stray_toggles rows on
+       every long run; the option comparison in doc/notes/cpu_time.md.
    * - D12
      - A 20 us steady run at ff_cold does not finish inside CI's ceiling.
      - blocker
      - Lock v3 holds the 20 us rows at ff_cold in the release sweep at
-       the same limits. The long benches' time-outs come from whole runs
-       at trtol 3 (100 minutes for the 20 us steady deck).
-     - CI's wall time in the README and doc/notes/cpu_time.md. The ff_cold
-       rows of the sweep are not run yet (listed).
+       the same limits. The long benches' time-outs come from the timed
+       whole runs of the CI rehearsal (doc/notes/cpu_time.md).
+     - CI's wall time in the README and doc/notes/cpu_time.md; the ff_cold
+       runs outside CI in doc/results/.
    * - D13
      - The supply-range search can end inside the 5 to 20 us reading
        window, where a range step moves the orbit by about 50 mV.
      - minor
-     - None built yet. At trtol 3 the code stood at 2.88 us at tt, 10 mV
-       above a threshold, which is too close to the 3 us target.
-     - Not covered yet, listed as late_range_step and range_tap_settling.
+     - The range filter moved to the falling edge of CLKV, so the tap has
+       195 ns to settle, and a vote for a step is repeated at once at the
+       same tap. From code 0 the code reaches 4 in eight checks, 1.68 us
+       after the release when every check decides right.
+     - The start-up test of tests/logic/run.tcl; the own range_code_time
+       row on the steady runs (3 us); range_trip and range_tap_settling
+       on the range_sense bench.
    * - D14
      - Whole-unit steps put about 150 mV between the two samples of the
        orbit at ff_cold, so the error reaches 71 to 84 mV near 1 mA in
        the calculation.
      - major
-     - Quarter-unit steps in slow mode under a two-bit fine count, with
-       the auxiliary unit split. Not built yet.
-     - Not covered yet, listed as quarter_steps. The calculation's table
-       in doc/notes/loop_orbits.md.
+     - Quarter-unit steps in slow mode under a two-bit fine count, a half
+       and a quarter unit in the pass array, and the auxiliary unit split
+       into 1.25 units on GAUX and 1.35 on GAUXF for fast mode.
+     - The calculation's table in doc/notes/loop_orbits.md; the locked
+       rows in CI at three corners and the short ff_cold rows; the fine
+       units' own rows on unit_current.
    * - D15
      - A resistive load hides six- to fourteen-clock orbits that a current
        sink near 1 mA shows.
      - major
-     - The loop is to be sized for both loads (D14), and the release
-       sweep is to carry current-sink rows near 1 mA at tt and ff_cold.
-       Not built yet.
-     - Not covered yet, listed as current_sink_rows.
+     - Quarter steps hold two clocks with either load over 0.9 to 1.1 mA
+       in the calculation. The steady deck takes sink = 1 for a current
+       sink, and the release sweep carries own rows at the calculation's
+       worst sink load near 1 mA, 1.00 mA at tt and 0.97 mA at ff_cold.
+     - The sweep's sink rows; the ff_cold sink run outside CI in
+       doc/results/.
    * - D16
      - .ci/run passed over any configuration named signoff/scratch_*.
      - minor
@@ -369,8 +378,10 @@ signoff/pending.
    * - D17
      - The controller is 30 % over its own 2,000 transistor row.
      - minor
-     - None yet. The ring clocked only on carry and borrow and a smaller
-       marker come with the fine count.
+     - The tail pointer gave way to a four-position marker, and the ring
+       is clocked only on carry and borrow in slow mode. 2,430
+       transistors against a floor of about 2,300 for the function
+       (doc/notes/controller.md).
      - Own logic_transistors row, open in signoff/pending.
    * - D18
      - The own nominal_error row kept a 20 us run at ff_cold in CI.
@@ -390,10 +401,8 @@ signoff/pending.
      - A timing bench that only alternates its decisions never fires a
        ring clock gated on carry and borrow.
      - major
-     - Applies once the fine count gates the ring clock. The timing bench
-       then needs a pattern that carries and borrows, with the gate's
-       enable as an endpoint.
-     - Not covered yet, part of quarter_steps.
+     - TIMING_FIX
+     - The locked tc_margin row and the own tc_margin_cold row.
    * - D21
      - Beat patterns between unit counts read as a repeat period give a
        mode far above the predictor's.
@@ -406,8 +415,8 @@ signoff/pending.
      - The ring, divider, synchronisers and range filter alone exceed
        2,000 transistors before any marker or fine count.
      - minor
-     - None yet. The floor of the required function is to be counted in
-       doc/notes/controller.md.
+     - The row stays at 2,000. doc/notes/controller.md counts the floor
+       of the function, about 2,300, and records three attempts.
      - Own logic_transistors row, open in signoff/pending.
    * - D23
      - The tail pointer overrides its unit at every decision, so one wrong
@@ -415,14 +424,16 @@ signoff/pending.
        pointer register clocked by another register toggled with its
        clock still, at vntol 1 mV and abstol 1 nA with bypass.
      - major
-     - None built yet. The marker must act only on a full or empty ring,
-       every register must be clocked from the clock tree, and the long
-       runs must count stray register toggles.
-     - Not covered yet, listed as ring_upset and register_tolerances.
+     - The marker acts only on a full or an empty ring, every register is
+       clocked from the clock tree (the divider from a clock gate on CLK),
+       and the decks run with bypass off at the default tolerances, after
+       a stray toggle of the fine count with bypass at the default
+       tolerances (doc/notes/register_upsets.md).
+     - The upset test of tests/logic/run.tcl; the own stray_toggles rows
+       on the steady, short ff_cold and step runs.
    * - D24
      - The orbit calculation gives 66 mV of ripple at ss_cold where the
        transistors gave 101.4 mV.
      - minor
-     - None yet. The calculation is to take its delays and currents from
-       block runs at each corner and carry a transistor column.
-     - Not covered yet, listed as orbit_calculation_ss_cold.
+     - ORBIT_FIX
+     - ORBIT_COVER

@@ -70,6 +70,19 @@ At ss_cold the ring lost a unit at a decision. In a 2.9 us slice of the steady d
 
 The ring count was read from the 32 unit gates 1 ns before and 5 ns after each rising CLKR edge. At trtol 3 the ss_cold orbit is a clean two-clock orbit with its samples 32 mV above and 33 mV below VREF. The run with a 50 ps step limit took the same 20 decisions as trtol 3, with every sample of VOUT from 1.5 us on within 2.5 mV of it.
 
+## Device bypass and stray toggles
+
+The decks first moved to ngspice's default vntol and abstol with device bypass kept on, after a pointer register of the first cut toggled with its clock still at vntol 1 mV and abstol 1 nA (design review D23). With the fine count, the marker and every register on the clock tree (commit 48ba96a), a 2 us slice of the steady bench at tt at those settings still showed one stray toggle: fine[1] fell between two time points 0.35 ns apart, about 0.5 ns before CLKR rose, while its clock read 0.00 V at both. The ring clock gate then saw a borrow that the decision had not made, and the ring lost a unit. The same slice was rerun with each of three option sets, and every controller register was checked against its own clock edge and the ring count read 8 ns after every CLKR edge.
+
+| Settings | Time points | Stray toggles | Ring count from the turn | Wall time |
+|---|---|---|---|---|
+| trtol 3, default tolerances, bypass on | 7,886 | 1 | 16 15 14 9 10 11 12 | 372 s, nearly alone |
+| trtol 3, default tolerances, bypass off | 7,927 | 0 | 16 15 14 13 14 13 14 13 | 496 s, three runs side by side |
+| trtol 3, vntol 1 mV, abstol 1 nA, bypass off | 7,950 | 0 | 16 15 14 13 14 13 14 | 472 s, three side by side |
+| trtol 3, default tolerances, bypass on, 200 ps step limit | 14,208 | 0 | 16 15 14 13 14 13 14 | 546 s, three side by side |
+
+The ring count is in quarter units. The three runs without the stray toggle agree at every CLKR edge, and the bypass run leaves them at the stray toggle. The steady and step decks therefore run with bypass off at the default tolerances (commit ddf4bbf), the settings that D23 names as kept right. The other two sets would need the 20 ps reference comparison first, and neither is clearly faster. Bypass skips a device whose terminal voltages moved less than the tolerances, so a register's internal nodes can be left at a state that the full solution would not reach, which is consistent with a flip that no clock edge explains.
+
 ## Why ff_cold is slow
 
 ff_cold takes about 1.6 times the Newton iterations of tt for a similar number of time points. Steady slices of 1.8 us, seven side by side, split the cause:
