@@ -287,6 +287,86 @@ proc timing_trace {path tc_list tdc_list tdl_list decided} {
     write_trace $path $signals
 }
 
+# Range sense traces, one check every 200 ns
+# The segments follow the bench: T[1] and T[6] alone, the other taps each
+# ramped with its partner checked between. A tap's own checks step VIN by
+# 1 mV from 3 mV before its design VIN to 3 mV after, and VHI is high
+# above design plus the tap's trip error. Each select change comes 5.5 ns
+# after a decision, and VHI moves 1 ns after it, so a read at the rising
+# CLKV edge sees the previous check. The tap lies 20 mV off until 50 ns
+# before each decision, then the check's distance off its settled value,
+# and dips 0.1 V from 0.3 to 3 ns after. idiv is 3 uA up to 150 ns before
+# the end and 2 uA after.
+proc range_checks {errors distances} {
+    set designs {1.675 1.685 1.720 1.730 1.780 1.790 1.855 1.865}
+    set checks {}
+    foreach {measured partner} {1 -1 0 3 3 0 2 5 5 2 4 7 7 4 6 -1} {
+        set design [lindex $designs $measured]
+        set trip [expr {$design + 1e-3 * [lindex $errors $measured]}]
+        set direction [expr {$measured % 2 ? 1 : -1}]
+        for {set step -3} {$step <= 3} {incr step} {
+            set vin [expr {$design + 1e-3 * $direction * $step}]
+            if {$partner >= 0} {
+                set high [expr {$partner % 2 ? 0 : 1}]
+                lappend checks [list $partner $measured $design $vin $high]
+            }
+            lappend checks [list $measured $measured $design $vin [expr {$vin > $trip}]]
+        }
+    }
+    lappend checks {6 -1 0.0 1.98 1} {6 -1 0.0 1.98 1}
+    set index 0
+    set result {}
+    foreach check $checks {
+        set distance [expr {[dict exists $distances $index] ? [dict get $distances $index] : 0.1 + 0.01 * ($index % 7)}]
+        lappend result [list {*}$check $distance]
+        incr index
+    }
+    return $result
+}
+
+proc range_trace {path checks} {
+    set count [llength $checks]
+    lassign [lindex $checks 0] tap segment design vin high
+    foreach name {vin selected segment design tapref} value [list $vin $tap $segment $design [expr {1.2 + 0.02 * $tap}]] {
+        set signal($name) [start $value]
+    }
+    set signal(tap) [start [expr {1.2 + 0.02 * $tap + 0.02}]]
+    set signal(clkv) [start 0.0]
+    set signal(vhi) [start 0.0]
+    set index 0
+    foreach check $checks {
+        lassign $check tap segment design vin high distance
+        set decision [expr {210e-9 + 200e-9 * $index}]
+        set settled [expr {1.2 + 0.02 * $tap}]
+        set off [expr {1e-3 * $distance * ($tap % 2 ? 1 : -1)}]
+
+        # Select the check's tap
+        if {$index > 0} {
+            set change [expr {$decision - 194.5e-9}]
+            foreach name {vin selected segment design tapref} value [list $vin $tap $segment $design $settled] {
+                ramp signal($name) $change $value 0.1e-9
+            }
+            ramp signal(tap) $change [expr {$settled + 0.02}] 0.1e-9
+        }
+        ramp signal(tap) [expr {$decision - 50e-9}] [expr {$settled + $off}] 0.1e-9
+
+        # Decide and kick the tap
+        ramp signal(clkv) $decision $vin 0.1e-9
+        ramp signal(clkv) [expr {$decision + 5e-9}] 0.0 0.1e-9
+        ramp signal(vhi) [expr {$decision + 1e-9}] [expr {$high * $vin}] 0.2e-9
+        ramp signal(tap) [expr {$decision + 0.3e-9}] [expr {$settled + $off - 0.1}] 0.1e-9
+        ramp signal(tap) [expr {$decision + 3e-9}] [expr {$settled + $off}] 0.1e-9
+        incr index
+    }
+    set stop [expr {210e-9 + 200e-9 * $count}]
+    foreach name {vin selected segment design tapref tap clkv vhi} {
+        hold signal($name) $stop [lindex $signal($name) end 1]
+    }
+    set idiv [list {0.0 3e-6} [list [expr {$stop - 150.1e-9}] 3e-6] [list [expr {$stop - 150e-9}] 2e-6] [list $stop 2e-6]]
+    write_trace $path [list vin $signal(vin) clkv $signal(clkv) vhi $signal(vhi) tap $signal(tap) \
+        tapref $signal(tapref) selected $signal(selected) segment $signal(segment) design $signal(design) idiv $idiv]
+}
+
 proc main {folder} {
     global high
     file mkdir $folder
@@ -318,6 +398,11 @@ proc main {folder} {
     timing_trace [file join $folder timing_cycles.dat] $tc $tdc $tdl {1 1 1 1 1 1}
     timing_trace [file join $folder timing_reversed.dat] [lreverse $tc] [lreverse $tdc] [lreverse $tdl] {1 1 1 1 1 1}
     timing_trace [file join $folder timing_few.dat] $tc $tdc $tdl {1 0 1 0 1 0}
+
+    set errors {-1.5 0.5 2.5 -0.5 1.5 -2.5 0.5 1.5}
+    range_trace [file join $folder range_ramps.dat] [range_checks $errors {3 3.0 20 0.7 60 0.9}]
+    range_trace [file join $folder range_order.dat] [range_checks $errors {3 3.0 20 0.9 60 0.7}]
+    range_trace [file join $folder range_outside.dat] [range_checks {-1.5 0.5 4.5 -0.5 1.5 -2.5 0.5 3.5} {}]
 }
 
 main [expr {$argc > 0 ? [lindex $argv 0] : [file dirname [file normalize [info script]]]}]
