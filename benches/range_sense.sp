@@ -49,7 +49,9 @@ vtail tail 0 pwl(0n 0 75635.5n 0 75635.6n 1)
 * check one tap only (T[1] and T[6]). At codes 1 to 3 the filter
 * alternates the rising tap of threshold c with the falling tap of
 * threshold c-1 while neither votes to step, so each of those taps is
-* ramped with its partner checked in between.
+* ramped with its partner checked in between. The selects are plain PWL
+* sources, because selects multiplied from windows and a pulse stopped
+* ngspice with a time step too small near 70 us.
 vsel0u sel0u 0 pwl(0n 0 5615.5n 0 5615.6n 1 5815.5n 1 5815.6n 0 6015.5n 0 6015.6n 1 6215.5n 1
 + 6215.6n 0 6415.5n 0 6415.6n 1 6615.5n 1 6615.6n 0 6815.5n 0 6815.6n 1 7015.5n 1
 + 7015.6n 0 7215.5n 0 7215.6n 1 7415.5n 1 7415.6n 0 7615.5n 0 7615.6n 1 7815.5n 1
@@ -297,6 +299,7 @@ let vhi = v(vhi)
 let tap = v(tap)
 let tapref = v(sel0u) * v(ref0) + v(sel1u) * v(ref1) + v(sel2u) * v(ref2) + v(sel3u) * v(ref3) + v(sel4u) * v(ref4) + v(sel5u) * v(ref5) + v(sel6u) * v(ref6) + v(sel7u) * v(ref7)
 let selected = v(sel1u) + 2 * v(sel2u) + 3 * v(sel3u) + 4 * v(sel4u) + 5 * v(sel5u) + 6 * v(sel6u) + 7 * v(sel7u) + 8 * (1 - v(sel0u) - v(sel1u) - v(sel2u) - v(sel3u) - v(sel4u) - v(sel5u) - v(sel6u) - v(sel7u))
+* The segment is the tap whose trip is ramped, -1 in the tail
 let segment = 2 * v(w1) + v(w2) + 4 * v(w3) + 3 * v(w4) + 6 * v(w5) + 5 * v(w6) + 8 * v(w7) + 7 * v(w8) - 7 * v(tail) - 1
 let design = 1.685 * v(w1) + 1.675 * v(w2) + 1.730 * v(w3) + 1.720 * v(w4) + 1.790 * v(w5) + 1.780 * v(w6) + 1.865 * v(w7) + 1.855 * (v(w8) - v(tail))
 let idiv = i(vmeter)

@@ -256,10 +256,12 @@ signoff/pending.
        VIN.
      - major
      - 150 fF on TAP and taps placed where the comparator trips at tt
-       (doc/notes/range_kickback.md). The tap then needs about 180 ns to
-       settle below 1 mV at ss_hot, and the controller leaves 130 ns.
-     - Own range_trip row at every corner. The tap settling under the
-       controller's timing is not judged yet (listed).
+       (doc/notes/range_kickback.md). The filter now moves TAP_N 5 ns
+       after each decision, which leaves about 195 ns, and the tap is
+       still more than 1 mV away at ss_hot after a change onto T[7].
+     - Own range_trip and range_tap_settling rows at every corner, on a
+       bench that alternates the taps as the filter does. The settling
+       miss at ss_hot is listed.
    * - K2
      - Clocked from the controller's dlclkp_2, the comparator took 0.609 ns
        at ss_hot against 0.6 ns.
@@ -343,7 +345,8 @@ signoff/pending.
      - minor
      - None built yet. At trtol 3 the code stood at 2.88 us at tt, 10 mV
        above a threshold, which is too close to the 3 us target.
-     - Not covered yet, listed as late_range_step and range_tap_settling.
+     - The range_trip and range_tap_settling rows cover the checks. The
+       search time is not covered yet, listed as late_range_step.
    * - D14
      - Whole-unit steps put about 150 mV between the two samples of the
        orbit at ff_cold, so the error reaches 71 to 84 mV near 1 mA in

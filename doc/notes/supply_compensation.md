@@ -132,17 +132,8 @@ cells/range_divider.sch is a string of nine res_high_po_0p35 resistors from VIN 
 
 The comparator draws charge from its INN input at every decision (see the note on the range comparator's kickback). Its decision therefore sees the tap about 35 mV lower than the string sets it, and each tap is placed about 35 mV above 1.3 V at its threshold (ratios 0.7969, 0.7921, 0.7758, 0.7714, 0.7511, 0.7464, 0.7199, 0.7161 for T[0] to T[7]). The shift was measured with the comparator at tt and the taps moved to it twice.
 
-`signoff sim CONFIG range_sense --corner NAME`, with range_divider among the cells, ramps VIN by 1 mV a decision through each threshold with its tap selected (up through rising taps, down through falling ones) and reports the trip VIN, half way between the last decision of one sense and the first of the other. The resolution is therefore 1 mV.
-
-| Corner | Trip error, T[0] to T[7] (mV of VIN) | Settling, 100 ns (mV) | Settling, 180 ns (mV) | Kickback (mV) | Divider at 1.98 V (uA) |
-|---|---|---|---|---|---|
-| tt | -0.5, 0.5, -0.5, 0.5, -0.5, 0.5, -0.5, 0.5 | 3.1 | 0.15 | 109 | 2.38 |
-| ss_hot | -1.5, -1.5, -0.5, 0.5, -2.5, -1.5, -0.5, 0.5 | 6.2 | 0.71 | 102 | 2.04 |
-| ff_cold | 2.5, 2.5, 3.5, 3.5, 0.5, 2.5, 6.5, 6.5 | 1.2 | 0.005 | 118 | 2.78 |
-| ss_cold | -8.5, -8.5, -8.5, -7.5, -9.5, -6.5, -8.5, -7.5 | 5.3 | 0.49 | 91 | 2.23 |
-
-Settling is the tap node just before a decision, 100 ns or 180 ns after a change from T[4] to T[7] or back at 1.82 V, against the same tap one decision later. Kickback is the dip of TAP in the 5 ns after that decision. The trip errors come on top of the comparator's mismatch offset and stay within the extra 10 mV that the unit current holds. The hysteresis stays between 10 mV and 13 mV at every corner.
+`signoff sim CONFIG range_sense --corner NAME`, with range_divider among the cells, ramps VIN by 1 mV a check through each threshold with its tap selected as the range filter selects it (up through rising taps, down through falling ones, each alternating with its partner tap where the filter does) and reports the trip VIN, half way between the last check of one sense and the first of the other. The resolution is therefore 1 mV. It also reports the hysteresis of each threshold, the tap's worst distance from its settled value at a check after a tap change (tap_settle_mv), and the divider current at 1.98 V. The figures at each corner are in the note on the range comparator's kickback. The trip errors come on top of the comparator's mismatch offset and stay within the extra 10 mV that the unit current holds.
 
 ## Limits
 
-The tap node does not settle to well under 1 mV in 100 ns. The 150 fF on TAP is needed to hold the kickback's corner spread to about 10 mV, and with the string's 135 kOhm to 200 kOhm at the taps it settles with a time constant of about 40 ns at ss_hot. It settles to under 1 mV within 180 ns, which the controller gives when it changes TAP_N 20 ns after a decision. Because the controller alternates between the rising tap of one threshold and the falling tap of the one below, a short settling time would pull both trips towards each other and close the hysteresis.
+The 150 fF on TAP is needed to hold the kickback's corner spread to about 10 mV, and with the string's 135 kOhm to 200 kOhm at the taps it settles with a time constant of about 40 ns at ss_hot. The controller moves TAP_N about 5 ns after each decision, which leaves about 195 ns before the next one. That is not quite enough at ss_hot, where a change down the string onto T[7] is still more than 1 mV away at the next check (see the note on the range comparator's kickback). Because the controller alternates between the rising tap of one threshold and the falling tap of the one below, a short settling time pulls both trips towards each other and closes the hysteresis.
