@@ -1,4 +1,4 @@
-* Crold loop timing, VOUT 5 mV off VREF
+* Crold loop timing, VOUT 5 mV off VREF in a fixed decision sequence
 
 .include spice/dldo.spice
 .param slow=1
@@ -21,19 +21,36 @@ Rrst rst_src rst_n 1k
 * Regulator
 Xdut vin vddc 0 vout vref clk slow rst_n dldo
 
-* Output held 5 mV above or below VREF, swapped every cycle
-* A kit flip-flop toggles on the falling loop clock, so the
-* comparator sees a new sign at every rising edge.
+* Decision sequence from a Johnson counter on the falling loop clock
+* The 16 states give the decisions U U U D D U D U D U U D U U U D, so
+* the comparator sees a new VOUT at each rising edge. In slow mode the
+* fourth decision turns the loop and the fifth borrows to fine count 3.
+* The next five carry, borrow, carry, borrow and carry on a changing UP,
+* so the ring clock gate fires on both edges of the decision. Later a
+* rising UP at count 0 and a falling UP at count 3 move the gate enable
+* low.
 Xclkn xdut.clkc 0 0 vddc vddc clkn sky130_fd_sc_hd__inv_1
-Xtoggle clkn togglen 0 0 vddc vddc toggle sky130_fd_sc_hd__dfxtp_1
-Xtogglen toggle 0 0 vddc vddc togglen sky130_fd_sc_hd__inv_1
-Bhold hold 0 V = 1.295 + 0.010 * v(toggle) / {vdd}
+Xtwist q7 0 0 vddc vddc q7n sky130_fd_sc_hd__inv_1
+Xq0 clkn q7n rst_n 0 0 vddc vddc q0 sky130_fd_sc_hd__dfrtp_1
+Xq1 clkn q0 rst_n 0 0 vddc vddc q1 sky130_fd_sc_hd__dfrtp_1
+Xq2 clkn q1 rst_n 0 0 vddc vddc q2 sky130_fd_sc_hd__dfrtp_1
+Xq3 clkn q2 rst_n 0 0 vddc vddc q3 sky130_fd_sc_hd__dfrtp_1
+Xq4 clkn q3 rst_n 0 0 vddc vddc q4 sky130_fd_sc_hd__dfrtp_1
+Xq5 clkn q4 rst_n 0 0 vddc vddc q5 sky130_fd_sc_hd__dfrtp_1
+Xq6 clkn q5 rst_n 0 0 vddc vddc q6 sky130_fd_sc_hd__dfrtp_1
+Xq7 clkn q6 rst_n 0 0 vddc vddc q7 sky130_fd_sc_hd__dfrtp_1
+
+* Decode the down states 3 and 4, 6, 8, 11 and 15
+* The terms are disjoint and exact at the logic levels, and only one
+* counter bit moves at a time, so VOUT has no glitch between states.
+Bhold hold 0 V = 1.295 + 0.010 / ({vdd} * {vdd}) * (v(q2) * ({vdd} - v(q4))
++ + v(q5) * ({vdd} - v(q6)) + v(q7) * v(q0) + ({vdd} - v(q2)) * v(q3)
++ + ({vdd} - v(q6)) * v(q7))
 Rhold hold vout 1
 
-.ic v(toggle)=0
 * Limit the step, because edges away from the clock breakpoints are
 * otherwise stepped over and tc reads about 9% short.
 .options klu bypass=1
-.tran 100p {slow > 0.5 ? 1.05u : 0.45u}
+.tran 100p {slow > 0.5 ? 1.75u : 0.45u}
 
 .end

@@ -234,3 +234,119 @@ case setup.search_late_pass {
 case setup.search_too_few_slots {
     expect_error {setup::search [list model_run $models] {{A rise} {B fall}} 3 2.5e-9 5.5e-9 1e-12} "*cannot hold 2 cases*"
 }
+
+# Clock gate cases
+# setup_gated.spice drives the ring clock from a dlclkp_4 on CLKR with its
+# enable from a nand3_1, and has a fine count register on CLKR.
+proc gated_netlist {} {
+    set subckts [setup::read_netlist [case_file setup_gated.spice]]
+    set cells [setup::liberty_cells [case_file setup_cells.lib] [setup::cells_in $subckts dldo_logic]]
+    return [list $subckts $cells]
+}
+
+case setup.liberty_clock_gate {
+    lassign [gated_netlist] subckts cells
+    check {[setup::clock_gate $cells sky130_fd_sc_hd__dlclkp_4] eq {clock CLK enable GATE}} \
+        "roles [setup::clock_gate $cells sky130_fd_sc_hd__dlclkp_4]"
+    check {[setup::clock_gate $cells sky130_fd_sc_hd__nand3_1] eq {}} "a nand3 read as a clock gate"
+    check {![dict exists $cells sky130_fd_sc_hd__dlclkp_4 GCLK function]} "GCLK function"
+}
+
+case setup.clock_gate_path {
+    lassign [gated_netlist] subckts cells
+    set path [setup::cell_path $subckts $cells sky130_fd_sc_hd__dlclkp_4 GCLK]
+    check {$path eq {pin CLK side {GATE 1} inverting 0}} "gate path $path"
+}
+
+case setup.ring_gated {
+    lassign [gated_netlist] subckts cells
+    set ring [setup::ring $subckts $cells]
+    set gate [dict get $ring gate]
+    check {[dict get $gate instance] eq "Xclock"} "gate instance [dict get $gate instance]"
+    check {[dict get $gate clock] eq "CLKR" && [dict get $gate enable] eq "ring_step"} "gate pins $gate"
+    check {[dict get $gate driver cell] eq "sky130_fd_sc_hd__nand3_1"} "enable driver [dict get $gate driver cell]"
+    check {[dict get $gate driver loads] eq {{sky130_fd_sc_hd__dlclkp_4 GATE}}} "enable loads [dict get $gate driver loads]"
+    check {[dict get $ring drivers sky130_fd_sc_hd__nand3_1 net] eq "fine_d"} "fine count driver"
+    check {[setup::slot_count $ring] == 33} "[setup::slot_count $ring] slots"
+}
+
+case setup.ring_ungated {
+    lassign [ring_netlist] subckts cells
+    check {[dict get [setup::ring $subckts $cells] gate] eq {}} "a clock buffer read as a gate"
+}
+
+case setup.gate_deck {
+    lassign [gated_netlist] subckts cells
+    set ring [setup::ring $subckts $cells]
+    set plan {{sky130_fd_sc_hd__nand3_1 rise 3e-9} {} {sky130_fd_sc_hd__nand3_1 fall 4e-9}}
+    set lines [split [setup::gate_deck $subckts $cells $ring $plan HEADER NETLIST gate.dat] \n]
+    check {"Xdut0 ck d0 0 0 vdd vdd q0 sky130_fd_sc_hd__dlclkp_4" in $lines} "gate under test"
+    check {"Xload0 q0 0 vdd 0 0 vdd vdd xload0_q sky130_fd_sc_hd__dfrtp_1" in $lines} "gate load"
+    # The nand3 input A falls for a rising enable, with B and C high
+    check {"Vdata0 data_in0 0 pwl(0 {vdd} 3e-09 {vdd} 3.2e-09 0)" in $lines} "slot 0 source"
+    check {"Xdriver0 data_in0 vdd vdd 0 0 vdd vdd d0 sky130_fd_sc_hd__nand3_1" in $lines} "slot 0 driver"
+    check {"Vdata2 data_in2 0 pwl(0 0 4e-09 0 4.2e-09 {vdd})" in $lines} "slot 2 source"
+    check {"Vdata1 d1 0 0" in $lines} "idle slot 1"
+    check {[lsearch -glob $lines "Xdata_load*"] < 0} "the gate under test loaded twice"
+    check {[lsearch -inline -glob $lines "wrdata *"] eq "wrdata gate.dat ck d0 q0 d2 q2"} "wrdata line"
+}
+
+case setup.gate_deck_wrong_driver {
+    lassign [gated_netlist] subckts cells
+    set ring [setup::ring $subckts $cells]
+    expect_error {setup::gate_deck $subckts $cells $ring {{sky130_fd_sc_hd__buf_2 rise 3e-9}} H N g.dat} "*driven by sky130_fd_sc_hd__nand3_1*"
+}
+
+case setup.gate_deck_no_gate {
+    lassign [ring_netlist] subckts cells
+    set ring [setup::ring $subckts $cells]
+    expect_error {setup::gate_deck $subckts $cells $ring {{}} H N g.dat} "*not come from a clock gate*"
+}
+
+case setup.gate_captures_known {
+    set plan {{a rise 0} {a fall 0} {a fall 0} {a rise 0}}
+    lassign [setup::gate_captures [case_file setup_gate_jig.dat] $plan] zero one two three
+    near [dict get $zero offset] 0.3e-9 1e-15 "slot 0 offset"
+    near [dict get $zero clock_to_q] 0.25e-9 1e-15 "slot 0 delay"
+    check {[dict get $one captured] == 1} "slot 1 blocked"
+    near [dict get $one offset] 0.2e-9 1e-15 "slot 1 offset"
+    check {[dict get $two captured] == 0} "slot 2 runt taken as blocked"
+    near [dict get $two offset] 0.05e-9 1e-15 "slot 2 offset"
+    check {[dict get $three captured] == 0} "slot 3 captured"
+}
+
+case setup.gate_captures_wrong_edge {
+    expect_error {setup::gate_captures [case_file setup_gate_jig.dat] {{a fall 0}}} "*slot 0 has 0 fall edges*"
+}
+
+case setup.gate_captures_old_enable_lost {
+    # A gate that passed the first edge had its enable high before
+    set path [derive setup_gate_jig.dat setup_gate_early_pulse.dat {q0 {$time > 1.2e-9 && $time < 3.2e-9 ? 1.8 : $q0}}]
+    expect_error {setup::gate_captures $path {{a rise 0}}} "*does not show the old enable*"
+}
+
+case setup.gate_captures_missing_column {
+    expect_error {setup::gate_captures [drop_column setup_gate_jig.dat setup_gate_no_q1.dat q1] {{a rise 0} {a fall 0}}} "*no column 'q1'*"
+}
+
+case setup.gate_search_known {
+    # A gate with setup 0.13 ns for a rising and 0.21 ns for a falling enable
+    set run {apply {{plan} {
+        lmap entry $plan {
+            if {[llength $entry] == 0} {
+                list
+            } else {
+                gate_response {*}$entry
+            }
+        }
+    }}}
+    proc gate_response {driver edge time} {
+        set offset [expr {5e-9 - $time}]
+        set need [expr {$edge eq "rise" ? 0.13e-9 : 0.21e-9}]
+        set ok [expr {$offset >= $need}]
+        dict create offset $offset captured $ok clock_to_q [expr {$edge eq "rise" ? 0.3e-9 : 0.0}]
+    }
+    lassign [setup::search $run {{nand rise} {nand fall}} 9 2.5e-9 5.5e-9 1e-12] found runs
+    near [dict get [lindex $found 0] setup] 0.13e-9 1.5e-12 "rising enable setup"
+    near [dict get [lindex $found 1] setup] 0.21e-9 1.5e-12 "falling enable setup"
+}

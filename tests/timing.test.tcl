@@ -8,10 +8,30 @@ source [repository scripts measure timing.tcl]
 # One more bit toggles 0.4 ns after each ckff edge. timing_reversed.dat
 # has the cycles in reverse order.
 
+# Ring bits on the ring clock, as the ungated cases carry them
+proc ring_endpoints {} {
+    set endpoints {}
+    for {set bit 0} {$bit < 32} {incr bit} {
+        dict set endpoints d$bit {clock ckff kind flop}
+    }
+    return $endpoints
+}
+
+# Largest delay of any endpoint
+proc largest_delay {loop} {
+    set delays {}
+    dict for {column entry} [dict get $loop endpoints] {
+        if {[dict get $entry count] > 0} {
+            lappend delays [dict get $entry delay]
+        }
+    }
+    return [tcl::mathfunc::max {*}$delays]
+}
+
 proc check_loop {loop tc} {
     near [dict get $loop tc] [expr {$tc * 1e-9}] 1e-13 tc
     near [dict get $loop tdc] 0.7e-9 1e-13 tdc
-    near [dict get $loop tdl] 1.2e-9 1e-13 tdl
+    near [largest_delay $loop] 1.2e-9 1e-13 tdl
     check {[dict get $loop cycles] == 6} "cycles [dict get $loop cycles]"
 }
 
@@ -33,22 +53,22 @@ proc expect_error {script pattern} {
 }
 
 case timing.known_cycles {
-    set loop [timing::loop [case_file timing_cycles.dat]]
+    set loop [timing::loop [case_file timing_cycles.dat] [ring_endpoints]]
     check_loop $loop 2.8
-    check {[dict get $loop latest] eq "d7"} "latest [dict get $loop latest]"
+    near [dict get $loop endpoints d7 delay] 1.2e-9 1e-13 "d7 delay"
 }
 
 case timing.reversed_cycles {
-    check_loop [timing::loop [case_file timing_reversed.dat]] 2.8
+    check_loop [timing::loop [case_file timing_reversed.dat] [ring_endpoints]] 2.8
 }
 
 case timing.falling_clkr_edge {
     # clkr falls 6 ns after each clkc edge
-    check_loop [timing::loop [derive timing_cycles.dat timing_inverted.dat {clkr {1.8 - $clkr}}]] 6.0
+    check_loop [timing::loop [derive timing_cycles.dat timing_inverted.dat {clkr {1.8 - $clkr}}] [ring_endpoints]] 6.0
 }
 
 case timing.inverted_up {
-    check_loop [timing::loop [derive timing_cycles.dat timing_up_low.dat {up {1.8 - $up}}]] 2.8
+    check_loop [timing::loop [derive timing_cycles.dat timing_up_low.dat {up {1.8 - $up}}] [ring_endpoints]] 2.8
 }
 
 case timing.inverted_data {
@@ -56,27 +76,27 @@ case timing.inverted_data {
     for {set bit 0} {$bit < 32} {incr bit} {
         lappend changes d$bit "1.8 - \$d$bit"
     }
-    check_loop [timing::loop [derive timing_cycles.dat timing_data_low.dat $changes]] 2.8
+    check_loop [timing::loop [derive timing_cycles.dat timing_data_low.dat $changes] [ring_endpoints]] 2.8
 }
 
 case timing.few_cycles {
-    expect_error {timing::loop [case_file timing_few.dat]} "*only 3 cycles*"
+    expect_error {timing::loop [case_file timing_few.dat] [ring_endpoints]} "*only 3 cycles*"
 }
 
 case timing.missing_column {
-    expect_error {timing::loop [drop_column timing_cycles.dat timing_no_d17.dat d17]} "*no column 'd17'*"
+    expect_error {timing::loop [drop_column timing_cycles.dat timing_no_d17.dat d17] [ring_endpoints]} "*no column 'd17'*"
 }
 
 case timing.missing_clock {
-    expect_error {timing::loop [drop_column timing_cycles.dat timing_no_ckff.dat ckff]} "*no column 'ckff'*"
+    expect_error {timing::loop [drop_column timing_cycles.dat timing_no_ckff.dat ckff] [ring_endpoints]} "*no column 'ckff'*"
 }
 
 case timing.garbled_line {
-    expect_error {timing::loop [replace_line timing_cycles.dat timing_garbled.dat 50 " 2.0e-08 1.8e+00"]} "*line 51 *"
+    expect_error {timing::loop [replace_line timing_cycles.dat timing_garbled.dat 50 " 2.0e-08 1.8e+00"] [ring_endpoints]} "*line 51 *"
 }
 
 case timing.missing_file {
-    expect_error {timing::loop [scratch_file timing_absent.dat]} "*does not exist*"
+    expect_error {timing::loop [scratch_file timing_absent.dat] [ring_endpoints]} "*does not exist*"
 }
 
 # Value of one column at a time, by linear interpolation over the rows
@@ -116,26 +136,125 @@ case timing.extra_register {
         lappend row [value_before $rows $index [expr {$time - 0.3e-9}]]
         lappend shifted $row
     }
-    set loop [timing::loop [save_trace [scratch_file timing_extra.dat] [list {*}$names d36] $shifted]]
-    near [dict get $loop tdl] 1.5e-9 2e-12 tdl
-    check {[dict get $loop latest] eq "d36"} "latest [dict get $loop latest]"
+    set endpoints [ring_endpoints]
+    dict set endpoints d36 {clock ckff kind flop}
+    set loop [timing::loop [save_trace [scratch_file timing_extra.dat] [list {*}$names d36] $shifted] $endpoints]
+    near [largest_delay $loop] 1.5e-9 2e-12 tdl
+    near [dict get $loop endpoints d36 delay] 1.5e-9 2e-12 "d36 delay"
 }
 
 case timing.missing_ring_bit {
-    expect_error {timing::loop [drop_column timing_cycles.dat timing_no_d5.dat d5]} "*d5*"
+    expect_error {timing::loop [drop_column timing_cycles.dat timing_no_d5.dat d5] [ring_endpoints]} "*d5*"
 }
 
 case timing.figures {
-    # 2.8 / (0.7 + 1.2 + 0.35), the largest of the setup times
-    set loop {tc 2.8e-9 tdc 0.7e-9 tdl 1.2e-9 cycles 6}
+    # 2.8 / (0.7 + 1.2 + 0.35), the largest of the flip-flop setup times
+    set loop {tc 2.8e-9 tdc 0.7e-9 cycles 6 endpoints {
+        d0 {clock ckff kind flop count 3 delay 1.2e-9}
+        d1 {clock ckff kind flop count 0 delay {}}
+    }}
     foreach tsu {{0.2e-9 0.35e-9 0.3e-9} {0.3e-9 0.35e-9 0.2e-9}} {
-        set figures [timing::figures $loop $tsu]
+        set figures [timing::figures $loop [dict create flop $tsu]]
         near [dict get $figures tsu_ns] 0.35 1e-9 tsu_ns
         near [dict get $figures tc_margin] [expr {2.8 / 2.25}] 1e-9 tc_margin
+        near [dict get $figures delay_sum_ns] 2.25 1e-9 delay_sum_ns
         near [dict get $figures tc_ns] 2.8 1e-9 tc_ns
         near [dict get $figures tdc_ns] 0.7 1e-9 tdc_ns
         near [dict get $figures tdl_ns] 1.2 1e-9 tdl_ns
     }
+}
+
+case timing.largest_both_orders {
+    # The gate's 0.9 + 0.4 beats the ring's 1.1 + 0.15, and loses to 1.2 + 0.15
+    foreach {ring_delay gate_delay winner sum} {1.1e-9 0.9e-9 e0 1.3e-9 1.2e-9 0.9e-9 d0 1.35e-9} {
+        foreach order {forward reverse} {
+            set endpoints [list d0 [list clock ckff kind flop count 2 delay $ring_delay] \
+                e0 [list clock clkr kind gate count 2 delay $gate_delay]]
+            if {$order eq "reverse"} {
+                set endpoints [list e0 [dict get $endpoints e0] d0 [dict get $endpoints d0]]
+            }
+            set largest [timing::largest [list endpoints $endpoints] {flop {0.15e-9 0.1e-9} gate {0.4e-9}}]
+            check {[dict get $largest column] eq $winner} "$order: largest [dict get $largest column], expected $winner"
+            near [dict get $largest sum] $sum 1e-15 "$order sum"
+        }
+    }
+}
+
+case timing.largest_no_gate_setup {
+    set loop {endpoints {e0 {clock clkr kind gate count 2 delay 0.5e-9}}}
+    expect_error {timing::largest $loop {flop {0.1e-9}}} "*no setup time for endpoint e0*"
+}
+
+# Gated cases: the bench's decision sequence in a slow-mode loop with
+# tc 3.0 ns, tdc 0.6 ns, ring bits 1.0 ns after UP, the fine count's D
+# 0.8 ns and the gate enable 0.5 ns after UP. timing_gate_late.dat has
+# the enable 2.5 ns after UP in cycle 7, 0.1 ns after clkr, where the
+# ring should carry. timing_no_carry.dat keeps the fine count at 2 and 3.
+proc gated_endpoints {} {
+    set endpoints [ring_endpoints]
+    dict set endpoints d32 {clock clkr kind flop}
+    dict set endpoints e0 {clock clkr kind gate}
+    return $endpoints
+}
+
+case timing.gated_known {
+    set loop [timing::loop [case_file timing_gated.dat] [gated_endpoints] 0.3e-9 1]
+    near [dict get $loop tc] 3.0e-9 1e-13 tc
+    near [dict get $loop tdc] 0.6e-9 1e-13 tdc
+    near [dict get $loop endpoints d32 delay] 0.8e-9 1e-13 "fine count delay"
+    near [dict get $loop endpoints e0 delay] 0.5e-9 1e-13 "gate enable delay"
+    near [largest_delay $loop] 1.0e-9 1e-13 "largest delay"
+    check {[dict get $loop endpoints e0 count] == 7} "gate enable follows [dict get $loop endpoints e0 count] decisions"
+    check {[dict get $loop endpoints d32 count] == 8} "fine count follows [dict get $loop endpoints d32 count] decisions"
+    set figures [timing::figures $loop {flop {0.15e-9} gate {0.3e-9}}]
+    near [dict get $figures tc_margin] [expr {3.0 / 1.75}] 1e-9 tc_margin
+}
+
+case timing.gated_endpoints_counted {
+    # Every endpoint is reported, also one that no decision reaches
+    set loop [timing::loop [case_file timing_gated.dat] [gated_endpoints] 0.3e-9 1]
+    check {[dict size [dict get $loop endpoints]] == 34} "[dict size [dict get $loop endpoints]] endpoints"
+    check {[dict get $loop endpoints d31 count] == 0} "d31 counted [dict get $loop endpoints d31 count] times"
+}
+
+case timing.gate_late_caught {
+    set loop [timing::loop [case_file timing_gate_late.dat] [gated_endpoints] 0.3e-9 1]
+    near [dict get $loop endpoints e0 delay] 2.5e-9 1e-13 "late enable delay"
+    set figures [timing::figures $loop {flop {0.15e-9} gate {0.3e-9}}]
+    check {[dict get $figures tc_margin] < 1.0} "late enable passes with tc_margin [dict get $figures tc_margin]"
+    near [dict get $figures tc_margin] [expr {3.0 / 3.4}] 1e-9 tc_margin
+}
+
+case timing.gate_late_needs_window {
+    # Without the clock-to-Q window the late enable reads as the next state
+    set loop [timing::loop [case_file timing_gate_late.dat] [gated_endpoints] 0.0 1]
+    near [dict get $loop endpoints e0 delay] 0.5e-9 1e-13 "enable delay without a window"
+}
+
+case timing.no_carry {
+    expect_error {timing::loop [case_file timing_no_carry.dat] [gated_endpoints] 0.3e-9 1} "*only*at least*"
+}
+
+case timing.gate_idle_in_slow_mode {
+    # An enable that never follows UP fails in slow mode and passes in fast mode
+    set flat [derive timing_gated.dat timing_gate_flat.dat {e0 {1.8}}]
+    expect_error {timing::loop $flat [gated_endpoints] 0.3e-9 1} "*gate enable e0 follows only 0 decisions*"
+    set loop [timing::loop $flat [gated_endpoints] 0.3e-9 0]
+    check {[dict get $loop endpoints e0 count] == 0} "e0 counted"
+}
+
+case timing.gated_missing_enable {
+    expect_error {timing::loop [drop_column timing_gated.dat timing_no_e0.dat e0] [gated_endpoints] 0.3e-9 1} "*no column 'e0'*"
+}
+
+case timing.gated_garbled_line {
+    expect_error {timing::loop [replace_line timing_gated.dat timing_gated_garbled.dat 40 " 1.0e-08 abc"] [gated_endpoints] 0.3e-9 1} "*line 41 *"
+}
+
+case timing.endpoint_unknown_kind {
+    set endpoints [ring_endpoints]
+    dict set endpoints d32 {clock clkr kind latch}
+    expect_error {timing::loop [case_file timing_gated.dat] $endpoints} "*unknown kind 'latch'*"
 }
 
 case timing.circuit_deck {
@@ -169,6 +288,30 @@ case timing.probes {
     check {[dict get $probes d31] eq "xdut.xlogic.units_next_31"} "d31 [dict get $probes d31]"
     check {[dict get $probes d32] eq "xdut.xlogic.ptr_d"} "d32 [dict get $probes d32]"
     check {"xdut.xlogic.clk_half_n" ni [dict values $probes]} "a register on another clock is probed"
+}
+
+case timing.probes_gated {
+    set subckts [setup::read_netlist [case_file setup_gated.spice]]
+    set cells [setup::liberty_cells [case_file setup_cells.lib] [setup::cells_in $subckts dldo_logic]]
+    set ring [setup::ring $subckts $cells]
+    dict set ring instance xlogic
+    set probes [timing::probes $subckts $cells $ring xdut]
+    check {[dict size $probes] == 39} "[dict size $probes] probes"
+    check {[dict get $probes d32] eq "xdut.xlogic.fine_d"} "d32 [dict get $probes d32]"
+    check {[dict get $probes d33] eq "xdut.xlogic.ptr_d"} "d33 [dict get $probes d33]"
+    check {[dict get $probes e0] eq "xdut.xlogic.ring_step"} "e0 [dict get $probes e0]"
+    set endpoints [timing::endpoints $subckts $ring]
+    check {[dict get $endpoints d32 clock] eq "clkr" && [dict get $endpoints d33 clock] eq "ckff"} "capture clocks"
+    check {[dict get $endpoints e0] eq {clock clkr kind gate net ring_step}} "gate endpoint [dict get $endpoints e0]"
+    check {[dict get $endpoints d5 kind] eq "flop"} "ring bit kind"
+}
+
+case timing.gate_off_clkr {
+    set text [string map {"Xclock CLKR ring_step" "Xclock UP ring_step"} [read [open [case_file setup_gated.spice]]]]
+    set subckts [setup::read_netlist [write_text gate_on_clk.spice $text]]
+    set cells [setup::liberty_cells [case_file setup_cells.lib] [setup::cells_in $subckts dldo_logic]]
+    set ring [setup::ring $subckts $cells]
+    expect_error {timing::endpoints $subckts $ring} "*clocked from UP, not CLKR*"
 }
 
 case timing.kit_definitions {

@@ -22,6 +22,9 @@ namespace eval setup {
         step 2e-12
         tolerance 1e-12
     }
+
+    # Clock gate copies in each gate jig run
+    variable gate_slots 8
 }
 
 # Subcircuits of a SPICE netlist, each with its ports and instances
@@ -71,8 +74,8 @@ proc setup::read_netlist {path} {
 }
 
 # Pin directions and output functions of kit cells from a Liberty file
-# Only the Boolean function and pin directions are read, and they are the
-# same at every corner.
+# Only the Boolean function, pin directions and the pin roles of an
+# integrated clock gate are read, and they are the same at every corner.
 proc setup::liberty_cells {path names} {
     if {![file exists $path]} {
         error "Liberty file $path does not exist"
@@ -107,6 +110,11 @@ proc setup::liberty_cells {path names} {
             set entry [dict create direction $direction]
             if {[regexp {\mfunction\s*:\s*"([^"]*)"} $group -> function]} {
                 dict set entry function $function
+            }
+            foreach role {clock enable out} {
+                if {[regexp "\\mclock_gate_${role}_pin\\s*:\\s*\"?true\"?" $group]} {
+                    dict set entry clock_gate $role
+                }
             }
             dict set pins $pin $entry
         }
@@ -198,19 +206,32 @@ proc setup::ring {subckts cells} {
         }
     }
 
-    # Find the driver and the loads of the clock and of each D net
-    # Registers of the ring's cell on the ring clock, such as the tail
-    # pointer, can set the logic delay too, so their D drivers count
-    # after the ring bits.
+    # Find the driver and the loads of the clock
     set buffer [net_driver $instances $cells $clock]
     set clock_loads [net_loads $instances $cells $clock]
+    set gate [clock_gate_instance $instances $cells $clock]
+    if {[dict size $gate] > 0} {
+        set enable [dict get $gate enable]
+        lassign [net_driver $instances $cells $enable] driver output
+        dict set gate driver [dict create cell $driver net $enable output $output \
+            loads [net_loads $instances $cells $enable]]
+    }
+
+    # Find the D nets
+    # Registers of the ring's cell on the ring clock, such as the marker,
+    # can set the logic delay too, so their D drivers count after the ring
+    # bits. Behind a clock gate, so do those on the gate's own clock.
+    set clocks [list $clock]
+    if {[dict size $gate] > 0} {
+        lappend clocks [dict get $gate clock]
+    }
     set nets {}
     for {set bit 0} {$bit < 32} {incr bit} {
         lappend nets units_next_$bit
     }
     foreach instance $instances {
         lassign $instance name cell pins
-        if {$cell eq $flop && [dict get $pins CLK] eq $clock && [dict get $pins D] ni $nets} {
+        if {$cell eq $flop && [dict get $pins CLK] in $clocks && [dict get $pins D] ni $nets} {
             lappend nets [dict get $pins D]
         }
     }
@@ -224,7 +245,28 @@ proc setup::ring {subckts cells} {
         }
     }
     return [dict create owner $owner flop $flop clock $clock buffer $buffer \
-        clock_loads $clock_loads drivers $drivers]
+        clock_loads $clock_loads drivers $drivers gate $gate]
+}
+
+# Clock gate that drives a net, as its instance, cell and pin nets
+# The result is empty when the driver is not an integrated clock gate.
+proc setup::clock_gate_instance {instances cells net} {
+    foreach instance $instances {
+        lassign $instance name cell pins
+        set roles [clock_gate $cells $cell]
+        if {[dict size $roles] == 0} {
+            continue
+        }
+        dict for {pin node} $pins {
+            if {$node eq $net && [is_output $cells $cell $pin]} {
+                return [dict create instance $name cell $cell output $pin \
+                    clock [dict get $pins [dict get $roles clock]] \
+                    enable [dict get $pins [dict get $roles enable]] \
+                    enable_pin [dict get $roles enable]]
+            }
+        }
+    }
+    return {}
 }
 
 # Cell and output pin of the one instance that drives a net
@@ -318,13 +360,36 @@ proc setup::sensitize {function inputs} {
     error "no input of '$function' switches the output"
 }
 
+# Clock and enable pins of an integrated clock gate, or empty for other cells
+proc setup::clock_gate {cells cell} {
+    set result {}
+    if {![dict exists $cells $cell]} {
+        return $result
+    }
+    dict for {pin entry} [dict get $cells $cell] {
+        if {[dict exists $entry clock_gate] && [dict get $entry clock_gate] in {clock enable}} {
+            dict set result [dict get $entry clock_gate] $pin
+        }
+    }
+    if {[dict size $result] != 2} {
+        return {}
+    }
+    return $result
+}
+
 # Inputs of a cell in port order, and its sensitized path to one output
+# A clock gate has no output function in the kit's Liberty, so its clock
+# pin is taken with the enable held high.
 proc setup::cell_path {subckts cells cell output} {
     variable supplies
     set inputs [lmap port [dict get $subckts $cell ports] {
         if {[dict exists $supplies $port] || [is_output $cells $cell $port]} continue
         set port
     }]
+    set gate [clock_gate $cells $cell]
+    if {![dict exists $cells $cell $output function] && [dict size $gate] > 0} {
+        return [dict create pin [dict get $gate clock] side [list [dict get $gate enable] 1] inverting 0]
+    }
     if {![dict exists $cells $cell $output function]} {
         error "output $output of $cell has no function"
     }
@@ -425,9 +490,15 @@ proc setup::jig_deck {subckts cells ring plan header netlist data_file} {
 
 # Lines of one D driver with its source and its other loads
 proc setup::data_path {subckts cells ring slot driver_cell edge data_time} {
+    set info [dict get $ring drivers $driver_cell]
+    return [driven_input $subckts $cells $driver_cell $info [list [dict get $ring flop] D] $slot $edge $data_time]
+}
+
+# Lines of a driver cell on node d<slot>, with the loads of its net
+# skip is the cell and pin of the load under test, which is left out once.
+proc setup::driven_input {subckts cells driver_cell info skip slot edge data_time} {
     variable jig
     set ramp [dict get $jig ramp]
-    set info [dict get $ring drivers $driver_cell]
     set output [dict get $info output]
     set path [cell_path $subckts $cells $driver_cell $output]
     set rising [expr {$edge eq "rise"}]
@@ -440,12 +511,11 @@ proc setup::data_path {subckts cells ring slot driver_cell edge data_time} {
         dict set connections $pin [expr {$value ? "vdd" : "0"}]
     }
     lappend lines [instance_line $subckts $cells Xdriver$slot $driver_cell $connections]
-    set flop [dict get $ring flop]
     set skipped 0
     set index 0
     foreach load [dict get $info loads] {
         lassign $load cell pin
-        if {!$skipped && $cell eq $flop && $pin eq "D"} {
+        if {!$skipped && $load eq $skip} {
             set skipped 1
             continue
         }
@@ -638,4 +708,129 @@ proc setup::search {run cases slot_count early late tolerance} {
 
 proc setup::passes {result limit} {
     return [expr {[dict get $result captured] && [dict get $result clock_to_q] <= $limit}]
+}
+
+# Jig deck with copies of the ring's clock gate under test
+# The loop clock comes from outside the controller, so the jig ramp drives
+# every gate's clock pin directly. Each slot is a copy of the gate whose
+# enable comes from a copy of the enable's driver cell, loaded as the
+# enable net is, and whose output drives the clock pin of one ring
+# flip-flop. plan is as for jig_deck, and an empty entry holds the enable
+# low.
+proc setup::gate_deck {subckts cells ring plan header netlist data_file} {
+    variable jig
+    dict with jig {}
+    set gate [dict get $ring gate]
+    if {[dict size $gate] == 0} {
+        error "the ring clock does not come from a clock gate"
+    }
+    set roles [clock_gate $cells [dict get $gate cell]]
+    set lines [list "* ring clock gate setup jig" ".include $header" ".include $netlist" "" "Vdd vdd 0 {vdd}"]
+
+    # Clock at the gate pins
+    set corners [list {0 0} [list $first_edge 0] [list [expr {$first_edge + $ramp}] "{vdd}"] \
+        [list $first_fall "{vdd}"] [list [expr {$first_fall + $ramp}] 0] \
+        [list $capture 0] [list [expr {$capture + $ramp}] "{vdd}"]]
+    lappend lines "" "Vclock ck 0 [pwl $corners]"
+
+    # Gates under test
+    set driver [dict get $gate driver]
+    set skip [list [dict get $gate cell] [dict get $roles enable]]
+    set probes {ck}
+    set slot 0
+    foreach entry $plan {
+        set pins [list [dict get $roles clock] ck [dict get $roles enable] d$slot [dict get $gate output] q$slot]
+        lappend lines "" [instance_line $subckts $cells Xdut$slot [dict get $gate cell] $pins] \
+            [instance_line $subckts $cells Xload$slot [dict get $ring flop] [list CLK q$slot]]
+        if {[llength $entry] == 0} {
+            lappend lines "Vdata$slot d$slot 0 0"
+        } else {
+            lassign $entry driver_cell edge data_time
+            if {$driver_cell ne [dict get $driver cell]} {
+                error "the gate enable is driven by [dict get $driver cell], not $driver_cell"
+            }
+            lappend lines {*}[driven_input $subckts $cells $driver_cell $driver $skip $slot $edge $data_time]
+            lappend probes d$slot q$slot
+        }
+        incr slot
+    }
+
+    lappend lines "" ".options klu bypass=1" ".tran 1p [format %.6g $stop] 0 [format %.6g $step]" \
+        ".control" "save [join [lmap probe $probes {format v(%s) $probe}]]" "run"
+    foreach probe $probes {
+        lappend lines "let $probe = v($probe)"
+    }
+    lappend lines "set wr_singlescale" "set wr_vecnames" "option numdgt=7" \
+        "wrdata $data_file [join $probes]" ".endc" "" ".end"
+    return [join $lines \n]\n
+}
+
+# Clock gate response at the second clock edge in one slot
+# A rising enable must pass the pulse, and its delay is returned as the
+# clock-to-Q. A falling enable must block it, with the output below a
+# tenth of the supply, and returns a delay of zero. The first edge must
+# show the old enable.
+proc setup::gate_capture {columns slot edge} {
+    set times [dict get $columns time]
+    set high [trace::maximum [dict get $columns ck]]
+    set level [expr {$high / 2.0}]
+    set clock_edges [trace::crossings $times [dict get $columns ck] $level rise]
+    if {[llength $clock_edges] != 2} {
+        error "the jig clock has [llength $clock_edges] rising edges, not 2"
+    }
+    lassign $clock_edges first clock
+    set data_edges [trace::crossings $times [dict get $columns d$slot] $level $edge]
+    if {[llength $data_edges] != 1} {
+        error "enable of slot $slot has [llength $data_edges] $edge edges, not 1"
+    }
+    set data [lindex $data_edges 0]
+
+    set output [dict get $columns q$slot]
+    set pulses [trace::crossings $times $output $level rise]
+    set old_pulse [expr {[llength [trace::between $pulses $first $clock]] > 0}]
+    if {$old_pulse != ($edge eq "fall")} {
+        error "the gate output of slot $slot does not show the old enable at the first clock edge"
+    }
+    set result [dict create offset [expr {$clock - $data}]]
+    if {$edge eq "rise"} {
+        set pulse [trace::next_after $pulses $clock]
+        dict set result captured [expr {$pulse ne ""}]
+        if {$pulse ne ""} {
+            dict set result clock_to_q [expr {$pulse - $clock}]
+        }
+    } else {
+        set peak 0.0
+        foreach time $times value $output {
+            if {$time > $clock && $value > $peak} {
+                set peak $value
+            }
+        }
+        dict set result captured [expr {$peak < 0.1 * $high}]
+        dict set result clock_to_q 0.0
+    }
+    return $result
+}
+
+# Gate responses of every planned slot from one jig trace
+proc setup::gate_captures {path plan} {
+    set names {time ck}
+    set slot 0
+    foreach entry $plan {
+        if {[llength $entry] > 0} {
+            lappend names d$slot q$slot
+        }
+        incr slot
+    }
+    set columns [trace::read $path $names]
+    set result {}
+    set slot 0
+    foreach entry $plan {
+        if {[llength $entry] == 0} {
+            lappend result {}
+        } else {
+            lappend result [gate_capture $columns $slot [lindex $entry 1]]
+        }
+        incr slot
+    }
+    return $result
 }

@@ -233,6 +233,48 @@ proc setup_trace {path} {
     write_trace $path [list ck $ck d0 $d0 q0 $q0 d1 $d1 q1 $q1 d2 $d2 q2 $q2]
 }
 
+# Clock gate jig traces, one clock and four gates under test
+# ck rises at 1.1 and 5.2 ns. Slot 0 takes a rising enable 0.3 ns before
+# the second edge and passes it 0.25 ns after. Slot 1 passes the first
+# edge, takes a falling enable 0.2 ns before the second and blocks it.
+# Slot 2 takes a falling enable 0.05 ns before and lets a 0.5 V runt
+# through. Slot 3 takes a rising enable 0.1 ns before and blocks the edge.
+proc gate_jig_trace {path} {
+    global high
+    set ck [start 0.0]
+    ramp ck 1.1e-9 $high 0.1e-9
+    ramp ck 3.1e-9 0.0 0.1e-9
+    ramp ck 5.2e-9 $high 0.1e-9
+    hold ck 8e-9 $high
+    set d0 [start 0.0]
+    ramp d0 4.9e-9 $high 0.2e-9
+    hold d0 8e-9 $high
+    set q0 [start 0.0]
+    ramp q0 5.45e-9 $high 0.1e-9
+    hold q0 8e-9 $high
+    set d1 [start $high]
+    ramp d1 5.0e-9 0.0 0.2e-9
+    hold d1 8e-9 0.0
+    set q1 [start 0.0]
+    ramp q1 1.35e-9 $high 0.1e-9
+    ramp q1 3.35e-9 0.0 0.1e-9
+    hold q1 8e-9 0.0
+    set d2 [start $high]
+    ramp d2 5.15e-9 0.0 0.2e-9
+    hold d2 8e-9 0.0
+    set q2 [start 0.0]
+    ramp q2 1.35e-9 $high 0.1e-9
+    ramp q2 3.35e-9 0.0 0.1e-9
+    ramp q2 5.4e-9 0.5 0.1e-9
+    ramp q2 5.6e-9 0.0 0.1e-9
+    hold q2 8e-9 0.0
+    set d3 [start 0.0]
+    ramp d3 5.1e-9 $high 0.2e-9
+    hold d3 8e-9 $high
+    set q3 [list {0.0 0.0} {8e-9 0.0}]
+    write_trace $path [list ck $ck d0 $d0 q0 $q0 d1 $d1 q1 $q1 d2 $d2 q2 $q2 d3 $d3 q3 $q3]
+}
+
 # Timing traces, 100 MHz clkc
 # Cycle k has its own tc, tdc and tdl. Two data bits change after the
 # decision, the second at tdl with a 0.5 ns slew, and a third changes
@@ -287,6 +329,99 @@ proc timing_trace {path tc_list tdc_list tdl_list decided} {
     write_trace $path $signals
 }
 
+# Gated ring traces, a slow-mode loop with a two-bit fine count
+# Each 20 ns cycle has tc 3.0 ns and tdc 0.6 ns on a changing decision.
+# The ring clock ckff rises 0.2 ns after clkr when the clock gate was
+# enabled at clkr. The enable e0 follows a decision 0.5 ns after UP, or
+# late ns in cycle late_cycle, and follows the fine count 0.6 ns after
+# clkr. On a changing decision ring bit k mod 32 moves 1.0 ns after UP
+# and the fine count's D pin d32 0.8 ns after UP. The count starts at 0
+# and counts from the first down decision on.
+proc gated_trace {path decisions {late_cycle -1} {late 0.0}} {
+    global high
+    set clkc [start 0.0]
+    set clkr [start 0.0]
+    set ckff [start 0.0]
+    set up [start 0.0]
+    set enable [start $high]
+    set fine_d [start 0.0]
+    for {set bit 0} {$bit < 32} {incr bit} {
+        set data($bit) [start 0.0]
+        set state($bit) 0
+    }
+    set up_level 0
+    set fine 0
+    set turned 0
+    set enable_level 1
+    set fine_level 0
+    set cycle 0
+    foreach decision $decisions {
+        set base [expr {2e-9 + $cycle * 20e-9}]
+        set edge [expr {$base + 3.0e-9}]
+        ramp clkc $base $high 0.1e-9
+        ramp clkc [expr {$base + 5e-9}] 0.0 0.1e-9
+        ramp clkr $edge $high 0.1e-9
+        ramp clkr [expr {$base + 6e-9}] 0.0 0.1e-9
+
+        # Decision and the paths from UP
+        set step [gated_step $decision $fine $turned]
+        if {$decision != $up_level} {
+            set decided [expr {$base + 0.6e-9}]
+            ramp up $decided [expr {$decision * $high}] 0.1e-9
+            set up_level $decision
+            if {$step != $enable_level} {
+                set delay [expr {$cycle == $late_cycle ? $late : 0.5e-9}]
+                ramp enable [expr {$decided + $delay}] [expr {$step * $high}] 0.1e-9
+                set enable_level $step
+            }
+            set bit [expr {$cycle % 32}]
+            set state($bit) [expr {1 - $state($bit)}]
+            ramp data($bit) [expr {$decided + 1.0e-9}] [expr {$state($bit) * $high}] 0.2e-9
+            if {$turned} {
+                set fine_level [expr {1 - $fine_level}]
+                ramp fine_d [expr {$decided + 0.8e-9}] [expr {$fine_level * $high}] 0.2e-9
+            }
+        }
+
+        # Ring clock and register updates
+        if {[lindex $enable end 0] <= $edge && $enable_level} {
+            ramp ckff [expr {$edge + 0.2e-9}] $high 0.2e-9
+            ramp ckff [expr {$base + 6.2e-9}] 0.0 0.2e-9
+        }
+        if {$turned} {
+            set fine [expr {($fine + ($decision ? 1 : -1)) & 3}]
+        }
+        set turned [expr {$turned || !$decision}]
+        set next [gated_step $decision $fine $turned]
+        if {$next != $enable_level} {
+            ramp enable [expr {$edge + 0.6e-9}] [expr {$next * $high}] 0.1e-9
+            set enable_level $next
+        }
+        incr cycle
+    }
+    set stop [expr {2e-9 + $cycle * 20e-9}]
+    set signals {}
+    foreach name {clkc clkr up ckff} {
+        hold $name $stop [lindex [set $name] end 1]
+        lappend signals $name [set $name]
+    }
+    for {set bit 0} {$bit < 32} {incr bit} {
+        hold data($bit) $stop [lindex $data($bit) end 1]
+        lappend signals d$bit $data($bit)
+    }
+    hold fine_d $stop [lindex $fine_d end 1]
+    hold enable $stop [lindex $enable end 1]
+    write_trace $path [list {*}$signals d32 $fine_d e0 $enable]
+}
+
+# Ring clock gate enable, every decision before the loop turns
+proc gated_step {decision fine turned} {
+    if {!$turned} {
+        return 1
+    }
+    return [expr {($decision && $fine == 3) || (!$decision && $fine == 0)}]
+}
+
 proc main {folder} {
     global high
     file mkdir $folder
@@ -311,6 +446,7 @@ proc main {folder} {
     }
 
     setup_trace [file join $folder setup_jig.dat]
+    gate_jig_trace [file join $folder setup_gate_jig.dat]
 
     set tc {3.0 2.8 3.1 2.9 3.2 3.05}
     set tdc {0.6 0.7 0.65 0.62 0.58 0.66}
@@ -318,6 +454,11 @@ proc main {folder} {
     timing_trace [file join $folder timing_cycles.dat] $tc $tdc $tdl {1 1 1 1 1 1}
     timing_trace [file join $folder timing_reversed.dat] [lreverse $tc] [lreverse $tdc] [lreverse $tdl] {1 1 1 1 1 1}
     timing_trace [file join $folder timing_few.dat] $tc $tdc $tdl {1 0 1 0 1 0}
+
+    set sequence {1 1 1 0 0 1 0 1 0 1 1 0 1 1 1 0}
+    gated_trace [file join $folder timing_gated.dat] $sequence
+    gated_trace [file join $folder timing_gate_late.dat] $sequence 7 2.5e-9
+    gated_trace [file join $folder timing_no_carry.dat] {1 1 1 0 0 0 1 0 1 0 1 0 1 0 1 0}
 }
 
 main [expr {$argc > 0 ? [lindex $argv 0] : [file dirname [file normalize [info script]]]}]

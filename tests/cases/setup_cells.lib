@@ -1,4 +1,4 @@
-/* Test Liberty: pin directions and functions of five kit cells */
+/* Test Liberty: pin directions and functions of seven kit cells */
 library ("test_cells") {
     time_unit : "1ns";
     cell ("sky130_fd_sc_hd__a31oi_1") {
@@ -28,6 +28,19 @@ library ("test_cells") {
         pin ("D") { direction : "input"; }
         pin ("Q") { direction : "output"; function : "IQ"; }
         pin ("RESET_B") { direction : "input"; }
+    }
+    cell ("sky130_fd_sc_hd__dlclkp_4") {
+        clock_gating_integrated_cell : "latch_posedge";
+        pin ("CLK") { clock_gate_clock_pin : "true"; direction : "input"; }
+        pin ("GATE") { clock_gate_enable_pin : "true"; direction : "input"; }
+        pin ("GCLK") { clock_gate_out_pin : "true"; direction : "output"; state_function : "(CLK*M0)"; }
+        pin ("M0") { direction : "internal"; }
+    }
+    cell ("sky130_fd_sc_hd__nand3_1") {
+        pin ("A") { direction : "input"; }
+        pin ("B") { direction : "input"; }
+        pin ("C") { direction : "input"; }
+        pin ("Y") { direction : "output"; function : "(!A) | (!B) | (!C)"; }
     }
     cell ("sky130_fd_sc_hd__o21ai_0") {
         pin ("A1") { direction : "input"; }
