@@ -58,21 +58,48 @@ The mean over one period is followed up to the next load change. The period is r
 
 ## Loop timing
 
-The timing bench prints tc_ns, tdc_ns, tdl_ns, tsu_ns and tc_margin, which is tc over tdc + tdl + tsu, for `slow` 0 and 1. Benches share no results, so one command bench, scripts/measure/timing.tcl, runs both simulations in its run folder. It writes each deck with `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, runs ngspice with the sign-off start-up settings, and exits non-zero when ngspice fails, reports an error or writes no data.
+The timing bench prints tc_ns, tdc_ns, tdl_ns, tsu_ns, delay_sum_ns and tc_margin, which is tc over the delay sum tdc + tdl + tsu, for `slow` 0 and 1, with the cycle count and the setup times of the flip-flop (tsu_flop_ns) and of the ring clock gate (tsu_gate_ns). tdl and tsu are those of the endpoint with the largest delay plus setup. Benches share no results, so one command bench, scripts/measure/timing.tcl, runs both simulations in its run folder. It writes each deck with `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, runs ngspice with the sign-off start-up settings, and exits non-zero when ngspice fails, reports an error or writes no data.
 
 A deck that ran the jig beside the circuit was not chosen. The jig's search needs many short runs, and in one deck each of them would simulate the whole circuit again.
 
 ### Whole circuit
 
-benches/timing.sp holds VOUT 5 mV above or below VREF through 1 Ohm, swapped at every falling loop clock edge, and runs 0.45 us in fast mode or 1.05 us in slow mode with a 100 ps step limit. The script adds the corner, the netlists and the probes. It saves CLKC, CLKR, UP, the ring clock and every D pin of a flip-flop on the ring clock, which it finds in the netlist. tc is the smallest CLKC to CLKR delay, tdc the largest CLKC to UP delay, and tdl the largest delay from UP to the last register D change before the ring clock edge.
+benches/timing.sp holds VOUT 5 mV above or below VREF through 1 Ohm and runs 0.45 us in fast mode or 1.75 us in slow mode with a 100 ps step limit. An eight-bit Johnson counter of kit flip-flops on the falling loop clock, reset with the regulator, sets the sign for each decision from a fixed sequence of 16:
+
+| Decisions | Slow mode |
+|---|---|
+| 1 to 3 up | whole steps |
+| 4 down | the loop turns, whole step |
+| 5 down | borrow, fine count 3 |
+| 6 to 10, up and down in turn | carry, borrow, carry, borrow, carry, each on a changing UP |
+| 11 to 16 | a rising UP at fine count 0 and a falling UP at count 3 take the gate enable low |
+
+The sequence repeats in fast mode, where every decision steps the ring. The comparator's SR latch holds UP from one decision to the next, so only a changing decision starts a timed path. A sequence of four ups and four downs changes UP only at counts where the ring does not step, and was not used for that reason.
+
+The script adds the corner, the netlists and the probes. It saves CLKC, CLKR, UP, the ring clock and every endpoint, which it finds in the netlist:
+
+| Endpoint | Capture clock |
+|---|---|
+| D of the 32 ring bits (`units_next_<i>`) | ring clock |
+| D of every other flip-flop on the ring clock (the marker) | ring clock |
+| D of every flip-flop on CLKR (the fine count and `turned`) | CLKR |
+| GATE of the ring clock gate (`ring_step`) | CLKR |
+
+tc is the smallest CLKC to CLKR delay and tdc the largest CLKC to UP delay. An endpoint's delay is the largest from UP to its last change before its capture edge plus the smallest clock-to-Q of the flip-flop jig. No register output can move an endpoint within that window, so a change there is a late arrival and is counted, while later changes are the next state. The log lists every endpoint with its cycle count, its delay and its delay plus setup, and names the largest.
+
+A run fails unless at least 4 decisions clock the ring, and unless at least 2 rising and 2 falling decisions after the first falling one do so. In slow mode those are carries and borrows of the fine count. In slow mode every clock gate enable must also follow at least 2 decisions. A sequence that never carries therefore fails and is not timed on fewer cycles.
 
 ### Setup time
 
-tsu is found by simulating the ring's own flip-flop at the corner. The script reads from the netlist the ring flip-flop (the cell whose D pin is on units_next_0 to units_next_31), the buffer that drives the ring clock, every load on that clock, and the cell that drives each register's D on that clock with the loads on that net. The ring bits come first, then the other registers of the same cell on the ring clock, because the tail pointer's D can arrive last and set tdl. The cell is not named in the bench, so a change of the ring cell needs no edit. The kit's Liberty gives only the pin directions and the Boolean functions of those cells.
+tsu is found by simulating the ring's own flip-flop at the corner. The script reads from the netlist the ring flip-flop (the cell whose D pin is on units_next_0 to units_next_31), the cell that drives the ring clock, every load on that clock, and the cell that drives each register's D with the loads on that net. The ring bits come first, then the other registers of the same cell on the ring clock and on CLKR. The cell is not named in the bench, so a change of the ring cell needs no edit. The kit's Liberty gives only the pin directions, the Boolean functions and the clock gate pin roles of those cells. A clock gate has no output function there, so the jig drives its clock pin with the enable tied high.
 
-The jig drives the ring's clock buffer from a 200 ps ramp into every load that the ring clock carries. Each of those loads that is a ring flip-flop is a flip-flop under test. Its D comes from a copy of one of the driver cells, switched through its first sensitized input from a 200 ps ramp and loaded as the register's D net is. The first clock edge loads the old value and the second, at 5 ns, the new one. The jig steps at most 2 ps. Rerun with a step limit of 1 ps and of 0.5 ps, the last jig run at ss_hot moved the D-to-clock offsets by at most 0.4 ps and the clock-to-Q by at most 0.9 ps. The whole-circuit deck keeps its 100 ps step limit.
+The jig drives the ring's clock driver from a 200 ps ramp into every load that the ring clock carries. Each of those loads that is a ring flip-flop is a flip-flop under test. Its D comes from a copy of one of the driver cells, switched through its first sensitized input from a 200 ps ramp and loaded as the register's D net is. The first clock edge loads the old value and the second, at 5 ns, the new one. The jig steps at most 2 ps. Rerun with a step limit of 1 ps and of 0.5 ps, the last jig run at ss_hot moved the D-to-clock offsets by at most 0.4 ps and the clock-to-Q by at most 0.9 ps. The whole-circuit deck keeps its 100 ps step limit.
 
-The setup time is the smallest offset from D at its pin to the clock at its pin, both at half the supply, at which the flip-flop takes the new value with a clock-to-Q at most 10% above its clock-to-Q at an offset of about 2.5 ns. It is searched for each driver cell and for both D edges, and tsu is the largest. Each jig run gives every case a share of the 37 flip-flops, placed evenly inside its interval. With the five driver cells of the current controller and two edges, each case has three flip-flops, every run shrinks its interval four times, and seven runs bring every interval below 1 ps. The first failure counted from the early side ends an interval.
+The setup time is the smallest offset from D at its pin to the clock at its pin, both at half the supply, at which the flip-flop takes the new value with a clock-to-Q at most 10% above its clock-to-Q at an offset of about 2.5 ns. It is searched for each driver cell and for both D edges, and tsu is the largest. Each jig run gives every case a share of the flip-flops on the ring clock, placed evenly inside its interval. The controller has 34 of them and seven driver cells, so each of the 14 cases has two flip-flops, and every run shrinks its interval three times. The first failure counted from the early side ends an interval.
+
+### Clock gate setup time
+
+The ring clock comes from a sky130_fd_sc_hd__dlclkp_4 on CLKR whose enable is `ring_step`. Its setup time is searched in a jig of its own, as the flip-flop's is. Eight copies of the gate take their clock from the jig's 200 ps ramp directly, because CLKR comes from the pulse generator outside the controller. Each copy drives the clock pin of one ring flip-flop, and its enable comes from a copy of the enable's driver cell. A rising enable must pass the second clock edge with a delay at most 10% above the delay at an early enable. A falling enable must block it, with the output below a tenth of the supply. The setup time of the gate is the larger of the two edges.
 
 ## Configuration
 
