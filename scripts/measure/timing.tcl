@@ -62,7 +62,7 @@ proc timing::loop {path endpoints {window 0.0} {slow 0}} {
         set changes($column) [trace::crossings $times [dict get $columns $column] $level any]
         set delay($column) {}
     }
-    set turn [lindex [trace::crossings $times [dict get $columns up] $level fall] 0]
+    set turn [trace::next_after [trace::crossings $times [dict get $columns up] $level fall] [lindex $clkc_edges 0]]
 
     set tc {}
     set tdc {}
