@@ -111,16 +111,22 @@ Every figure below comes from the schematic netlists, through `signoff sim` with
 
 ### Loop timing
 
-`signoff sim -j 1 CONFIG timing --corner CORNER --at slow=S`:
+`signoff sim signoff/dldo.toml timing -j 1 --corner CORNER`, which runs both speeds, on the controller with the fine count and the ring clock gate:
 
-| Corner | slow | tc (ns) | tdc (ns) | tdl (ns) | tsu (ns) | tc_margin | Wall time |
-|---|---|---|---|---|---|---|---|
-| ss_hot | 0 | 2.706 | 0.613 | 0.917 | 0.138 | 1.623 | 7.8 min |
-| ss_hot | 1 | 2.746 | 0.604 | 0.884 | 0.138 | 1.690 | 9.3 min |
-| ss_cold | 0 | 3.261 | 0.602 | 0.986 | 0.143 | 1.883 | 7.2 min |
-| ss_cold | 1 | 3.290 | 0.601 | 0.996 | 0.143 | 1.891 | 9.0 min |
+| Corner | slow | tc (ns) | tdc (ns) | tdl (ns) | tsu (ns) | Delay sum (ns) | Largest endpoint | tc_margin | Wall time |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_hot | 0 | 2.748 | 0.584 | 0.280 | 0.118 | 0.982 | units_next_23 | 2.799 | 11.2 min |
+| ss_hot | 1 | 2.781 | 0.575 | 0.647 | 0.118 | 1.340 | fine_1_d | 2.076 | 22.7 min |
+| ss_cold | 0 | 3.324 | 0.551 | 0.335 | 0.109 | 0.995 | units_next_8 | 3.342 | 13.3 min |
+| ss_cold | 1 | SS_COLD_SLOW_ROW |
 
-The jig takes about 4.5 minutes of each run, seven jig runs of about 35 s. tsu is set by the falling D from the a31oi_1 at both corners. The rising D needs 0.08 to 0.10 ns and the falling D 0.11 to 0.14 ns, from all five driver cells. The last D change before the ring clock came from the tail pointer's bit 2 (column d34) at both corners and speeds.
+The whole-circuit run takes about 4 minutes in fast mode and 14 minutes in slow mode at ss_hot, the flip-flop jig about 6 minutes in nine runs, and the gate jig about 1 minute in six. These runs shared the machine with up to ten other ngspice runs. The flip-flop's setup time is 0.118 ns at ss_hot and 0.109 ns at ss_cold, set by the falling D from the a32oi_1. The gate's setup time is 0.134 ns for a rising and 0.139 ns for a falling enable at ss_hot, and 0.118 and 0.174 ns at ss_cold.
+
+### Timing through the ring clock gate
+
+The bench before the decision sequence alternated VOUT above and below VREF, so in slow mode the fine count moved between two neighbouring values and the ring clock fired only when those were 3 and 0. Its script also stopped on the current netlist, because the ring clock now comes from a clock gate whose output has no function in the kit's Liberty (run at ss_hot, slow 1, on the schematic). With the sequence, the ring clock fires on 3 rising and 2 falling decisions after the loop turns at ss_hot, and every run above passed the coverage checks.
+
+In slow mode the fine count's `fine_1_d` sets the delay sum at ss_hot, 0.647 ns after UP, against 0.275 ns for the slowest ring bit. The gate enable `ring_step` follows UP by 0.388 ns, and with its 0.139 ns setup time it is 0.24 ns shorter than `fine_1_d`. The simulated gate setup time is about half of the 0.21 to 0.29 ns of the kit's slow table. `fine_0_d` and the marker's D pins depend only on register outputs, so no decision reaches them. In fast mode the gate enable is held high and the fine count does not move, and a ring bit sets the sum.
 
 The earlier bench read tsu from the kit's Liberty table for ss_100C_1v60 at the measured slews. On the same circuit at ss_hot (`signoff sim -j 2 CONFIG timing --corner ss_hot --at slow=0,1` with the earlier deck and script) it gave 0.286 ns in fast mode and 0.287 ns in slow mode, and tc_margin 1.490 and 1.547. The simulated setup time at 125 C and 1.62 V is half of that table's value, so the margin rises by about 0.13.
 
