@@ -43,9 +43,11 @@ Xq7 clkn q6 rst_n 0 0 vddc vddc q7 sky130_fd_sc_hd__dfrtp_1
 * Decode the down states 3 and 4, 6, 8, 11 and 15
 * The terms are disjoint and exact at the logic levels, and only one
 * counter bit moves at a time, so VOUT has no glitch between states.
+* VOUT sits 50 mV low in states 0 to 2, because at ss_cold the first
+* decision after reset comes out down at 5 mV and turns the loop early.
 Bhold hold 0 V = 1.295 + 0.010 / ({vdd} * {vdd}) * (v(q2) * ({vdd} - v(q4))
 + + v(q5) * ({vdd} - v(q6)) + v(q7) * v(q0) + ({vdd} - v(q2)) * v(q3)
-+ + ({vdd} - v(q6)) * v(q7))
++ + ({vdd} - v(q6)) * v(q7)) - 0.045 / ({vdd} * {vdd}) * ({vdd} - v(q2)) * ({vdd} - v(q7))
 Rhold hold vout 1
 
 * Limit the step, because edges away from the clock breakpoints are
