@@ -74,7 +74,7 @@ benches/timing.sp holds VOUT 5 mV above or below VREF through 1 Ohm and runs 0.4
 | 6 to 10, up and down in turn | carry, borrow, carry, borrow, carry, each on a changing UP |
 | 11 to 16 | a rising UP at fine count 0 and a falling UP at count 3 take the gate enable low |
 
-The sequence repeats in fast mode, where every decision steps the ring. The comparator's SR latch holds UP from one decision to the next, so only a changing decision starts a timed path. A sequence of four ups and four downs changes UP only at counts where the ring does not step, and was not used for that reason.
+VOUT sits 50 mV below VREF for the three leading ups. At ss_cold the first decision after reset came out down with VOUT 5 mV low, which turned the loop at once and shifted the whole sequence by one count. The sequence repeats in fast mode, where every decision steps the ring. The comparator's SR latch holds UP from one decision to the next, so only a changing decision starts a timed path. A sequence of four ups and four downs changes UP only at counts where the ring does not step, and was not used for that reason.
 
 The script adds the corner, the netlists and the probes. It saves CLKC, CLKR, UP, the ring clock and every endpoint, which it finds in the netlist:
 
@@ -111,7 +111,7 @@ Every figure below comes from the schematic netlists, through `signoff sim` with
 
 ### Loop timing
 
-`signoff sim signoff/dldo.toml timing -j 1 --corner CORNER`, which runs both speeds, on the controller with the fine count and the ring clock gate:
+`signoff sim signoff/dldo.toml timing -j 1 --corner CORNER`, which runs both speeds, on the controller with the fine count and the ring clock gate. The ss_hot rows and the fast ss_cold row ran before the 50 mV lead-in was added, and the slow ss_cold row with it (`--at slow=1`):
 
 | Corner | slow | tc (ns) | tdc (ns) | tdl (ns) | tsu (ns) | Delay sum (ns) | Largest endpoint | tc_margin | Wall time |
 |---|---|---|---|---|---|---|---|---|---|
@@ -124,7 +124,7 @@ The whole-circuit run takes about 4 minutes in fast mode and 14 minutes in slow 
 
 ### Timing through the ring clock gate
 
-The bench before the decision sequence alternated VOUT above and below VREF, so in slow mode the fine count moved between two neighbouring values and the ring clock fired only when those were 3 and 0. Its script also stopped on the current netlist, because the ring clock now comes from a clock gate whose output has no function in the kit's Liberty (run at ss_hot, slow 1, on the schematic). With the sequence, the ring clock fires on 3 rising and 2 falling decisions after the loop turns at ss_hot, and every run above passed the coverage checks.
+The bench before the decision sequence alternated VOUT above and below VREF, so in slow mode the fine count moved between two neighbouring values and the ring clock fired only when those were 3 and 0. Its script also stopped on the current netlist, because the ring clock now comes from a clock gate whose output has no function in the kit's Liberty (run at ss_hot, slow 1, on the schematic). With the sequence, the ring clock fires on 3 rising and 2 falling decisions after the loop turns at ss_hot. At ss_cold in slow mode, before the 50 mV lead-in, the first decision after reset came out down (VOUT 1.295 V against VREF 1.300 V, which the evaluation pulled to 1.2977 V), and the run failed the coverage check with only 2 cycles that clocked the ring.
 
 In slow mode the fine count's `fine_1_d` sets the delay sum at ss_hot, 0.647 ns after UP, against 0.275 ns for the slowest ring bit. The gate enable `ring_step` follows UP by 0.388 ns, and with its 0.139 ns setup time it is 0.24 ns shorter than `fine_1_d`. The simulated gate setup time is about half of the 0.21 to 0.29 ns of the kit's slow table. `fine_0_d` and the marker's D pins depend only on register outputs, so no decision reaches them. In fast mode the gate enable is held high and the fine count does not move, and a ring bit sets the sum.
 
