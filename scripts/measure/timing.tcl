@@ -41,8 +41,9 @@ proc timing::loop {path endpoints {window 0.0} {slow 0}} {
         }
     }
     set names [lsort -unique [list time clkc clkr up {*}$clocks {*}[dict keys $endpoints]]]
+    set header [trace::header $path]
     foreach name $names {
-        if {$name ni [trace::header $path]} {
+        if {$name ni $header} {
             error "data file $path has no column '$name'"
         }
     }
