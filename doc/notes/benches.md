@@ -118,7 +118,7 @@ Every figure below comes from the schematic netlists, through `signoff sim` with
 | ss_hot | 0 | 2.748 | 0.584 | 0.280 | 0.118 | 0.982 | units_next_23 | 2.799 | 11.2 min |
 | ss_hot | 1 | 2.781 | 0.575 | 0.647 | 0.118 | 1.340 | fine_1_d | 2.076 | 22.7 min |
 | ss_cold | 0 | 3.324 | 0.551 | 0.335 | 0.109 | 0.995 | units_next_8 | 3.342 | 13.3 min |
-| ss_cold | 1 | SS_COLD_SLOW_ROW |
+| ss_cold | 1 | 3.358 | 0.548 | 0.791 | 0.109 | 1.448 | fine_1_d | 2.320 | 22 min |
 
 The whole-circuit run takes about 4 minutes in fast mode and 14 minutes in slow mode at ss_hot, the flip-flop jig about 6 minutes in nine runs, and the gate jig about 1 minute in six. These runs shared the machine with up to ten other ngspice runs. The flip-flop's setup time is 0.118 ns at ss_hot and 0.109 ns at ss_cold, set by the falling D from the a32oi_1. The gate's setup time is 0.134 ns for a rising and 0.139 ns for a falling enable at ss_hot, and 0.118 and 0.174 ns at ss_cold.
 
@@ -126,7 +126,7 @@ The whole-circuit run takes about 4 minutes in fast mode and 14 minutes in slow 
 
 The bench before the decision sequence alternated VOUT above and below VREF, so in slow mode the fine count moved between two neighbouring values and the ring clock fired only when those were 3 and 0. Its script also stopped on the current netlist, because the ring clock now comes from a clock gate whose output has no function in the kit's Liberty (run at ss_hot, slow 1, on the schematic). With the sequence, the ring clock fires on 3 rising and 2 falling decisions after the loop turns at ss_hot. At ss_cold in slow mode, before the 50 mV lead-in, the first decision after reset came out down (VOUT 1.295 V against VREF 1.300 V, which the evaluation pulled to 1.2977 V), and the run failed the coverage check with only 2 cycles that clocked the ring.
 
-In slow mode the fine count's `fine_1_d` sets the delay sum at ss_hot, 0.647 ns after UP, against 0.275 ns for the slowest ring bit. The gate enable `ring_step` follows UP by 0.388 ns, and with its 0.139 ns setup time it is 0.24 ns shorter than `fine_1_d`. The simulated gate setup time is about half of the 0.21 to 0.29 ns of the kit's slow table. `fine_0_d` and the marker's D pins depend only on register outputs, so no decision reaches them. In fast mode the gate enable is held high and the fine count does not move, and a ring bit sets the sum.
+In slow mode the fine count's `fine_1_d` sets the delay sum at ss_hot, 0.647 ns after UP, against 0.275 ns for the slowest ring bit. The gate enable `ring_step` follows UP by 0.388 ns, and with its 0.139 ns setup time it is 0.24 ns shorter than `fine_1_d`. At ss_cold in slow mode `fine_1_d` follows UP by 0.791 ns and `ring_step` by 0.454 ns with a 0.174 ns setup time. The simulated gate setup time is about half of the 0.21 to 0.29 ns of the kit's slow table. `fine_0_d` and the marker's D pins depend only on register outputs, so no decision reaches them. In fast mode the gate enable is held high and the fine count does not move, and a ring bit sets the sum.
 
 The earlier bench read tsu from the kit's Liberty table for ss_100C_1v60 at the measured slews. On the same circuit at ss_hot (`signoff sim -j 2 CONFIG timing --corner ss_hot --at slow=0,1` with the earlier deck and script) it gave 0.286 ns in fast mode and 0.287 ns in slow mode, and tc_margin 1.490 and 1.547. The simulated setup time at 125 C and 1.62 V is half of that table's value, so the margin rises by about 0.13.
 
