@@ -71,21 +71,48 @@ The mean over one period is followed up to the next load change. The period is r
 
 ## Loop timing
 
-The timing bench prints tc_ns, tdc_ns, tdl_ns, tsu_ns and tc_margin, which is tc over tdc + tdl + tsu, for `slow` 0 and 1. Benches share no results, so one command bench, scripts/measure/timing.tcl, runs both simulations in its run folder. It writes each deck with `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, runs ngspice with the sign-off start-up settings, and exits non-zero when ngspice fails, reports an error or writes no data.
+The timing bench prints tc_ns, tdc_ns, tdl_ns, tsu_ns, delay_sum_ns and tc_margin, which is tc over the delay sum tdc + tdl + tsu, for `slow` 0 and 1, with the cycle count and the setup times of the flip-flop (tsu_flop_ns) and of the ring clock gate (tsu_gate_ns). tdl and tsu are those of the endpoint with the largest delay plus setup. Benches share no results, so one command bench, scripts/measure/timing.tcl, runs both simulations in its run folder. It writes each deck with `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, runs ngspice with the sign-off start-up settings, and exits non-zero when ngspice fails, reports an error or writes no data.
 
 A deck that ran the jig beside the circuit was not chosen. The jig's search needs many short runs, and in one deck each of them would simulate the whole circuit again.
 
 ### Whole circuit
 
-benches/timing.sp holds VOUT 5 mV above or below VREF through 1 Ohm, swapped at every falling loop clock edge, and runs 0.45 us in fast mode or 1.05 us in slow mode with a 100 ps step limit. The script adds the corner, the netlists and the probes. It saves CLKC, CLKR, UP, the ring clock and every D pin of a flip-flop on the ring clock, which it finds in the netlist. tc is the smallest CLKC to CLKR delay, tdc the largest CLKC to UP delay, and tdl the largest delay from UP to the last register D change before the ring clock edge.
+benches/timing.sp holds VOUT 5 mV above or below VREF through 1 Ohm and runs 0.45 us in fast mode or 1.75 us in slow mode with a 100 ps step limit. An eight-bit Johnson counter of kit flip-flops on the falling loop clock, reset with the regulator, sets the sign for each decision from a fixed sequence of 16:
+
+| Decisions | Slow mode |
+|---|---|
+| 1 to 3 up | whole steps |
+| 4 down | the loop turns, whole step |
+| 5 down | borrow, fine count 3 |
+| 6 to 10, up and down in turn | carry, borrow, carry, borrow, carry, each on a changing UP |
+| 11 to 16 | a rising UP at fine count 0 and a falling UP at count 3 take the gate enable low |
+
+VOUT sits 50 mV below VREF for the three leading ups. At ss_cold the first decision after reset came out down with VOUT 5 mV low, which turned the loop at once and shifted the whole sequence by one count. The sequence repeats in fast mode, where every decision steps the ring. The comparator's SR latch holds UP from one decision to the next, so only a changing decision starts a timed path. A sequence of four ups and four downs changes UP only at counts where the ring does not step, and was not used for that reason.
+
+The script adds the corner, the netlists and the probes. It saves CLKC, CLKR, UP, the ring clock and every endpoint, which it finds in the netlist:
+
+| Endpoint | Capture clock |
+|---|---|
+| D of the 32 ring bits (`units_next_<i>`) | ring clock |
+| D of every other flip-flop on the ring clock (the marker) | ring clock |
+| D of every flip-flop on CLKR (the fine count and `turned`) | CLKR |
+| GATE of the ring clock gate (`ring_step`) | CLKR |
+
+tc is the smallest CLKC to CLKR delay and tdc the largest CLKC to UP delay. An endpoint's delay is the largest from UP to its last change before its capture edge plus the smallest clock-to-Q of the flip-flop jig. No register output can move an endpoint within that window, so a change there is a late arrival and is counted, while later changes are the next state. The log lists every endpoint with its cycle count, its delay and its delay plus setup, and names the largest.
+
+A run fails unless at least 4 decisions clock the ring, and unless at least 2 rising and 2 falling decisions after the first falling one do so. In slow mode those are carries and borrows of the fine count. In slow mode every clock gate enable must also follow at least 2 decisions. A sequence that never carries therefore fails and is not timed on fewer cycles.
 
 ### Setup time
 
-tsu is found by simulating the ring's own flip-flop at the corner. The script reads from the netlist the ring flip-flop (the cell whose D pin is on units_next_0 to units_next_31), the buffer that drives the ring clock, every load on that clock, and the cell that drives each register's D on that clock with the loads on that net. The ring bits come first, then the other registers of the same cell on the ring clock, because the tail pointer's D can arrive last and set tdl. The cell is not named in the bench, so a change of the ring cell needs no edit. The kit's Liberty gives only the pin directions and the Boolean functions of those cells.
+tsu is found by simulating the ring's own flip-flop at the corner. The script reads from the netlist the ring flip-flop (the cell whose D pin is on units_next_0 to units_next_31), the cell that drives the ring clock, every load on that clock, and the cell that drives each register's D with the loads on that net. The ring bits come first, then the other registers of the same cell on the ring clock and on CLKR. The cell is not named in the bench, so a change of the ring cell needs no edit. The kit's Liberty gives only the pin directions, the Boolean functions and the clock gate pin roles of those cells. A clock gate has no output function there, so the jig drives its clock pin with the enable tied high.
 
-The jig drives the ring's clock buffer from a 200 ps ramp into every load that the ring clock carries. Each of those loads that is a ring flip-flop is a flip-flop under test. Its D comes from a copy of one of the driver cells, switched through its first sensitized input from a 200 ps ramp and loaded as the register's D net is. The first clock edge loads the old value and the second, at 5 ns, the new one. The jig steps at most 2 ps. Rerun with a step limit of 1 ps and of 0.5 ps, the last jig run at ss_hot moved the D-to-clock offsets by at most 0.4 ps and the clock-to-Q by at most 0.9 ps. The whole-circuit deck keeps its 100 ps step limit.
+The jig drives the ring's clock driver from a 200 ps ramp into every load that the ring clock carries. Each of those loads that is a ring flip-flop is a flip-flop under test. Its D comes from a copy of one of the driver cells, switched through its first sensitized input from a 200 ps ramp and loaded as the register's D net is. The first clock edge loads the old value and the second, at 5 ns, the new one. The jig steps at most 2 ps. Rerun with a step limit of 1 ps and of 0.5 ps, the last jig run at ss_hot moved the D-to-clock offsets by at most 0.4 ps and the clock-to-Q by at most 0.9 ps. The whole-circuit deck keeps its 100 ps step limit.
 
-The setup time is the smallest offset from D at its pin to the clock at its pin, both at half the supply, at which the flip-flop takes the new value with a clock-to-Q at most 10% above its clock-to-Q at an offset of about 2.5 ns. It is searched for each driver cell and for both D edges, and tsu is the largest. Each jig run gives every case a share of the 37 flip-flops, placed evenly inside its interval. With the five driver cells of the current controller and two edges, each case has three flip-flops, every run shrinks its interval four times, and seven runs bring every interval below 1 ps. The first failure counted from the early side ends an interval.
+The setup time is the smallest offset from D at its pin to the clock at its pin, both at half the supply, at which the flip-flop takes the new value with a clock-to-Q at most 10% above its clock-to-Q at an offset of about 2.5 ns. It is searched for each driver cell and for both D edges, and tsu is the largest. Each jig run gives every case a share of the flip-flops on the ring clock, placed evenly inside its interval. The controller has 34 of them and seven driver cells, so each of the 14 cases has two flip-flops, and every run shrinks its interval three times. The first failure counted from the early side ends an interval.
+
+### Clock gate setup time
+
+The ring clock comes from a sky130_fd_sc_hd__dlclkp_4 on CLKR whose enable is `ring_step`. Its setup time is searched in a jig of its own, as the flip-flop's is. Eight copies of the gate take their clock from the jig's 200 ps ramp directly, because CLKR comes from the pulse generator outside the controller. Each copy drives the clock pin of one ring flip-flop, and its enable comes from a copy of the enable's driver cell. A rising enable must pass the second clock edge with a delay at most 10% above the delay at an early enable. A falling enable must block it, with the output below a tenth of the supply. The setup time of the gate is the larger of the two edges.
 
 ## Configuration
 
@@ -97,16 +124,22 @@ Every figure below comes from the schematic netlists, through `signoff sim` with
 
 ### Loop timing
 
-`signoff sim -j 1 CONFIG timing --corner CORNER --at slow=S`:
+`signoff sim signoff/dldo.toml timing -j 1 --corner CORNER`, which runs both speeds, on the controller with the fine count and the ring clock gate. The ss_hot rows and the fast ss_cold row ran before the 50 mV lead-in was added, and the slow ss_cold row with it (`--at slow=1`):
 
-| Corner | slow | tc (ns) | tdc (ns) | tdl (ns) | tsu (ns) | tc_margin | Wall time |
-|---|---|---|---|---|---|---|---|
-| ss_hot | 0 | 2.706 | 0.613 | 0.917 | 0.138 | 1.623 | 7.8 min |
-| ss_hot | 1 | 2.746 | 0.604 | 0.884 | 0.138 | 1.690 | 9.3 min |
-| ss_cold | 0 | 3.261 | 0.602 | 0.986 | 0.143 | 1.883 | 7.2 min |
-| ss_cold | 1 | 3.290 | 0.601 | 0.996 | 0.143 | 1.891 | 9.0 min |
+| Corner | slow | tc (ns) | tdc (ns) | tdl (ns) | tsu (ns) | Delay sum (ns) | Largest endpoint | tc_margin | Wall time |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_hot | 0 | 2.748 | 0.584 | 0.280 | 0.118 | 0.982 | units_next_23 | 2.799 | 11.2 min |
+| ss_hot | 1 | 2.781 | 0.575 | 0.647 | 0.118 | 1.340 | fine_1_d | 2.076 | 22.7 min |
+| ss_cold | 0 | 3.324 | 0.551 | 0.335 | 0.109 | 0.995 | units_next_8 | 3.342 | 13.3 min |
+| ss_cold | 1 | 3.358 | 0.548 | 0.791 | 0.109 | 1.448 | fine_1_d | 2.320 | 22 min |
 
-The jig takes about 4.5 minutes of each run, seven jig runs of about 35 s. tsu is set by the falling D from the a31oi_1 at both corners. The rising D needs 0.08 to 0.10 ns and the falling D 0.11 to 0.14 ns, from all five driver cells. The last D change before the ring clock came from the tail pointer's bit 2 (column d34) at both corners and speeds.
+The whole-circuit run takes about 4 minutes in fast mode and 14 minutes in slow mode at ss_hot, the flip-flop jig about 6 minutes in nine runs, and the gate jig about 1 minute in six. These runs shared the machine with up to ten other ngspice runs. The flip-flop's setup time is 0.118 ns at ss_hot and 0.109 ns at ss_cold, set by the falling D from the a32oi_1. The gate's setup time is 0.134 ns for a rising and 0.139 ns for a falling enable at ss_hot, and 0.118 and 0.174 ns at ss_cold.
+
+### Timing through the ring clock gate
+
+The bench before the decision sequence alternated VOUT above and below VREF, so in slow mode the fine count moved between two neighbouring values and the ring clock fired only when those were 3 and 0. Its script also stopped on the current netlist, because the ring clock now comes from a clock gate whose output has no function in the kit's Liberty (run at ss_hot, slow 1, on the schematic). With the sequence, the ring clock fires on 3 rising and 2 falling decisions after the loop turns at ss_hot. At ss_cold in slow mode, before the 50 mV lead-in, the first decision after reset came out down (VOUT 1.295 V against VREF 1.300 V, which the evaluation pulled to 1.2977 V), and the run failed the coverage check with only 2 cycles that clocked the ring.
+
+In slow mode the fine count's `fine_1_d` sets the delay sum at ss_hot, 0.647 ns after UP, against 0.275 ns for the slowest ring bit. The gate enable `ring_step` follows UP by 0.388 ns, and with its 0.139 ns setup time it is 0.24 ns shorter than `fine_1_d`. At ss_cold in slow mode `fine_1_d` follows UP by 0.791 ns and `ring_step` by 0.454 ns with a 0.174 ns setup time. The simulated gate setup times of 0.118 to 0.174 ns lie below the 0.21 to 0.29 ns of the kit's slow table. `fine_0_d` and the marker's D pins depend only on register outputs, so no decision reaches them. In fast mode the gate enable is held high and the fine count does not move, and a ring bit sets the sum.
 
 The earlier bench read tsu from the kit's Liberty table for ss_100C_1v60 at the measured slews. On the same circuit at ss_hot (`signoff sim -j 2 CONFIG timing --corner ss_hot --at slow=0,1` with the earlier deck and script) it gave 0.286 ns in fast mode and 0.287 ns in slow mode, and tc_margin 1.490 and 1.547. The simulated setup time at 125 C and 1.62 V is half of that table's value, so the margin rises by about 0.13.
 
