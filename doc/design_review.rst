@@ -403,7 +403,11 @@ signoff/pending.
      - A timing bench that only alternates its decisions never fires a
        ring clock gated on carry and borrow.
      - major
-     - TIMING_FIX
+     - The timing bench drives a 16-decision sequence from a Johnson
+       counter that carries and borrows through the fine count on a
+       changing decision, and every D pin on the ring clock and on CLKR
+       and the ring clock gate's enable are endpoints, the gate's setup
+       found by simulation (doc/notes/benches.md).
      - The locked tc_margin row and the own tc_margin_cold row.
    * - D21
      - Beat patterns between unit counts read as a repeat period give a
@@ -437,5 +441,9 @@ signoff/pending.
      - The orbit calculation gives 66 mV of ripple at ss_cold where the
        transistors gave 101.4 mV.
      - minor
-     - ORBIT_FIX
-     - ORBIT_COVER
+     - With quarter steps the calculation and the transistors agree
+       within 5 % of ripple and 2.6 mV of error at all four corners at
+       1 mA. The cause of the whole-unit gap is not found, and the
+       calculation still takes fixed delays.
+     - The transistor column in doc/notes/loop_orbits.md; open in
+       signoff/pending as orbit_calculation_ss_cold.

@@ -19,41 +19,36 @@ A StrongARM comparator samples VOUT against VREF on the rising edge of the loop 
 
 ## Results
 
-Every figure below is from the schematic, with junction areas and estimated wire loads, at the corner named, from the run named. None comes from an extracted layout or from the model yet. The layout of the comparator and pulse generator is the next step of the work.
+Every figure below is from the schematic, with junction areas and estimated wire loads, at the corner named, from the run named. None comes from an extracted layout or from the model yet.
 
-The first table comes from the CI runs of commits 9edc3f8 and 2bda81f on a clean clone (`signoff run signoff/dldo.toml`), which gave the same figures, the second from `make sweep CORNER=tt` at commit 6156132 and `make crossings` at commit 9edc3f8. The commits hold the same circuits and the same steady and step decks; from 9edc3f8 on, the steady script also prints the output figures of an orbit that does not repeat. The level steps have two causes found so far (doc/notes/loop_orbits.md): at ss_cold the steady deck's trtol 5 let ngspice step across a register clock edge and lose a ring unit at the first double decision (the later ones were not examined), and at tt the supply-range code steps late because VIN sits 10 mV above a range threshold.
+The first table comes from a full `signoff run signoff/dldo.toml` of commit ddf4bbf in a scratch clone with its long-bench time-outs raised, so that every run gave its figures (doc/notes/cpu_time.md). It was not a clean-clone CI run, and no clean-clone CI has run at this version.
 
 | Figure | Value | Corner | Specification's limit |
 |---|---|---|---|
-| Mean output error, slow mode, 1 mA | 7.4 mV (function_tt met) | tt | 80 mV |
-| Mean output error, slow mode, 1 mA | 11.1, 13.4 mV; ff_cold stopped by its 75 minute time-out | ss_hot, ss_cold | 80 mV |
-| Limit-cycle period, slow mode, 1 mA | 2 clocks; no period at tt and ss_cold, whose two-clock orbits step in level by about 50 mV (at tt a late supply-range step, at ss_cold ring units lost to solver errors) | ss_hot | 4 clocks |
-| Ripple, slow mode, 1 mA | 179.9, 66.7, 194.9 mV (91.6 mV at tt over 6 to 20 us) | tt, ss_hot, ss_cold | 150 mV |
-| Controller current, slow mode, 1 mA | 29.5 uA | tt | 50 uA |
-| Start-up from reset release | 1.54, 1.65, 1.83 us | tt, ss_hot, ss_cold | 10 us |
-| Droop, 1 to 3 mA in 10 ns, two step phases | 113.3 and 143.8, 103.5 and 127.9, 129.7 and 127.1, 77.3 and 137.6 mV | tt, ss_hot, ss_cold, ff_cold | 350 mV |
-| Recovery after the step | 0.132 us at most | ss_cold | 2 us |
-| tc over the loop delay sum, both speeds | 2.28 and 2.31 | ss_hot | at least 1.2 |
+| Mean output error, slow mode, 1 mA | 16.6 mV (function_tt met) | tt | 80 mV |
+| Mean output error, slow mode, 1 mA | 8.3, 7.6 mV | ss_hot, ss_cold | 80 mV |
+| Mean output error, slow mode, 1 mA, 5 to 8 us of an 8 us run | 1.9 mV | ff_cold | own row, 60 mV |
+| Limit-cycle period, slow mode, 1 mA | 2 clocks | tt, ss_hot, ss_cold, ff_cold (8 us) | 4 clocks |
+| Ripple, slow mode, 1 mA | 39.9, 27.7, 26.9 mV; 59.1 mV over 5 to 8 us | tt, ss_hot, ss_cold; ff_cold | 150 mV |
+| Controller current, slow mode, 1 mA | 33.4 uA | tt | 50 uA |
+| Start-up from reset release | 1.59, 1.77, 1.89 us | tt, ss_hot, ss_cold | 10 us |
+| Last supply-range step from the start of the supply ramp | 2.04 us | tt | own row, 3 us |
+| Droop, 1 to 3 mA in 10 ns, two step phases | 107.8 and 145.4, 105.7 and 129.0, 128.2 and 159.5, 108.4 and 125.2 mV | tt, ss_hot, ss_cold, ff_cold | 350 mV |
+| Recovery after the step | 0.134 us at most | ss_cold | 2 us |
+| Stray register toggles | 0 at tt and ss_hot and in every step run; 1 at ss_cold and 1 in the 8 us ff_cold run (solver errors, signoff/pending) | all four | own rows, 0 |
 | Comparator delay at 5 mV overdrive | 0.575 ns | ss_hot | own row, 0.6 ns |
 | Comparator offset, mean - 3 sigma of 30 samples | -20.9 mV | ff_cold | own row, 15 mV |
 | Unit current over every range code and VIN | 0.171 to 0.287 mA | all four | own rows, 0.165 to 0.30 mA |
-| Controller transistors | 2,594 | none | own row, 2,000 |
+| Half and quarter unit against their share | 0.31 and 0.47 % at most | ff_cold | own rows, 5 % |
+| Controller transistors | 2,430 | none | own row, 2,000 |
 
-| Figure | Value | Corner | Run |
-|---|---|---|---|
-| Mean output error at 0.2 mA, two mismatch samples | 37.8 and 43.1 mV, mode 3 (6 and 7 clocks), ripple 155 mV | tt | `make sweep CORNER=tt` |
-| Mean output error at 1 mA, two mismatch samples | 30.5 and 6.9 mV, ripple 197.5 and 208.9 mV; sample 1 never repeated, sample 2 held two clocks | tt | same |
-| Mean output error at 5 mA, two mismatch samples | 36.1 and 0.5 mV, two-clock orbit, ripple 77.7 and 114.6 mV | tt | same |
-| Auxiliary unit's worst case, 1 mA | 4 clocks, ripple 186.0 mV, error 5.5 mV | ff, 1.98 V, -40 C, high res and cap | `make crossings` |
-| Unit current at the crossings | 0.171 to 0.290 mA | four crossings | same |
+The timing rows of that run gave no value, because its timing script could not read the gated ring clock. With the timing bench of commit f2d14a1, tc over the loop delay sum is 2.80 and 2.08 at ss_hot and 3.34 and 2.32 at ss_cold in fast and slow mode (`signoff sim signoff/dldo.toml timing`, doc/notes/benches.md), against at least 1.2. Of those, ss_hot in both speeds and ss_cold in fast mode ran on the bench revision just before its final lead-in change.
 
 The whole sign-off table, with every row of the specification, is written by `signoff run signoff/dldo.toml` to build/signoff/dldo/spec/table.md. Rows that are not met, and parts that are not built yet, are listed with their figures in signoff/pending, which CI prints.
 
 ## Run time of CI
 
-CI took 83 minutes (4,987 s) on this 8-core machine, on a clean clone of commit 2bda81f with an empty HOME and nothing else running: under a minute to build and test, 75 minutes for the specification rows and 8 minutes for the planted fault. Its steady runs took 47.5, 53.7 and 54.5 minutes at ss_hot, tt and ss_cold, and the ff_cold run was stopped by its 75 minute time-out, because the kit's registers and clock gates need about twice the Newton iterations at ff and -40 C; the four step runs took 36 to 49 minutes (doc/notes/cpu_time.md). Each whole-circuit run holds about 1.75 GB, so the wave of eight needs about 14 GB.
-
-The aim of 30 minutes for CI is out of reach for this circuit in ngspice. A 20 us run of the whole regulator on transistors evaluates about 2,850 transistors at every Newton iteration, and the 100 MHz bench clock alone sets about three time points a nanosecond, so one steady run takes most of an hour on one core (doc/notes/cpu_time.md). CI holds one wave of long runs, four steady runs and four step runs side by side, each with a 75 minute time-out. A machine with fewer than 8 cores cannot run CI within 120 minutes.
+The steady and step decks run at trtol 3 with device bypass off and ngspice's default tolerances, because with bypass a register toggled with its clock standing still (doc/notes/register_upsets.md). At these settings a 20 us steady run needs about 95 to 110 minutes of one core, and in the run above, with about eleven runs on the 8 cores, the steady runs took 112 to 130 minutes and the step runs 79 to 103 minutes (doc/notes/cpu_time.md). CI's one wave of eight long runs therefore does not fit its 120 minutes at this version, and its time-outs of 100 (steady), 75 (8 us ff_cold) and 90 minutes (step) are at or under what the runs need. This stands open in signoff/pending. The last clean-clone CI, of commit 2bda81f with the whole-unit design, took 83 minutes. Each whole-circuit run holds about 1.75 GB, so the wave of eight needs about 14 GB. A machine with fewer than 8 cores cannot run CI within 120 minutes.
 
 ## Ports
 
@@ -73,7 +68,7 @@ The aim of 30 minutes for CI is out of reach for this circuit in ngspice. A 20 u
 You need the tools of the machine image: ngspice, xschem, Yosys with read_slang, tclsh with tcllib, the SKY130 kit under $PDK_ROOT, and `signoff`, the project's sign-off command, which the project needs and does not carry. On a fresh machine these two commands do the set-up, one running the main job and one the tests:
 
 ```
-make steady          # builds every netlist and runs the 20 us steady bench at tt, 1 mA, about an hour
+make steady          # builds every netlist and runs the 20 us steady bench at tt, 1 mA, about 100 minutes
 make test            # runs the tests of the measurement scripts
 ```
 
@@ -93,7 +88,7 @@ make sweep CORNER=tt JOBS=6  # the same at one corner, six runs side by side; th
 make crossings JOBS=4        # each block's shortest bench at the crossings of the corners, and one steady run
 ```
 
-`make sweep` runs sweep/dldo_sweep.toml, which includes the locked signoff/dldo_sweep.limits.toml and adds the own supply rows at the unit current's peak and trough. `make crossings` runs crossings/dldo_crossings.toml. Each writes its page, doc/results/sweep.md or doc/results/crossings.md, with scripts/results.tcl from signoff's table, naming the commit that ran, the corners covered and every row and point, met or not. The pages in the repository are generated files from the runs they name. Keep at most about eight whole-circuit runs on a 24 GB machine, because each holds about 1.75 GB.
+`make sweep` runs sweep/dldo_sweep.toml, which includes the locked signoff/dldo_sweep.limits.toml and adds the own supply rows at the unit current's peak and trough and the current-sink rows at the orbit calculation's worst load near 1 mA (sink = 1 in the steady deck). `make crossings` runs crossings/dldo_crossings.toml. Each writes its page, doc/results/sweep.md or doc/results/crossings.md, with scripts/results.tcl from signoff's table, naming the commit that ran, the corners covered and every row and point, met or not. The pages in the repository are generated files from the runs they name. Keep at most about eight whole-circuit runs on a 24 GB machine, because each holds about 1.75 GB.
 
 ## Layout of the repository
 

@@ -168,3 +168,17 @@ The whole .ci/run on a clean clone of commit 9edc3f8 with an empty HOME took 5,0
 ### The run of commit 2bda81f
 
 The whole .ci/run on a clean clone of commit 2bda81f with an empty HOME, with nothing else running on the machine, took 4,987 s (83 minutes) and ended SIGNOFF OPEN: the spec check 4,500 s and the fault run 480 s. The steady and step decks were those of commit 9edc3f8, and every figure came out the same. The steady runs took 47.5 minutes at ss_hot, 53.7 at tt and 54.5 at ss_cold, and ff_cold was stopped at 75 minutes again. The step runs took 35.7 minutes at ss_hot, 39.8 at tt, 44.4 at ss_cold and 48.5 at ff_cold.
+
+### The rehearsal of commit ddf4bbf
+
+A full `signoff run signoff/dldo.toml` of commit ddf4bbf (quarter steps, bypass off, default tolerances) ran in a scratch clone whose long-bench time-outs were raised to 200 minutes, so that every run gave its figures. It was not a clean-clone CI run. For most of its length about eleven ngspice runs shared the 8 cores: its own eight long runs, the timing bench, two 20 us ff_cold runs outside CI (at nice 19 from their second minute) and one or two block runs of other work. The whole run took 8,203 s and ended SIGNOFF FAIL, because the timing script of that commit could not read the gated ring clock and the two stray-toggle rows were not yet listed.
+
+| Run | Wall time |
+|---|---|
+| steady, tt, 20 us | 120.1 min |
+| steady, ss_hot, 20 us | 112.2 min |
+| steady, ss_cold, 20 us | 129.5 min |
+| steady_short, ff_cold, 8 us | 70.3 min |
+| step, tt, ss_hot, ss_cold, ff_cold | 82.8, 79.1, 93.4, 102.8 min |
+
+Each long run had roughly three quarters of a core for its first 75 minutes, so alone on a core the 20 us steady run needs about 95 to 110 minutes. That is over the 100 minute ceiling that the steady bench keeps, and CI's wave of eight cannot end within 120 minutes at these settings. Bypass off (D23) costs more than the 1.4 times that the default tolerances cost with bypass (D11), and the ring clocked only on carry and borrow did not win it back. The time-outs stay at 100, 75 and 90 minutes, and the gap stands open in signoff/pending (ci_wall_time).

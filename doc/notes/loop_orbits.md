@@ -154,3 +154,16 @@ Starting from reset, VOUT settles within 2.9 us with quarter steps at every corn
 | ff_res_high | sink | 2.6, 1.5, 2.5 us | 2.1, 1.4, 2.4 us |
 
 Quarter steps settle up to 1.1 us later than whole steps at 0.2 mA. With whole steps at ff_cold and 0.2 mA with a sink, the mean stays about 80 mV from 1.3 V, so it never stays inside the band. The full tables, with the orbit that each start from reset settles into, are printed by the commands above.
+
+### Calculation against the transistors
+
+The table sets the quarter-step calculation at exactly 1 mA (`tclsh scripts/loop_orbits.tcl --law quarter --aux 1.25 --fine 0.5/0.25 --load resistor --loads 1.0,1.0,0.01` with each corner of ORBIT_CORNERS) beside the steady runs of a full `signoff run signoff/dldo.toml` at commit ddf4bbf (schematic, no mismatch, trtol 3, bypass off). The ff_cold transistor figures come from the 8 us run read over 5 to 8 us.
+
+| Corner | Calculation: period, ripple, error | Transistors: period, ripple, error |
+|---|---|---|
+| tt | 2 clocks, 39 mV, 14 mV | 2 clocks, 39.9 mV, 16.6 mV |
+| ss_hot | 2 clocks, 29 mV, 7 mV | 2 clocks, 27.7 mV, 8.3 mV |
+| ss_cold | 2 clocks, 27 mV, 6 mV | 2 clocks, 26.9 mV, 7.6 mV |
+| ff_cold | 2 clocks, 58 mV, 2 mV | 2 clocks, 59.1 mV, 1.9 mV |
+
+Every ripple agrees within 5 % and every error within 2.6 mV, so the margins of the quarter-step table rest on a calculation that the transistors follow at all four corners. The whole-unit gap at ss_cold (66 mV in the calculation against 101.4 mV on transistors, design review D24) did not return with quarter steps, and its cause was not found, because the waveforms of that run were not kept. The calculation still takes its comparator and register delays as fixed values (0.5 and 3.5 ns) rather than from each corner's timing run.
