@@ -17,3 +17,9 @@ The upset test of tests/logic/run.tcl flips each of the 50 registers once from o
 ## A stray toggle with bypass at the default tolerances
 
 With the fine count in place, a 2 us steady slice at tt at the default vntol and abstol, but with device bypass on, showed fine[1] falling about 0.5 ns before its CLKR edge, with the clock at 0 V. The ring clock gate then saw a borrow, and the ring lost a unit. The same slice with bypass off kept every register right and matched a run with a 200 ps step limit at every CLKR edge. The decks now run with bypass off (doc/notes/cpu_time.md).
+
+## Stray toggles with bypass off
+
+The full signoff run of commit ddf4bbf (bypass off, default tolerances) still counted one stray toggle in each of two runs. At ss_cold fine[0] fell at 2.374 us inside one 0.86 ns solver step that ended just before its CLKR edge, and at ff_cold marker[0] rose at 0.725 us, on the supply ramp at 1.44 V, inside one 1.2 ns step with the ring clock at 0 V, to be cleared by the next ring clock edge. Both flips fall in the longest steps of the run, in the quiet stretch before a register clock edge, and no kit flip-flop can change state without a clock edge, so both are solver errors. tt, ss_hot and the four step runs gave none.
+
+The same decks with a 500 ps step limit (`.tran 2n {tstop} 0 500p`) ran 2.5 us at ss_cold and 1 us at ff_cold without a stray toggle, with 18 % more time points at ss_cold. These slices cover the two failing instants but follow a different trajectory, so they show no more than that the limit removed these two cases. The decks do not carry the limit yet, because a whole run with it was not made and the long runs already exceed CI's time-outs (doc/notes/cpu_time.md). Both rows stand open in signoff/pending.
