@@ -42,7 +42,7 @@ The first table comes from a full `signoff run signoff/dldo.toml` of commit ddf4
 | Half and quarter unit against their share | 0.31 and 0.47 % at most | ff_cold | own rows, 5 % |
 | Controller transistors | 2,430 | none | own row, 2,000 |
 
-The timing rows of that run gave no value, because its timing script could not read the gated ring clock. With the timing bench of commit f2d14a1, tc over the loop delay sum is 2.80 and 2.08 at ss_hot and 3.34 and 2.32 at ss_cold in fast and slow mode (`signoff sim signoff/dldo.toml timing`, doc/notes/benches.md), against at least 1.2. Of those, ss_hot in both speeds and ss_cold in fast mode ran on the bench revision just before its final lead-in change.
+The timing rows of that run gave no value, because its timing script could not read the gated ring clock. With the timing bench of commit f2d14a1, tc over the loop delay sum is 2.80 and 2.08 at ss_hot and 3.31 and 2.32 at ss_cold in fast and slow mode, against at least 1.2, with tc at most 3.36 ns against 4.5 ns (`signoff sim signoff/dldo.toml timing --corner ss_hot,ss_cold`, doc/notes/benches.md). In slow mode the fine count's D pin sets the delay sum. tc_max was not run at tt and ff_cold at this version.
 
 The whole sign-off table, with every row of the specification, is written by `signoff run signoff/dldo.toml` to build/signoff/dldo/spec/table.md. Rows that are not met, and parts that are not built yet, are listed with their figures in signoff/pending, which CI prints.
 
