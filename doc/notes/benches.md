@@ -179,3 +179,5 @@ In fast mode at tt the orbit wanders between neighbouring modes (runs of one to 
 In a slice with no step, the slew limiters left a few nA of solver noise on the load current, and the script read its crossings as steps. A load that moves by less than a tenth of its value now counts as no step.
 
 With the controller's clock gate on CLKC, the comparator's delay at ss_hot grew from 0.560 to 0.609 ns, over its own 0.6 ns row (see the comparator note). The whole-circuit timing bench had already read 0.613 ns.
+
+The planted fault tests/faults/pulsegen_starve_wide.patch was run against this timing bench at commit c6d3d51 (the fault's own timing runs at ss_hot of `signoff run signoff/dldo.toml --only faults`, stopped before its clean whole-circuit runs): tc fell to 0.87 ns and tc_margin to 0.89 against at least 1.2, where the unpatched bench gives 2.08, so the fault is caught.
