@@ -338,8 +338,9 @@ signoff/pending.
      - Lock v3 holds the 20 us rows at ff_cold in the release sweep at
        the same limits. The long benches' time-outs come from the timed
        whole runs of the CI rehearsal (doc/notes/cpu_time.md).
-     - CI's wall time in the README and doc/notes/cpu_time.md; the ff_cold
-       runs outside CI in doc/results/.
+     - CI's wall time in the README and doc/notes/cpu_time.md. The two
+       20 us ff_cold runs outside CI were stopped by their time-out and
+       gave no figure yet (signoff/pending).
    * - D13
      - The supply-range search can end inside the 5 to 20 us reading
        window, where a range step moves the orbit by about 50 mV.
@@ -370,8 +371,8 @@ signoff/pending.
        in the calculation. The steady deck takes sink = 1 for a current
        sink, and the release sweep carries own rows at the calculation's
        worst sink load near 1 mA, 1.00 mA at tt and 0.97 mA at ff_cold.
-     - The sweep's sink rows; the ff_cold sink run outside CI in
-       doc/results/.
+     - The sweep's sink rows (not run yet); 8 us current-sink runs at tt
+       and ff_cold (doc/notes/loop_orbits.md).
    * - D16
      - .ci/run passed over any configuration named signoff/scratch_*.
      - minor

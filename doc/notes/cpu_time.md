@@ -182,3 +182,5 @@ A full `signoff run signoff/dldo.toml` of commit ddf4bbf (quarter steps, bypass 
 | step, tt, ss_hot, ss_cold, ff_cold | 82.8, 79.1, 93.4, 102.8 min |
 
 Each long run had roughly three quarters of a core for its first 75 minutes, so alone on a core the 20 us steady run needs about 95 to 110 minutes. That is over the 100 minute ceiling that the steady bench keeps, and CI's wave of eight cannot end within 120 minutes at these settings. Bypass off (D23) costs more than the 1.4 times that the default tolerances cost with bypass (D11), and the ring clocked only on carry and borrow did not win it back. The time-outs stay at 100, 75 and 90 minutes, and the gap stands open in signoff/pending (ci_wall_time).
+
+The two 20 us ff_cold runs beside it (sweep/dldo_sweep.toml, commit ddf4bbf, 1 mA nominal and a 0.97 mA current sink) had taken about 93 minutes of a core each when the sweep bench's 200 minute time-out stopped them, because they had run at nice 19 while the rehearsal held the cores. A 20 us run at ff_cold therefore needs more than 93 minutes of one core at these settings, and should be started alone or at normal priority.
