@@ -167,3 +167,13 @@ The table sets the quarter-step calculation at exactly 1 mA (`tclsh scripts/loop
 | ff_cold | 2 clocks, 58 mV, 2 mV | 2 clocks, 59.1 mV, 1.9 mV |
 
 Every ripple agrees within 5 % and every error within 2.6 mV, so the margins of the quarter-step table rest on a calculation that the transistors follow at all four corners. The whole-unit gap at ss_cold (66 mV in the calculation against 101.4 mV on transistors, design review D24) did not return with quarter steps, and its cause was not found, because the waveforms of that run were not kept. The calculation still takes its comparator and register delays as fixed values (0.5 and 3.5 ns) rather than from each corner's timing run.
+
+### Current-sink runs on transistors
+
+8 us steady runs with a current sink (`signoff sim signoff/dldo.toml steady_short --corner CORNER --at iload=LOAD --at sink=1`, commit bcf4f58, schematic, read over 5 to 8 us) stand in for the 20 us sweep rows until `make sweep` runs them.
+
+| Corner | Load | Calculation: period, ripple, error | Transistors: period, ripple, error |
+|---|---|---|---|
+| tt | 1.00 mA sink | 2 clocks, 41 mV, 19 mV | 2 clocks, 39.2 mV, 9.9 mV |
+
+The tt run also counted two stray toggles (units[1] at 2.07 us and fine[0] at 3.77 us), the solver errors of doc/notes/register_upsets.md, so its orbit was reached after two wrong ring steps.
