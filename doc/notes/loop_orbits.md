@@ -175,5 +175,8 @@ Every ripple agrees within 5 % and every error within 2.6 mV, so the margins of 
 | Corner | Load | Calculation: period, ripple, error | Transistors: period, ripple, error |
 |---|---|---|---|
 | tt | 1.00 mA sink | 2 clocks, 41 mV, 19 mV | 2 clocks, 39.2 mV, 9.9 mV |
+| ff_cold | 0.97 mA sink | 2 clocks, 62 mV, 28 mV | 10 clocks, 122.9 mV, 3.3 mV |
 
 The tt run also counted two stray toggles (units[1] at 2.07 us and fine[0] at 3.77 us), the solver errors of doc/notes/register_upsets.md, so its orbit was reached after two wrong ring steps.
+
+At ff_cold the transistors held a 10-clock orbit with 122.9 mV of ripple where the calculation gives two clocks and 62 mV, with no stray toggle in that run. The ripple still meets 150 mV, but the period misses four clocks, and the gap between calculation and transistors is far over 20 %. Its cause is not found yet; 3 us of window holds only 30 decisions, so a 20 us run must first show whether the orbit holds.
