@@ -184,17 +184,10 @@ proc registers::scan_channel {channel path} {
 
 # Index of the last time at or before a time in a sorted list, or -1
 proc registers::last_at {times time} {
-    set low -1
-    set high [expr {[llength $times] - 1}]
-    while {$low < $high} {
-        set middle [expr {($low + $high + 1) / 2}]
-        if {[lindex $times $middle] <= $time} {
-            set low $middle
-        } else {
-            set high [expr {$middle - 1}]
-        }
+    if {[llength $times] == 0 || $time < [lindex $times 0]} {
+        return -1
     }
-    return $low
+    return [trace::locate $times $time]
 }
 
 # Whether a fall to 0 at a time is a reset
