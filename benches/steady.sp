@@ -42,11 +42,13 @@ Bsink vout 0 I = {sink > 0.5 ? iload : 0} * min(v(vout), 0.2) / 0.2
 * trtol 3, because the default 7 lets a single step hold the StrongARM's
 * regeneration and resolve it wrongly, and trtol 5 let ngspice step across
 * a CLKR edge at ss_cold, so that a ring register captured the wrong state.
-* Device bypass off and ngspice's default vntol and abstol, because with
-* bypass a register toggled with its clock still, at vntol 1 mV and abstol
-* 1 nA in a current-sink run and at the default tolerances in a 2 us slice
-* at tt (design review D23, doc/notes/cpu_time.md).
-.options klu bypass=0 trtol=3
+* ngspice's default vntol and abstol with device bypass, the settings of
+* design review D23: bypass off took about 1.2 times the time of a slow-mode
+* slice and 1.3 times that of a fast-mode slice, more than CI's time-outs
+* hold, and still let registers flip inside long solver steps. The
+* stray-toggle rows count every such flip (doc/notes/cpu_time.md,
+* doc/notes/register_upsets.md).
+.options klu bypass=1 trtol=3
 .param tstop=20u
 .tran 2n {tstop}
 
