@@ -433,9 +433,10 @@ signoff/pending.
      - major
      - The marker acts only on a full or an empty ring, every register is
        clocked from the clock tree (the divider from a clock gate on CLK),
-       and the decks run with bypass off at the default tolerances, after
-       a stray toggle of the fine count with bypass at the default
-       tolerances (doc/notes/register_upsets.md).
+       and the decks run with bypass at the default tolerances. Bypass
+       off took 1.1 to 1.2 times the run time and still let registers
+       flip inside long solver steps, whose internal charge lies below
+       ngspice's chgtol (doc/notes/register_upsets.md).
      - The upset test of tests/logic/run.tcl; the own stray_toggles rows
        on the steady, short ff_cold and step runs.
    * - D24

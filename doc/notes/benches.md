@@ -2,7 +2,7 @@
 
 The steady, step and timing benches run the whole regulator of spice/dldo.spice with every block on transistors. The steady and step benches are plain decks with a measurement script as their post. The timing bench is a command bench, because its figure combines two simulations.
 
-Every whole-circuit deck keeps the 100 MHz pulse clock with its breakpoints and KLU. The steady and step decks run at trtol 3 with device bypass off and ngspice's default vntol and abstol, because trtol 5 let a ring register capture the wrong state at ss_cold and bypass let registers toggle with their clock standing still (doc/notes/cpu_time.md, doc/notes/register_upsets.md). The timing bench keeps bypass with its 100 ps step limit. The steady and step decks save the nodes that their scripts read and every controller register output with the clocks that clock them (registers.dat).
+Every whole-circuit deck keeps the 100 MHz pulse clock with its breakpoints and KLU. The steady and step decks run at trtol 3 with device bypass and ngspice's default vntol and abstol, because trtol 5 let a ring register capture the wrong state at ss_cold, and bypass off cost more run time than CI has while registers still flipped inside long solver steps (doc/notes/cpu_time.md, doc/notes/register_upsets.md). The timing bench keeps bypass with its 100 ps step limit. The steady and step decks save the nodes that their scripts read and every controller register output with the clocks that clock them (registers.dat).
 
 ## Steady state and start-up
 

@@ -83,6 +83,25 @@ The decks first moved to ngspice's default vntol and abstol with device bypass k
 
 The ring count is in quarter units. The three runs without the stray toggle agree at every CLKR edge, and the bypass run leaves them at the stray toggle. The steady and step decks therefore run with bypass off at the default tolerances (commit ddf4bbf), the settings that D23 names as kept right. The other two sets would need the 20 ps reference comparison first, and neither is clearly faster. Bypass skips a device whose terminal voltages moved less than the tolerances, so a register's internal nodes can be left at a state that the full solution would not reach, which is consistent with a flip that no clock edge explains.
 
+## Device bypass back on
+
+The full run of commit ddf4bbf showed that bypass off costs more than CI can give and still lets registers flip (doc/notes/register_upsets.md). Slices of the steady deck at tt (2.5 us) and of the step deck at tt (0.8 us, fast mode before the first step) then ran eight side by side on the 8 cores, all from the netlist of commit ddf4bbf at trtol 3 and the default vntol and abstol. Times are ngspice's own transient analysis time.
+
+| Deck | Settings | Iterations | Points | Time | Stray toggles |
+|---|---|---|---|---|---|
+| steady | bypass off (commit ddf4bbf) | 55,953 | 11,574 | 823 s | 0 |
+| steady | bypass on | 55,807 | 11,537 | 691 s | 0 |
+| steady | bypass on, 500 ps step limit | 59,433 | 13,378 | 734 s | 0 |
+| steady | bypass off, 500 ps step limit | 59,410 | 13,402 | 856 s | 0 |
+| steady | bypass on, chgtol 1e-15 | | | stopped at 1.08 us after 11 minutes, about 2.2 times bypass on | |
+| step | bypass off | 69,148 | 14,773 | 947 s | 0 |
+| step | bypass on | 68,719 | 14,671 | 844 s | 0 |
+| step | bypass on, chgtol 1e-15 | | | stopped at 0.21 us after 11 minutes, about 3.5 times bypass on | |
+
+Bypass saves 16 % in slow mode and 11 % in fast mode at the same points and iterations. The decisions sampled before each rising CLKR edge from 0.5 us on agree between bypass on and both runs with a 500 ps step limit (111111000010101101 at tt), while bypass off without a limit leaves them from the sixth decision, inside the start-up orbit that sits between modes. In the fast-mode slice bypass on and off take the same 50 decisions. A chgtol of 1e-15, which would let the truncation error see the few femtocoulombs of a flip-flop's internal node, costs two to four times the run time and is out of reach.
+
+The steady and step decks therefore run with bypass on again (commit 0d6a2f8), the setting that design review D23 names beside bypass off, and the stray-toggle rows count every register flip that the solver still makes.
+
 ## Why ff_cold is slow
 
 ff_cold takes about 1.6 times the Newton iterations of tt for a similar number of time points. Steady slices of 1.8 us, seven side by side, split the cause:

@@ -16,10 +16,25 @@ The upset test of tests/logic/run.tcl flips each of the 50 registers once from o
 
 ## A stray toggle with bypass at the default tolerances
 
-With the fine count in place, a 2 us steady slice at tt at the default vntol and abstol, but with device bypass on, showed fine[1] falling about 0.5 ns before its CLKR edge, with the clock at 0 V. The ring clock gate then saw a borrow, and the ring lost a unit. The same slice with bypass off kept every register right and matched a run with a 200 ps step limit at every CLKR edge. The decks now run with bypass off (doc/notes/cpu_time.md).
+With the fine count in place, a 2 us steady slice at tt at the default vntol and abstol, but with device bypass on, showed fine[1] falling about 0.5 ns before its CLKR edge, with the clock at 0 V. The ring clock gate then saw a borrow, and the ring lost a unit. The same slice with bypass off kept every register right and matched a run with a 200 ps step limit at every CLKR edge, so the decks ran with bypass off for commit ddf4bbf.
 
 ## Stray toggles with bypass off
 
 The full signoff run of commit ddf4bbf (bypass off, default tolerances) still counted one stray toggle in each of two runs. At ss_cold fine[0] fell at 2.374 us inside one 0.86 ns solver step that ended just before its CLKR edge, and at ff_cold marker[0] rose at 0.725 us, on the supply ramp at 1.44 V, inside one 1.2 ns step with the ring clock at 0 V, to be cleared by the next ring clock edge. Both flips fall in the longest steps of the run, in the quiet stretch before a register clock edge, and no kit flip-flop can change state without a clock edge, so both are solver errors. tt, ss_hot and the four step runs gave none.
 
-The same decks with a 500 ps step limit (`.tran 2n {tstop} 0 500p`) ran 2.5 us at ss_cold and 1 us at ff_cold without a stray toggle, with 18 % more time points at ss_cold. These slices cover the two failing instants but follow a different trajectory, so they show no more than that the limit removed these two cases. The decks do not carry the limit yet, because a whole run with it was not made and the long runs already exceed CI's time-outs (doc/notes/cpu_time.md). Both rows stand open in signoff/pending.
+The same decks with a 500 ps step limit (`.tran 2n {tstop} 0 500p`) ran 2.5 us at ss_cold and 1 us at ff_cold without a stray toggle, with 18 % more time points at ss_cold. These slices cover the two failing instants but follow a different trajectory, so they show no more than that the limit removed these two cases. The decks do not carry the limit, because it adds time that CI does not have and cannot stop the flips in short steps described below. Bypass off cost more than CI's time-outs hold, so the decks run with bypass on again (doc/notes/cpu_time.md).
+
+## What the flips are
+
+The saved registers and clocks of those runs, read point by point, show two kinds of flip.
+
+| Run | Register | Solver step | Its clock at the end of the step | Next |
+|---|---|---|---|---|
+| steady, ss_cold, commit ddf4bbf | fine[0] falls at 2.374 us | 0.86 ns | CLKR at 0.15 V and rising | CLKR at 1.32 V one point later |
+| 8 us current sink at tt, commit bcf4f58 | units[1] falls at 2.073 us | 0.32 ns | CLKR at 65 uV, its edge starting | ring clock rises 0.4 ns later |
+| the same run | fine[0] falls at 3.773 us | 0.35 ns | CLKR at 11 uV, its edge starting | CLKR at 0.86 V one point later |
+| steady_short, ff_cold, commit ddf4bbf | marker[0] rises at 0.725 us | 0.76 ns | ring clock and CLKR at 0 V | ring clock rises 1.2 ns later |
+
+In the first three the register moves to the value that its next edge gives it, inside the step that ends where that edge starts, so the capture is right and only placed early. The fourth moves in a quiet step, with no clock edge within a nanosecond, and is a wrong state until the next edge of its clock.
+
+Both kinds fit one cause. A flip-flop's internal nodes hold a few femtocoulombs, below ngspice's default chgtol of 10 fC, so the truncation-error check never sees them switch, and within a long step Newton can settle a latch in its other stable state. A chgtol of 1e-15 made slices two to four times slower (doc/notes/cpu_time.md), and a 500 ps step limit cannot stop flips inside 0.32 ns steps. The stray-toggle rows count both kinds, because telling a right early capture from a wrong one would need the value that the edge ought to capture.
