@@ -478,7 +478,15 @@ proc setup::jig_deck {subckts cells ring plan header netlist data_file} {
         error "the plan has [llength $plan] slots, the ring clock $slot"
     }
 
-    lappend lines "" ".options klu bypass=1" ".tran 1p [format %.6g $stop] 0 [format %.6g $step]" \
+    return [deck_text $lines $probes $data_file]
+}
+
+# Deck text from its circuit lines, with the run that writes the probes
+proc setup::deck_text {lines probes data_file} {
+    variable jig
+    set stop [format %.6g [dict get $jig stop]]
+    set step [format %.6g [dict get $jig step]]
+    lappend lines "" ".options klu bypass=1" ".tran 1p $stop 0 $step" \
         ".control" "save [join [lmap probe $probes {format v(%s) $probe}]]" "run"
     foreach probe $probes {
         lappend lines "let $probe = v($probe)"
@@ -567,7 +575,8 @@ proc setup::capture {columns slot edge} {
 }
 
 # Captures of every planned slot from one jig trace
-proc setup::captures {path plan} {
+# reader is the procedure that reads one slot, capture or gate_capture.
+proc setup::captures {path plan {reader capture}} {
     set names {time ck}
     set slot 0
     foreach entry $plan {
@@ -583,7 +592,7 @@ proc setup::captures {path plan} {
         if {[llength $entry] == 0} {
             lappend result {}
         } else {
-            lappend result [capture $columns $slot [lindex $entry 1]]
+            lappend result [$reader $columns $slot [lindex $entry 1]]
         }
         incr slot
     }
@@ -755,14 +764,7 @@ proc setup::gate_deck {subckts cells ring plan header netlist data_file} {
         incr slot
     }
 
-    lappend lines "" ".options klu bypass=1" ".tran 1p [format %.6g $stop] 0 [format %.6g $step]" \
-        ".control" "save [join [lmap probe $probes {format v(%s) $probe}]]" "run"
-    foreach probe $probes {
-        lappend lines "let $probe = v($probe)"
-    }
-    lappend lines "set wr_singlescale" "set wr_vecnames" "option numdgt=7" \
-        "wrdata $data_file [join $probes]" ".endc" "" ".end"
-    return [join $lines \n]\n
+    return [deck_text $lines $probes $data_file]
 }
 
 # Clock gate response at the second clock edge in one slot
@@ -813,24 +815,5 @@ proc setup::gate_capture {columns slot edge} {
 
 # Gate responses of every planned slot from one jig trace
 proc setup::gate_captures {path plan} {
-    set names {time ck}
-    set slot 0
-    foreach entry $plan {
-        if {[llength $entry] > 0} {
-            lappend names d$slot q$slot
-        }
-        incr slot
-    }
-    set columns [trace::read $path $names]
-    set result {}
-    set slot 0
-    foreach entry $plan {
-        if {[llength $entry] == 0} {
-            lappend result {}
-        } else {
-            lappend result [gate_capture $columns $slot [lindex $entry 1]]
-        }
-        incr slot
-    }
-    return $result
+    return [captures $path $plan gate_capture]
 }
