@@ -294,13 +294,15 @@ proc timing::simulate {directory name text data_file} {
 }
 
 # Captures of one jig run
-proc timing::jig_run {context plan} {
+# kind is jig for the ring flip-flops or gate for the clock gate.
+proc timing::jig_run {kind context plan} {
     variable jig_runs
     dict with context {}
     incr jig_runs
-    set name jig_$jig_runs
-    set text [setup::jig_deck $subckts $cells $ring $plan $header $netlist $name.dat]
-    return [setup::captures [simulate $directory $name $text $name.dat] $plan]
+    set name ${kind}_$jig_runs
+    set text [setup::${kind}_deck $subckts $cells $ring $plan $header $netlist $name.dat]
+    set reader [dict get {jig capture gate gate_capture} $kind]
+    return [setup::captures [simulate $directory $name $text $name.dat] $plan $reader]
 }
 
 # Instance name of a cell inside a subcircuit of a netlist file
@@ -392,7 +394,7 @@ proc timing::measure {} {
         lappend cases [list $driver rise] [list $driver fall]
     }
     variable jig_runs 0
-    lassign [setup::search [list timing::jig_run $context] $cases [setup::slot_count $ring] \
+    lassign [setup::search [list timing::jig_run jig $context] $cases [setup::slot_count $ring] \
         [dict get $setup::jig early] [dict get $setup::jig late] [dict get $setup::jig tolerance]] found runs
     set setups [dict create flop {}]
     set clock_to_q {}
@@ -408,7 +410,7 @@ proc timing::measure {} {
     if {[dict size $gate] > 0} {
         set driver [dict get $gate driver cell]
         set cases [list [list $driver rise] [list $driver fall]]
-        lassign [setup::search [list timing::gate_run $context] $cases $setup::gate_slots \
+        lassign [setup::search [list timing::jig_run gate $context] $cases $setup::gate_slots \
             [dict get $setup::jig early] [dict get $setup::jig late] [dict get $setup::jig tolerance]] found runs
         dict set setups gate {}
         foreach case $cases result $found {
@@ -439,16 +441,6 @@ proc timing::measure {} {
         [dict get $loop endpoints [dict get $largest column] net]"
 
     return [figures $loop $setups]
-}
-
-# Gate responses of one jig run
-proc timing::gate_run {context plan} {
-    variable jig_runs
-    dict with context {}
-    incr jig_runs
-    set name gate_$jig_runs
-    set text [setup::gate_deck $subckts $cells $ring $plan $header $netlist $name.dat]
-    return [setup::gate_captures [simulate $directory $name $text $name.dat] $plan]
 }
 
 # Endpoint with the largest delay plus setup
