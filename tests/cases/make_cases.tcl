@@ -202,6 +202,25 @@ proc step_trace {path stop steps {flat 0} {dips {}}} {
     write_trace $path [list vout $vout iload $iload clkr $clkr up $up]
 }
 
+# Jig clock, rising at 1.1 and 5.2 ns and held to 8 ns
+proc jig_clock {} {
+    global high
+    set ck [start 0.0]
+    ramp ck 1.1e-9 $high 0.1e-9
+    ramp ck 3.1e-9 0.0 0.1e-9
+    ramp ck 5.2e-9 $high 0.1e-9
+    hold ck 8e-9 $high
+    return $ck
+}
+
+# Jig signal with one edge, held to 8 ns
+proc jig_edge {from time to width} {
+    set signal [start $from]
+    ramp signal $time $to $width
+    hold signal 8e-9 $to
+    return $signal
+}
+
 # Setup jig traces, one clock and three flip-flops under test
 # ck rises at 1.1 and 5.2 ns. Slot 0 takes a rising D 0.3 ns before the
 # second edge and its Q rises 0.3 ns after it. Slot 1 takes a falling D
@@ -209,26 +228,12 @@ proc step_trace {path stop steps {flat 0} {dips {}}} {
 # 0.1 ns before and its Q stays low.
 proc setup_trace {path} {
     global high
-    set ck [start 0.0]
-    ramp ck 1.1e-9 $high 0.1e-9
-    ramp ck 3.1e-9 0.0 0.1e-9
-    ramp ck 5.2e-9 $high 0.1e-9
-    hold ck 8e-9 $high
-    set d0 [start 0.0]
-    ramp d0 4.9e-9 $high 0.2e-9
-    hold d0 8e-9 $high
-    set q0 [start 0.0]
-    ramp q0 5.5e-9 $high 0.1e-9
-    hold q0 8e-9 $high
-    set d1 [start $high]
-    ramp d1 5.0e-9 0.0 0.2e-9
-    hold d1 8e-9 0.0
-    set q1 [start $high]
-    ramp q1 5.6e-9 0.0 0.1e-9
-    hold q1 8e-9 0.0
-    set d2 [start 0.0]
-    ramp d2 5.1e-9 $high 0.2e-9
-    hold d2 8e-9 $high
+    set ck [jig_clock]
+    set d0 [jig_edge 0.0 4.9e-9 $high 0.2e-9]
+    set q0 [jig_edge 0.0 5.5e-9 $high 0.1e-9]
+    set d1 [jig_edge $high 5.0e-9 0.0 0.2e-9]
+    set q1 [jig_edge $high 5.6e-9 0.0 0.1e-9]
+    set d2 [jig_edge 0.0 5.1e-9 $high 0.2e-9]
     set q2 [list {0.0 0.0} {8e-9 0.0}]
     write_trace $path [list ck $ck d0 $d0 q0 $q0 d1 $d1 q1 $q1 d2 $d2 q2 $q2]
 }
@@ -241,36 +246,22 @@ proc setup_trace {path} {
 # through. Slot 3 takes a rising enable 0.1 ns before and blocks the edge.
 proc gate_jig_trace {path} {
     global high
-    set ck [start 0.0]
-    ramp ck 1.1e-9 $high 0.1e-9
-    ramp ck 3.1e-9 0.0 0.1e-9
-    ramp ck 5.2e-9 $high 0.1e-9
-    hold ck 8e-9 $high
-    set d0 [start 0.0]
-    ramp d0 4.9e-9 $high 0.2e-9
-    hold d0 8e-9 $high
-    set q0 [start 0.0]
-    ramp q0 5.45e-9 $high 0.1e-9
-    hold q0 8e-9 $high
-    set d1 [start $high]
-    ramp d1 5.0e-9 0.0 0.2e-9
-    hold d1 8e-9 0.0
+    set ck [jig_clock]
+    set d0 [jig_edge 0.0 4.9e-9 $high 0.2e-9]
+    set q0 [jig_edge 0.0 5.45e-9 $high 0.1e-9]
+    set d1 [jig_edge $high 5.0e-9 0.0 0.2e-9]
     set q1 [start 0.0]
     ramp q1 1.35e-9 $high 0.1e-9
     ramp q1 3.35e-9 0.0 0.1e-9
     hold q1 8e-9 0.0
-    set d2 [start $high]
-    ramp d2 5.15e-9 0.0 0.2e-9
-    hold d2 8e-9 0.0
+    set d2 [jig_edge $high 5.15e-9 0.0 0.2e-9]
     set q2 [start 0.0]
     ramp q2 1.35e-9 $high 0.1e-9
     ramp q2 3.35e-9 0.0 0.1e-9
     ramp q2 5.4e-9 0.5 0.1e-9
     ramp q2 5.6e-9 0.0 0.1e-9
     hold q2 8e-9 0.0
-    set d3 [start 0.0]
-    ramp d3 5.1e-9 $high 0.2e-9
-    hold d3 8e-9 $high
+    set d3 [jig_edge 0.0 5.1e-9 $high 0.2e-9]
     set q3 [list {0.0 0.0} {8e-9 0.0}]
     write_trace $path [list ck $ck d0 $d0 q0 $q0 d1 $d1 q1 $q1 d2 $d2 q2 $q2 d3 $d3 q3 $q3]
 }
