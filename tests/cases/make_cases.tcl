@@ -266,6 +266,21 @@ proc gate_jig_trace {path} {
     write_trace $path [list ck $ck d0 $d0 q0 $q0 d1 $d1 q1 $q1 d2 $d2 q2 $q2 d3 $d3 q3 $q3]
 }
 
+# Clocks, up and ring bits of a timing trace, each held to the stop time
+proc timing_signals {stop} {
+    upvar 1 clkc clkc clkr clkr up up ckff ckff data data
+    set signals {}
+    foreach name {clkc clkr up ckff} {
+        hold $name $stop [lindex [set $name] end 1]
+        lappend signals $name [set $name]
+    }
+    for {set bit 0} {$bit < 32} {incr bit} {
+        hold data($bit) $stop [lindex $data($bit) end 1]
+        lappend signals d$bit $data($bit)
+    }
+    return $signals
+}
+
 # Timing traces, 100 MHz clkc
 # Cycle k has its own tc, tdc and tdl. Two data bits change after the
 # decision, the second at tdl with a 0.5 ns slew, and a third changes
@@ -308,16 +323,7 @@ proc timing_trace {path tc_list tdc_list tdl_list decided} {
         incr cycle
     }
     set stop [expr {2e-9 + $cycle * 10e-9}]
-    set signals {}
-    foreach name {clkc clkr up ckff} {
-        hold $name $stop [lindex [set $name] end 1]
-        lappend signals $name [set $name]
-    }
-    for {set bit 0} {$bit < 32} {incr bit} {
-        hold data($bit) $stop [lindex $data($bit) end 1]
-        lappend signals d$bit $data($bit)
-    }
-    write_trace $path $signals
+    write_trace $path [timing_signals $stop]
 }
 
 # Register traces, vddc, the six clocks and every register output
@@ -553,15 +559,7 @@ proc gated_trace {path decisions {late_cycle -1} {late 0.0}} {
         incr cycle
     }
     set stop [expr {2e-9 + $cycle * 20e-9}]
-    set signals {}
-    foreach name {clkc clkr up ckff} {
-        hold $name $stop [lindex [set $name] end 1]
-        lappend signals $name [set $name]
-    }
-    for {set bit 0} {$bit < 32} {incr bit} {
-        hold data($bit) $stop [lindex $data($bit) end 1]
-        lappend signals d$bit $data($bit)
-    }
+    set signals [timing_signals $stop]
     hold fine_d $stop [lindex $fine_d end 1]
     hold enable $stop [lindex $enable end 1]
     write_trace $path [list {*}$signals d32 $fine_d e0 $enable]
