@@ -26,6 +26,15 @@ proc scratch_file {name} {
     return [file join $harness::scratch $name]
 }
 
+# Write a scratch file
+proc write_text {name text} {
+    set path [scratch_file $name]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
 # Define and run one case
 proc case {name body} {
     if {[catch {uplevel 1 $body} message]} {
@@ -61,6 +70,16 @@ proc check {condition message} {
 proc near {actual expected tolerance {what value}} {
     if {![string is double -strict $actual] || abs($actual - $expected) > $tolerance} {
         error "$what is $actual, expected $expected within $tolerance"
+    }
+}
+
+# Expect an error whose message matches a pattern
+proc expect_error {script pattern} {
+    if {![catch {uplevel 1 $script} message]} {
+        error "no error, expected '$pattern'"
+    }
+    if {![string match $pattern $message]} {
+        error "message '$message' does not match '$pattern'"
     }
 }
 

@@ -13,23 +13,6 @@ proc ring_netlist {} {
     return [list $subckts $cells]
 }
 
-proc write_text {name text} {
-    set path [scratch_file $name]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-    return $path
-}
-
-proc expect_error {script pattern} {
-    if {![catch {uplevel 1 $script} message]} {
-        error "no error, expected '$pattern'"
-    }
-    if {![string match $pattern $message]} {
-        error "message '$message' does not match '$pattern'"
-    }
-}
-
 case setup.read_netlist {
     set subckts [setup::read_netlist [case_file setup_ring.spice]]
     check {[dict get $subckts sky130_fd_sc_hd__a31oi_1 ports] eq {A1 A2 A3 B1 VGND VNB VPB VPWR Y}} "a31oi_1 ports"

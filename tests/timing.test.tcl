@@ -35,23 +35,6 @@ proc check_loop {loop tc} {
     check {[dict get $loop cycles] == 6} "cycles [dict get $loop cycles]"
 }
 
-proc write_text {name text} {
-    set path [scratch_file $name]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-    return $path
-}
-
-proc expect_error {script pattern} {
-    if {![catch {uplevel 1 $script} message]} {
-        error "no error, expected '$pattern'"
-    }
-    if {![string match $pattern $message]} {
-        error "message '$message' does not match '$pattern'"
-    }
-}
-
 case timing.known_cycles {
     set loop [timing::loop [case_file timing_cycles.dat] [ring_endpoints]]
     check_loop $loop 2.8

@@ -2,14 +2,6 @@
 
 source [repository scripts measure trace.tcl]
 
-proc write_text {name text} {
-    set path [scratch_file $name]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-    return $path
-}
-
 proc read_error {path} {
     if {![catch {trace::read $path {time a}} message]} {
         error "reading $path did not fail"
