@@ -35,6 +35,6 @@ The saved registers and clocks of those runs, read point by point, show two kind
 | the same run | fine[0] falls at 3.773 us | 0.35 ns | CLKR at 11 uV, its edge starting | CLKR at 0.86 V one point later |
 | steady_short, ff_cold, commit ddf4bbf | marker[0] rises at 0.725 us | 0.76 ns | ring clock and CLKR at 0 V | ring clock rises 1.2 ns later |
 
-In the first three the register moves to the value that its next edge gives it, inside the step that ends where that edge starts, so the capture is right and only placed early. The fourth moves in a quiet step, with no clock edge within a nanosecond, and is a wrong state until the next edge of its clock.
+In the first three the register takes its next value inside the step that ends where its clock edge starts. Early is still wrong, because the value reaches the D pins of its neighbours before the edge. After units[1] fell early, units[2], whose next state takes units[1], fell at the same ring clock edge, so the ring lost two units at one decision. The fourth moves in a quiet step, with no clock edge within a nanosecond, and is a wrong state until the next edge of its clock.
 
-Both kinds fit one cause. A flip-flop's internal nodes hold a few femtocoulombs, below ngspice's default chgtol of 10 fC, so the truncation-error check never sees them switch, and within a long step Newton can settle a latch in its other stable state. A chgtol of 1e-15 made slices two to four times slower (doc/notes/cpu_time.md), and a 500 ps step limit cannot stop flips inside 0.32 ns steps. The stray-toggle rows count both kinds, because telling a right early capture from a wrong one would need the value that the edge ought to capture.
+Both kinds fit one cause. A flip-flop's internal nodes hold a few femtocoulombs, below ngspice's default chgtol of 10 fC, so the truncation-error check never sees them switch, and within a long step Newton can settle a latch in its other stable state. A chgtol of 1e-15 made slices two to four times slower (doc/notes/cpu_time.md), and a 500 ps step limit cannot stop flips inside 0.32 ns steps. The stray-toggle rows count both kinds.
