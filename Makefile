@@ -6,7 +6,8 @@ LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_
 CELL_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 LOGIC_PORTS := CLK SLOW RST_N CLKC CLKR UP UPB G GF GAUX GAUXF CLKV VHI TAP_N RANGE_N
 
-# corners of the orbit calculation: NAME=VIN,C_PF,UNIT_MA,AUX_RATIO
+# corners of the orbit calculation: NAME=VIN,C_PF,UNIT_MA,AUX_RATIO[,TDC_NS,TLOOP_NS]
+# A corner without its comparator and loop delays takes 0.5 and 3.5 ns.
 # Unit currents and ratios from unit_current at each corner's VIN and range code.
 # ff_res_high takes the greatest unit current that make crossings found there and ff_cold's ratio.
 ORBIT_CORNERS := ss_hot=1.62,444,0.179,2.67 ss_cold=1.62,444,0.171,2.65 tt=1.8,400,0.214,2.62 ff_cold=1.98,356,0.287,2.58 \

@@ -77,9 +77,18 @@ proc orbits::plant {point} {
         quarter_law [expr {$law eq "quarter"}] fine_units [list 0.0 $quarter $half [expr {$half + $quarter}]]]
 }
 
+# Comparator and loop delays of a point, in seconds
+proc orbits::delays {point} {
+    variable comparator_delay
+    variable loop_delay
+    set comparator [expr {[dict exists $point comparator_delay] ? [dict get $point comparator_delay] : $comparator_delay}]
+    set loop [expr {[dict exists $point loop_delay] ? [dict get $point loop_delay] : $loop_delay}]
+    return [list $comparator $loop]
+}
+
 # Tabulate the exponential of every array state
-# A run keeps the table of its last plant, because every start state of
-# a point shares it. Entry ((level * 2 + aux) * 3 + span) holds the final value, the decay
+# A run keeps the table of its last plant and delays, because every
+# start state of a point shares it. Entry ((level * 2 + aux) * 3 + span) holds the final value, the decay
 # and the area factor of one span, where level is ring * 4 + fine. An
 # empty final marks a span whose VOUT can reach 0 V, which interval
 # then takes exactly.
@@ -125,8 +134,6 @@ proc orbits::spans {plant durations} {
 proc orbits::run {point state {cycles {}}} {
     variable vref
     variable period
-    variable comparator_delay
-    variable loop_delay
     variable units
     variable settle_clocks
     variable kept_clocks
@@ -135,12 +142,13 @@ proc orbits::run {point state {cycles {}}} {
     set plant [plant $point]
     dict with plant {}
     dict with state {}
-    set durations [list $comparator_delay [expr {$loop_delay - $comparator_delay}] [expr {$period - $loop_delay}]]
+    lassign [delays $point] comparator loop
+    set durations [list $comparator [expr {$loop - $comparator}] [expr {$period - $loop}]]
     variable table_key
     variable table
-    if {![info exists table_key] || $table_key ne $plant} {
+    if {![info exists table_key] || $table_key ne [list $plant $durations]} {
         set table [spans $plant $durations]
-        set table_key $plant
+        set table_key [list $plant $durations]
     }
 
     set stop [expr {$cycles eq "" ? $turn_limit + $settle_clocks + $kept_clocks : $cycles}]
@@ -460,7 +468,10 @@ proc orbits::numbers {option value count} {
 }
 
 # Read the command line
-# Corner specifications are NAME=VIN,C_PF,UNIT_MA,AUX_RATIO. Options
+# Corner specifications are NAME=VIN,C_PF,UNIT_MA,AUX_RATIO[,TDC_NS,TLOOP_NS],
+# where TDC_NS is the comparator delay from the clock edge to UP and
+# TLOOP_NS the delay from the clock edge to the unit step, 0.5 and
+# 3.5 ns when left out. Options
 # are --law whole|quarter, --load resistor|sink (or both, comma
 # separated), --fine HALF/QUARTER[,HALF/QUARTER...], --aux RATIO for
 # every corner, --loads FROM,TO,STEP in mA, --reset LOAD[,LOAD...] and
@@ -551,8 +562,9 @@ proc orbits::options {arguments} {
 
 # Read one corner specification
 proc orbits::corner {word} {
-    if {![regexp {^([A-Za-z_0-9]+)=([^,]+),([^,]+),([^,]+),([^,]+)$} $word -> name vin cap unit aux]} {
-        error "corner '$word' is not NAME=VIN,C_PF,UNIT_MA,AUX_RATIO"
+    variable period
+    if {![regexp {^([A-Za-z_0-9]+)=([^,]+),([^,]+),([^,]+),([^,]+)(?:,([^,]+),([^,]+))?$} $word -> name vin cap unit aux tdc tloop]} {
+        error "corner '$word' is not NAME=VIN,C_PF,UNIT_MA,AUX_RATIO\[,TDC_NS,TLOOP_NS\]"
     }
     foreach value [list $vin $cap $unit $aux] minimum {0 0 0 -1} {
         if {![string is double -strict $value] || $value <= $minimum} {
@@ -562,7 +574,31 @@ proc orbits::corner {word} {
     if {$vin <= 1.3} {
         error "corner $name has VIN $vin at or below the 1.3 V output"
     }
-    return [list $name [dict create vin $vin capacitance [expr {1e-12 * $cap}] unit_ma $unit aux_ratio $aux]]
+    set point [dict create vin $vin capacitance [expr {1e-12 * $cap}] unit_ma $unit aux_ratio $aux]
+    if {$tdc eq ""} {
+        return [list $name $point]
+    }
+
+    # Own delays
+    # The test is written as not above zero so that NaN fails it too.
+    foreach value [list $tdc $tloop] {
+        if {![string is double -strict $value] || !($value > 0.0)} {
+            error "corner $name holds the delay '$value', not a positive number of ns"
+        }
+    }
+    if {$tloop <= $tdc} {
+        error "corner $name has a loop delay of $tloop ns, not longer than its comparator delay of $tdc ns"
+    }
+
+    # Divide by 1e9 so that 0.5 and 3.5 give exactly the default delays
+    set comparator [expr {$tdc / 1e9}]
+    set loop [expr {$tloop / 1e9}]
+    if {$loop >= $period} {
+        error "corner $name has a loop delay of $tloop ns, not shorter than the [format %g [expr {1e9 * $period}]] ns clock period"
+    }
+    dict set point comparator_delay $comparator
+    dict set point loop_delay $loop
+    return [list $name $point]
 }
 
 # Tasks of a command, one per corner, load and pair of fine ratios
@@ -706,6 +742,12 @@ proc orbits::main {arguments} {
             puts [list result $evaluation]
         }
         return
+    }
+
+    foreach entry [dict get $options corners] {
+        lassign $entry name point
+        lassign [delays $point] comparator loop
+        say [format "orbits: %s with comparator delay %g ns and loop delay %g ns" $name [expr {1e9 * $comparator}] [expr {1e9 * $loop}]]
     }
 
     set started [clock seconds]
