@@ -237,3 +237,100 @@ case loop_orbits.garbled_corner_fails {
     lassign [run_orbits --loads 1.0,1.0,0.1] status output errors
     check {$status != 0} "no corner passed"
 }
+
+# Table rows of a command, or its error
+proc orbits_rows {args} {
+    lassign [run_orbits {*}$args] status output errors
+    if {$status != 0} {
+        error "command failed: [string trim $errors]"
+    }
+    return [lsearch -all -inline [split $output \n] |*]
+}
+
+# Ripple of a corner's row in a one-load command
+proc row_ripple {rows name} {
+    foreach row $rows {
+        if {[regexp "^\\| $name \\| resistor \\| .* \\| (\[0-9\]+) mV \\| \[0-9\]+ mV \\|\$" $row -> ripple]} {
+            return $ripple
+        }
+    }
+    error "no figure row of $name in $rows"
+}
+
+case loop_orbits.longer_loop_delay_smaller_ripple {
+    # At ss_cold and 1 mA the loop holds two clocks. The auxiliary unit
+    # switches at the comparator delay and the ring at the loop delay, so
+    # the ring step adds to the swing only over the rest of the clock, and
+    # ripple falls as the loop delay grows.
+    set point [dict create vin 1.62 capacitance 444e-12 unit_ma 0.171 aux_ratio 2.65 load_ma 1.0]
+    set short [orbits::worst [dict replace $point comparator_delay 0.5e-9 loop_delay 3.5e-9]]
+    set long [orbits::worst [dict replace $point comparator_delay 0.5e-9 loop_delay 50e-9]]
+    check {[dict get $short period_clocks] == 2} "period at 3.5 ns [dict get $short period_clocks]"
+    check {[dict get $long period_clocks] == 2} "period at 50 ns [dict get $long period_clocks]"
+    near [dict get $short ripple_mv] 66 2 "ripple at 3.5 ns"
+    near [dict get $long ripple_mv] 52 3 "ripple at 50 ns"
+    check {[dict get $short ripple_mv] - [dict get $long ripple_mv] > 10} "ripple [dict get $short ripple_mv] then [dict get $long ripple_mv] mV"
+
+    # A longer comparator delay shortens the span to the ring step, and ripple rises again
+    set late [orbits::worst [dict replace $point comparator_delay 20e-9 loop_delay 50e-9]]
+    near [dict get $late ripple_mv] 59 3 "ripple at 20 and 50 ns"
+}
+
+case loop_orbits.default_delays_given {
+    set plain ss_cold=1.62,444,0.171,2.65
+    lassign [run_orbits --raw --loads 1.0,1.0,0.01 $plain] status default
+    check {$status == 0} "default delays: $default"
+    lassign [run_orbits --raw --loads 1.0,1.0,0.01 $plain,0.5,3.5] status given
+    check {$status == 0} "given delays: $given"
+    check {[string match "result *" $default]} "raw output $default"
+    check {$given eq $default} "figures differ: $given against $default"
+
+    lassign [run_orbits --loads 1.0,1.0,0.01 $plain] status output
+    check {[regexp {orbits: ss_cold with comparator delay 0.5 ns and loop delay 3.5 ns} $output]} "progress line: $output"
+}
+
+case loop_orbits.own_delays_per_corner {
+    # Both corners share a plant, so the spans table must follow the delays
+    set short short=1.62,444,0.171,2.65
+    set long long=1.62,444,0.171,2.65,0.5,50
+    foreach order [list [list $short $long] [list $long $short]] {
+        lassign [run_orbits --loads 1.0,1.0,0.01 {*}$order] status output
+        check {$status == 0} "order $order: $output"
+        check {[regexp {orbits: short with comparator delay 0.5 ns and loop delay 3.5 ns} $output]} "short progress line: $output"
+        check {[regexp {orbits: long with comparator delay 0.5 ns and loop delay 50 ns} $output]} "long progress line: $output"
+        set rows [lsearch -all -inline [split $output \n] |*]
+        check {[row_ripple $rows short] == 66} "short ripple [row_ripple $rows short] mV in order $order"
+        check {[row_ripple $rows long] == 52} "long ripple [row_ripple $rows long] mV in order $order"
+
+        # The second job takes the second corner from the same words
+        set double [orbits_rows --loads 1.0,1.0,0.01 --jobs 2 {*}$order]
+        check {$double eq $rows} "two jobs differ in order $order"
+        lassign [run_orbits --raw --share 1/2 --loads 1.0,1.0,0.01 {*}$order] status shared
+        lassign [run_orbits --raw --loads 1.0,1.0,0.01 [lindex $order 1]] status alone
+        check {$shared eq $alone} "second share in order $order: $shared against $alone"
+    }
+}
+
+case loop_orbits.garbled_delays_fail {
+    set corner tt=1.8,400,0.30,0.5
+    foreach {delays pattern} {
+        x,3.5 "*'x', not a positive number of ns*"
+        0.5,fast "*'fast', not a positive number of ns*"
+        0.5,NaN "*'NaN', not a positive number of ns*"
+        -0.5,3.5 "*'-0.5', not a positive number of ns*"
+        0,3.5 "*'0', not a positive number of ns*"
+        0.5,-3.5 "*'-3.5', not a positive number of ns*"
+        3.5,3.5 "*loop delay of 3.5 ns, not longer than its comparator delay*"
+        4,3.5 "*loop delay of 3.5 ns, not longer than its comparator delay*"
+        0.5,100 "*loop delay of 100 ns, not shorter than the 100 ns clock period*"
+        0.5,150 "*loop delay of 150 ns, not shorter than the 100 ns clock period*"
+        0.5 "*not NAME=VIN,C_PF,UNIT_MA,AUX_RATIO\\\[,TDC_NS,TLOOP_NS\\\]*"
+        0.5,3.5,1 "*not NAME=VIN*"
+        ,3.5 "*not NAME=VIN*"
+    } {
+        lassign [run_orbits --loads 1.0,1.0,0.01 $corner,$delays] status output errors
+        check {$status != 0} "delays $delays passed"
+        check {[string match $pattern $errors]} "delays $delays gave '[string trim $errors]'"
+        check {[lsearch [split $output \n] |*] < 0} "delays $delays printed a table"
+    }
+}
