@@ -88,10 +88,10 @@ proc orbits::delays {point} {
 
 # Tabulate the exponential of every array state
 # A run keeps the table of its last plant and delays, because every
-# start state of a point shares it. Entry ((level * 2 + aux) * 3 + span) holds the final value, the decay
-# and the area factor of one span, where level is ring * 4 + fine. An
-# empty final marks a span whose VOUT can reach 0 V, which interval
-# then takes exactly.
+# start state of a point shares it. Entry ((level * 2 + aux) * 3 + span)
+# holds the final value, the decay and the area factor of one span,
+# where level is ring * 4 + fine. An empty final marks a span whose VOUT
+# can reach 0 V, which interval then takes exactly.
 proc orbits::spans {plant durations} {
     variable units
     dict with plant {}
@@ -579,8 +579,8 @@ proc orbits::corner {word} {
         return [list $name $point]
     }
 
-    # Own delays
-    # The test is written as not above zero so that NaN fails it too.
+    # Check the delays
+    # Test for a value not above zero, because NaN passes a test for one at or below zero.
     foreach value [list $tdc $tloop] {
         if {![string is double -strict $value] || !($value > 0.0)} {
             error "corner $name holds the delay '$value', not a positive number of ns"
@@ -590,7 +590,7 @@ proc orbits::corner {word} {
         error "corner $name has a loop delay of $tloop ns, not longer than its comparator delay of $tdc ns"
     }
 
-    # Divide by 1e9 so that 0.5 and 3.5 give exactly the default delays
+    # Divide rather than multiply by 1e-9, because 3.5 * 1e-9 misses 3.5e-9 by one bit
     set comparator [expr {$tdc / 1e9}]
     set loop [expr {$tloop / 1e9}]
     if {$loop >= $period} {
