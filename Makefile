@@ -8,10 +8,15 @@ LOGIC_PORTS := CLK SLOW RST_N CLKC CLKR UP UPB G GF GAUX GAUXF CLKV VHI TAP_N RA
 
 # corners of the orbit calculation: NAME=VIN,C_PF,UNIT_MA,AUX_RATIO[,TDC_NS,TLOOP_NS]
 # A corner without its comparator and loop delays takes 0.5 and 3.5 ns.
-# Unit currents and ratios from unit_current at each corner's VIN and range code.
-# ff_res_high takes the greatest unit current that make crossings found there and ff_cold's ratio.
-ORBIT_CORNERS := ss_hot=1.62,444,0.179,2.67 ss_cold=1.62,444,0.171,2.65 tt=1.8,400,0.214,2.62 ff_cold=1.98,356,0.287,2.58 \
-	ff_res_high=1.98,444,0.249,2.58
+# The first field is the source behind each unit's slope, 1.3 V + I/(dI/dVOUT) from a DC
+# sweep of one unit at the corner's VIN and range code, because a conductance from VIN
+# overstates the unit's slope 1.2 to 1.4 times. Unit currents from the same sweep, delays
+# from CLKC to UP and to the fine count's output in the steady runs of commit ddf4bbf.
+# ff_res_high takes the greatest unit current that make crossings found there and ff_cold's
+# slope and delays.
+ORBIT_CORNERS := ss_hot=1.676,444,0.181,2.67,0.56,3.18 ss_cold=1.741,444,0.174,2.65,0.53,3.81 \
+	tt=1.935,400,0.216,2.62,0.37,2.15 ff_cold=2.252,356,0.290,2.58,0.25,1.43 \
+	ff_res_high=2.252,444,0.249,2.58,0.25,1.43
 
 # step law of make orbits, whole or quarter
 LAW ?= whole

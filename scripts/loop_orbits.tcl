@@ -682,7 +682,7 @@ proc orbits::tables {tasks evaluations options} {
         set bands [list {0.9 1.1} [list $from $to]]
     }
 
-    puts "| Corner | VIN | C | Unit at 1.3 V | Aux ratio |"
+    puts "| Corner | Unit source | C | Unit at 1.3 V | Aux ratio |"
     puts "|---|---|---|---|---|"
     set named {}
     foreach task $tasks {

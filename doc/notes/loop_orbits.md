@@ -166,7 +166,7 @@ The table sets the quarter-step calculation at exactly 1 mA (`tclsh scripts/loop
 | ss_cold | 2 clocks, 27 mV, 6 mV | 2 clocks, 26.9 mV, 7.6 mV |
 | ff_cold | 2 clocks, 58 mV, 2 mV | 2 clocks, 59.1 mV, 1.9 mV |
 
-Every ripple agrees within 5 % and every error within 2.6 mV, so the margins of the quarter-step table rest on a calculation that the transistors follow at all four corners. The whole-unit gap at ss_cold (66 mV in the calculation against 101.4 mV on transistors, design review D24) did not return with quarter steps, and its cause was not found, because the waveforms of that run were not kept. The calculation still takes its comparator and register delays as fixed values (0.5 and 3.5 ns) rather than from each corner's timing run.
+Every ripple agrees within 5 % and every error within 2.6 mV, so the margins of the quarter-step table rest on a calculation that the transistors follow at all four corners. The whole-unit gap at ss_cold (66 mV in the calculation against 101.4 mV on transistors, design review D24) did not return with quarter steps, and its cause was not found, because the waveforms of that run were not kept. That table took fixed delays of 0.5 and 3.5 ns and each unit as a conductance from VIN. With each corner's delays and the unit's slope (below) the calculation gives 40, 29, 28 and 59 mV of ripple at tt, ss_hot, ss_cold and ff_cold at 1 mA, two clocks each, and 12, 11, 0 and 8 mV of error.
 
 ### Current-sink runs on transistors
 
@@ -179,4 +179,22 @@ Every ripple agrees within 5 % and every error within 2.6 mV, so the margins of 
 
 The tt run also counted two stray toggles (units[1] at 2.07 us and fine[0] at 3.77 us), the solver errors of doc/notes/register_upsets.md, so its orbit was reached after two wrong ring steps.
 
-At ff_cold the transistors held a 10-clock orbit with 122.9 mV of ripple where the calculation gives two clocks and 62 mV, with no stray toggle in that run. The ripple still meets 150 mV, but the period misses four clocks, and the gap between calculation and transistors is far over 20 %. Its cause is not found yet; 3 us of window holds only 30 decisions, so a 20 us run must first show whether the orbit holds.
+At ff_cold the transistors held a 10-clock orbit with 122.9 mV of ripple where the calculation of that commit gave two clocks and 62 mV, with no stray toggle in that run. The ripple still meets 150 mV, but the period misses four clocks.
+
+### The unit's slope
+
+The ring count read at every CLKR edge of that run shows the cause. The loop moves between two two-clock orbits, one between levels 11 and 12 (ring 2 with fine count 3, ring 3 with fine count 0), and one between levels 10 and 11, and the calculation holds each of them alone. On transistors the first sits about 5 mV higher and the second about 6 mV lower than in the calculation, so the lower sample of the first lands within 1 mV of VREF and the upper sample of the second below it, and the loop passes from one orbit to the other every five clocks.
+
+The calculation took each unit as a conductance from VIN. A DC sweep of one unit from 1.2 to 1.4 V at each corner's VIN and range code (netlist of commit ddf4bbf, schematic) gives a slope well below that conductance.
+
+| Corner | VIN | Unit at 1.3 V | Slope dI/dVOUT | Slope over I/(VIN - 1.3 V) | Source behind the slope |
+|---|---|---|---|---|---|
+| tt | 1.80 V | 0.216 mA | 0.340 mA/V | 0.79 | 1.935 V |
+| ss_hot | 1.62 V | 0.181 mA | 0.482 mA/V | 0.85 | 1.676 V |
+| ss_cold | 1.62 V | 0.174 mA | 0.393 mA/V | 0.73 | 1.741 V |
+| ff_cold | 1.98 V | 0.290 mA | 0.305 mA/V | 0.71 | 2.252 V |
+
+With each unit as its current and slope, that is a conductance to the source in the last column, and with each corner's delays read from the steady runs of commit ddf4bbf (CLKC to UP 0.37, 0.56, 0.53 and 0.25 ns, CLKC to the fine count's output 2.15, 3.18, 3.81 and 1.43 ns at tt, ss_hot, ss_cold and ff_cold), the calculation gives 10 clocks, 123 mV and 5 mV of error with a 0.98 mA sink at ff_cold, against the transistors' 10 clocks, 122.9 mV and 3.3 mV at 0.97 mA. The delays alone changed no figure there. ORBIT_CORNERS now carries these sources and delays.
+
+Over 0.9 to 1.1 mA with the three fine offsets (`tclsh scripts/loop_orbits.tcl --law quarter --aux 1.25 --fine 0.5/0.25,0.525/0.2625,0.475/0.2375 --load resistor,sink --loads 0.9,1.1,0.01` with ORBIT_CORNERS) tt, ss_hot and ss_cold hold two clocks with either load, at 29 to 42 mV of ripple. At ff_cold the resistor holds two clocks (61 to 63 mV), but the current sink holds 6 to 10 clocks at 0.90 to 0.92, 0.98 and 1.05 mA with 123 to 126 mV, and ff_res_high with a sink holds 14 to 26 clocks at up to 89 mV. No auxiliary ratio from 1.0 to 1.5 removes the long orbits at ff_cold with a sink. The ripple rows hold there, but the sweep's period row with a current sink at ff_cold misses, so the control law needs another change at the fast corner. The 0.2 to 5 mA tables above were made with the conductance from VIN and were not rerun.
+
