@@ -443,9 +443,11 @@ signoff/pending.
      - The orbit calculation gives 66 mV of ripple at ss_cold where the
        transistors gave 101.4 mV.
      - minor
-     - With quarter steps the calculation and the transistors agree
-       within 5 % of ripple and 2.6 mV of error at all four corners at
-       1 mA. The cause of the whole-unit gap is not found, and the
-       calculation still takes fixed delays.
-     - The transistor column in doc/notes/loop_orbits.md; open in
-       signoff/pending as orbit_calculation_ss_cold.
+     - The calculation takes each corner's delays from the steady runs
+       and each unit as its current and slope from a DC sweep, which
+       explains the 10-clock current-sink orbit at ff_cold. With quarter
+       steps the ripple agrees within 5 % at all four corners at 1 mA.
+       The whole-unit gap at ss_cold was not rerun, because whole steps
+       are no longer the design.
+     - The transistor column in doc/notes/loop_orbits.md; the
+       current-sink orbit at ff_cold open in signoff/pending.
