@@ -180,4 +180,4 @@ In a slice with no step, the slew limiters left a few nA of solver noise on the 
 
 With the controller's clock gate on CLKC, the comparator's delay at ss_hot grew from 0.560 to 0.609 ns, over its own 0.6 ns row (see the comparator note). The whole-circuit timing bench had already read 0.613 ns.
 
-The planted fault tests/faults/pulsegen_starve_wide.patch was run against this timing bench at commit c6d3d51 (the fault's own timing runs at ss_hot of `signoff run signoff/dldo.toml --only faults`, stopped before its clean whole-circuit runs): tc fell to 0.87 ns and tc_margin to 0.89 against at least 1.2, where the unpatched bench gives 2.08, so the fault is caught.
+The planted fault tests/faults/pulsegen_starve_wide.patch was run against this timing bench at commit c6d3d51 (the fault's own timing runs at ss_hot of `signoff run signoff/dldo.toml --only faults`, stopped before its clean whole-circuit runs): tc fell to 0.87 ns and tc_margin to 0.89 against at least 1.2, where the unpatched bench gives 2.08, so the fault is caught. The fault now stands on the own tc_floor row of the pulse generator bench (tc at least 1.75 ns at ss_hot and ss_cold, 1.2 times the longest delay sum above), because signoff reruns a fault's row after the spec check, and the timing bench's slow-mode run takes about 20 minutes at ss_hot, more than CI has left then. On a patched copy of commit 29b6bc8 the pulse generator bench gives 0.85 ns at ss_hot and 0.57 ns at tt (`signoff sim signoff/dldo.toml pulsegen --corner ss_hot,tt`, schematic), against 2.75 ns at ss_hot unpatched.
