@@ -21,7 +21,7 @@ A StrongARM comparator samples VOUT against VREF on the rising edge of the loop 
 
 Every figure below is from the schematic, with junction areas and estimated wire loads, at the corner named, from the run named. None comes from an extracted layout or from the model yet.
 
-The first table comes from a full `signoff run signoff/dldo.toml` of commit ddf4bbf in a scratch clone with its long-bench time-outs raised, so that every run gave its figures (doc/notes/cpu_time.md). It was not a clean-clone CI run, and no clean-clone CI has run at this version.
+The table comes from a whole `.ci/run` on a clean clone of commit 0d6a2f8 with an empty HOME (doc/notes/cpu_time.md). Its fault run was stopped, because the planted fault then stood on the timing bench, whose rerun did not fit CI's 120 minutes, and it now stands on the pulse generator bench.
 
 | Figure | Value | Corner | Specification's limit |
 |---|---|---|---|
@@ -31,18 +31,21 @@ The first table comes from a full `signoff run signoff/dldo.toml` of commit ddf4
 | Limit-cycle period, slow mode, 1 mA | 2 clocks | tt, ss_hot, ss_cold, ff_cold (8 us) | 4 clocks |
 | Ripple, slow mode, 1 mA | 39.9, 27.7, 26.9 mV; 59.1 mV over 5 to 8 us | tt, ss_hot, ss_cold; ff_cold | 150 mV |
 | Controller current, slow mode, 1 mA | 33.4 uA | tt | 50 uA |
-| Start-up from reset release | 1.59, 1.77, 1.89 us | tt, ss_hot, ss_cold | 10 us |
+| Start-up from reset release | 1.68, 1.77, 1.89 us | tt, ss_hot, ss_cold | 10 us |
 | Last supply-range step from the start of the supply ramp | 2.04 us | tt | own row, 3 us |
-| Droop, 1 to 3 mA in 10 ns, two step phases | 107.8 and 145.4, 105.7 and 129.0, 128.2 and 159.5, 108.4 and 125.2 mV | tt, ss_hot, ss_cold, ff_cold | 350 mV |
+| Droop, 1 to 3 mA in 10 ns, two step phases | 107.8 and 145.4, 104.8 and 129.0, 128.2 and 159.4, 108.1 and 126.0 mV | tt, ss_hot, ss_cold, ff_cold | 350 mV |
 | Recovery after the step | 0.134 us at most | ss_cold | 2 us |
-| Stray register toggles | 0 at tt and ss_hot and in every step run; 1 at ss_cold and 1 in the 8 us ff_cold run (solver errors, signoff/pending) | all four | own rows, 0 |
+| tc over the loop delay sum, fast and slow mode | 2.80 and 2.08; 3.31 and 2.32 | ss_hot; ss_cold | 1.2 |
+| Pulse width tc | 1.24 to 3.36 ns | ff_cold to ss_cold | own row, 4.5 ns |
+| Stray register toggles | 2 at tt, 1 at ss_cold; 0 at ss_hot, in the 8 us ff_cold run and in every step run (solver flips, signoff/pending) | all four | own rows, 0 |
 | Comparator delay at 5 mV overdrive | 0.575 ns | ss_hot | own row, 0.6 ns |
 | Comparator offset, mean - 3 sigma of 30 samples | -20.9 mV | ff_cold | own row, 15 mV |
 | Unit current over every range code and VIN | 0.171 to 0.287 mA | all four | own rows, 0.165 to 0.30 mA |
 | Half and quarter unit against their share | 0.31 and 0.47 % at most | ff_cold | own rows, 5 % |
+| Range tap settling at the first check after a change | 1.20 mV | ss_hot | own row, 1 mV |
 | Controller transistors | 2,430 | none | own row, 2,000 |
 
-The timing rows of that run gave no value, because its timing script could not read the gated ring clock. With the timing bench of commit f2d14a1, tc over the loop delay sum is 2.80 and 2.08 at ss_hot and 3.31 and 2.32 at ss_cold in fast and slow mode, against at least 1.2, with tc at most 3.36 ns against 4.5 ns (`signoff sim signoff/dldo.toml timing --corner ss_hot,ss_cold`, doc/notes/benches.md). In slow mode the fine count's D pin sets the delay sum. tc_max was not run at tt and ff_cold at this version.
+In slow mode the fine count's D pin sets the delay sum.
 
 The whole sign-off table, with every row of the specification, is written by `signoff run signoff/dldo.toml` to build/signoff/dldo/spec/table.md. Rows that are not met, and parts that are not built yet, are listed with their figures in signoff/pending, which CI prints.
 
