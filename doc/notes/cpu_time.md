@@ -203,3 +203,19 @@ A full `signoff run signoff/dldo.toml` of commit ddf4bbf (quarter steps, bypass 
 Each long run had roughly three quarters of a core for its first 75 minutes, so alone on a core the 20 us steady run needs about 95 to 110 minutes. That is over the 100 minute ceiling that the steady bench keeps, and CI's wave of eight cannot end within 120 minutes at these settings. Bypass off (D23) costs more than the 1.4 times that the default tolerances cost with bypass (D11), and the ring clocked only on carry and borrow did not win it back. The time-outs stay at 100, 75 and 90 minutes, and the gap stands open in signoff/pending (ci_wall_time).
 
 The two 20 us ff_cold runs beside it (sweep/dldo_sweep.toml, commit ddf4bbf, 1 mA nominal and a 0.97 mA current sink) had taken about 93 minutes of a core each when the sweep bench's 200 minute time-out stopped them, because they had run at nice 19 while the rehearsal held the cores. A 20 us run at ff_cold therefore needs more than 93 minutes of one core at these settings, and should be started alone or at normal priority.
+
+### The clean-clone run of commit 0d6a2f8
+
+The whole .ci/run on a clean clone of commit 0d6a2f8 (bypass on, the decks of the section Device bypass back on) with an empty HOME ran with nothing else on the machine but a few calculations of one core for seconds. The build and tests took under a minute and the spec check 6,020 s. Its verdict was FAIL only for a row of signoff/pending under which nothing failed any more (short_stray_toggles), which was then removed.
+
+| Run | Start | Wall time |
+|---|---|---|
+| steady, ss_hot, tt, ss_cold, 20 us | 0 min | 73, 80, 89 min |
+| step, ss_hot, tt, ss_cold, ff_cold | 0 min | 48, 54, 58, 68 min |
+| timing, ss_hot, fast then slow mode | 0 min | 13 and 20 min |
+| steady_short, ff_cold, 8 us | 34 min | 44 min |
+| timing, tt, ss_cold, ff_cold, both modes | 69 to 79 min | 9 to 25 min each |
+| block benches | 49 to 69 min | under a minute to 7 min each |
+
+Every steady and step figure equals that of the run with bypass off (commit ddf4bbf) to the digits printed, apart from start-up at tt (1.68 against 1.59 us) and the stray toggles. The fault run then reran the timing bench at ss_hot for the planted pulse generator fault, which takes about 20 minutes after the spec check, so the whole run would have ended near 122 minutes, and it was stopped. The timing rows gave the reason: each timing job runs a whole-circuit sequence of 5 to 15 minutes and nine flip-flop jig runs of about 50 s each. Two changes followed (commit 1b64303). The fault stands on a tc floor of the pulse generator bench, whose runs take under a minute, and the timing rows come before the block rows in signoff/dldo.toml, so that the timing jobs take the cores that the step runs free first, where in this run they waited behind about 45 block runs.
+
