@@ -217,5 +217,5 @@ The whole .ci/run on a clean clone of commit 0d6a2f8 (bypass on, the decks of th
 | timing, tt, ss_cold, ff_cold, both modes | 69 to 79 min | 9 to 25 min each |
 | block benches | 49 to 69 min | under a minute to 7 min each |
 
-Every steady and step figure equals that of the run with bypass off (commit ddf4bbf) to the digits printed, apart from start-up at tt (1.68 against 1.59 us) and the stray toggles. The fault run then reran the timing bench at ss_hot for the planted pulse generator fault, which takes about 20 minutes after the spec check, so the whole run would have ended near 122 minutes, and it was stopped. The timing rows gave the reason: each timing job runs a whole-circuit sequence of 5 to 15 minutes and nine flip-flop jig runs of about 50 s each. Two changes followed (commit 1b64303). The fault stands on a tc floor of the pulse generator bench, whose runs take under a minute, and the timing rows come before the block rows in signoff/dldo.toml, so that the timing jobs take the cores that the step runs free first, where in this run they waited behind about 45 block runs.
+Every steady figure agrees with the run with bypass off (commit ddf4bbf) within 0.1 mV, apart from start-up at tt (1.68 against 1.59 us) and the stray toggles, and the droops of the step runs within 0.9 mV. The fault run then reran the timing bench at ss_hot for the planted pulse generator fault, which takes about 20 minutes after the spec check, so the whole run would have ended near 122 minutes, and it was stopped. The timing rows gave the reason: each timing job runs a whole-circuit sequence of 5 to 15 minutes and nine flip-flop jig runs of about 50 s each. Two changes followed (commit 1b64303). The fault stands on a tc floor of the pulse generator bench, whose runs take under a minute, and the timing rows come before the block rows in signoff/dldo.toml, so that the timing jobs take the cores that the step runs free first, where in this run they waited behind about 45 block runs.
 
