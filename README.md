@@ -37,6 +37,7 @@ The table comes from a whole `.ci/run` on a clean clone of commit 0d6a2f8 with a
 | Recovery after the step | 0.134 us at most | ss_cold | 2 us |
 | tc over the loop delay sum, fast and slow mode | 2.80 and 2.08; 3.31 and 2.32 | ss_hot; ss_cold | 1.2 |
 | Pulse width tc | 1.24 to 3.36 ns | ff_cold to ss_cold | own row, 4.5 ns |
+| Shortest tc of the pulse generator bench | 2.75, 3.33 ns | ss_hot, ss_cold | own row, at least 1.75 ns |
 | Stray register toggles | 2 at tt, 1 at ss_cold; 0 at ss_hot, in the 8 us ff_cold run and in every step run (solver flips, signoff/pending) | all four | own rows, 0 |
 | Comparator delay at 5 mV overdrive | 0.575 ns | ss_hot | own row, 0.6 ns |
 | Comparator offset, mean - 3 sigma of 30 samples | -20.9 mV | ff_cold | own row, 15 mV |
