@@ -52,7 +52,9 @@ The whole sign-off table, with every row of the specification, is written by `si
 
 ## Run time of CI
 
-The steady and step decks run at trtol 3 with device bypass off and ngspice's default tolerances, because with bypass a register toggled with its clock standing still (doc/notes/register_upsets.md). At these settings a 20 us steady run needs about 95 to 110 minutes of one core, and in the run above, with about eleven runs on the 8 cores, the steady runs took 112 to 130 minutes and the step runs 79 to 103 minutes (doc/notes/cpu_time.md). CI's one wave of eight long runs therefore does not fit its 120 minutes at this version, and its time-outs of 100 (steady), 75 (8 us ff_cold) and 90 minutes (step) are at or under what the runs need. This stands open in signoff/pending. The last clean-clone CI, of commit 2bda81f with the whole-unit design, took 83 minutes. Each whole-circuit run holds about 1.75 GB, so the wave of eight needs about 14 GB. A machine with fewer than 8 cores cannot run CI within 120 minutes.
+The whole `.ci/run` on a clean clone of commit ec207ef with an empty HOME took 5,688 s (95 minutes) on this 8-core machine and ended SIGNOFF OPEN: build and tests under a minute, the spec check 5,639 s and the planted fault 27 s. CI runs one wave of long runs side by side. The 20 us steady runs at ss_hot, tt and ss_cold need about 73 to 89 minutes of a core each, the step runs 48 to 68 minutes, the 8 us ff_cold run 44 minutes, and each timing job 9 to 25 minutes, while the block benches fill the cores that the step runs free (doc/notes/cpu_time.md). Each whole-circuit run holds about 1.75 GB, so the wave needs about 14 GB. A machine with fewer than 8 cores cannot run CI within 120 minutes.
+
+CI cannot reach the aim of 30 minutes. A 20 us run of this circuit in ngspice takes 73 to 89 minutes of one core, because the 100 MHz bench clock and the register switching set about 4.7 time points a nanosecond, each of several Newton iterations over about 2,800 transistors. The steady and step decks run at trtol 3 with device bypass at ngspice's default tolerances, because looser settings let the comparator and the registers resolve wrongly (doc/notes/cpu_time.md, doc/notes/register_upsets.md).
 
 ## Ports
 

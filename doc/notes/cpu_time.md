@@ -219,3 +219,7 @@ The whole .ci/run on a clean clone of commit 0d6a2f8 (bypass on, the decks of th
 
 Every steady figure agrees with the run with bypass off (commit ddf4bbf) within 0.1 mV, apart from start-up at tt (1.68 against 1.59 us) and the stray toggles, and the droops of the step runs within 0.9 mV. The fault run then reran the timing bench at ss_hot for the planted pulse generator fault, which takes about 20 minutes after the spec check, so the whole run would have ended near 122 minutes, and it was stopped. The timing rows gave the reason: each timing job runs a whole-circuit sequence of 5 to 15 minutes and nine flip-flop jig runs of about 50 s each. Two changes followed (commit 1b64303). The fault stands on a tc floor of the pulse generator bench, whose runs take under a minute, and the timing rows come before the block rows in signoff/dldo.toml, so that the timing jobs take the cores that the step runs free first, where in this run they waited behind about 45 block runs.
 
+### The clean-clone run of commit ec207ef
+
+The whole .ci/run on a clean clone of commit ec207ef (the changes above) with an empty HOME took 5,688 s and ended SIGNOFF OPEN: the spec check 5,639 s and the fault run 27 s. Two 20 us ngspice runs at nice 19 and the orbit calculation at nice 19 shared the machine, and took about 2 % of a core while CI's runs were busy. Every steady, step and timing figure equals that of the run of commit 0d6a2f8. The timing jobs at tt, ss_cold and ff_cold started at 52 to 69 minutes, when the step runs ended, and the last run ended at 94 minutes.
+
