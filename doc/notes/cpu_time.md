@@ -221,5 +221,5 @@ Every steady figure agrees with the run with bypass off (commit ddf4bbf) within 
 
 ### The clean-clone run of commit ec207ef
 
-The whole .ci/run on a clean clone of commit ec207ef (the changes above) with an empty HOME took 5,688 s and ended SIGNOFF OPEN: the spec check 5,639 s and the fault run 27 s. Two 20 us ngspice runs at nice 19 and the orbit calculation at nice 19 shared the machine, and took about 2 % of a core while CI's runs were busy. Every steady, step and timing figure equals that of the run of commit 0d6a2f8. The timing jobs at tt, ss_cold and ff_cold started at 52 to 69 minutes, when the step runs ended, and the last run ended at 94 minutes.
+The whole .ci/run on a clean clone of commit ec207ef (the changes above) with an empty HOME took 5,688 s and ended SIGNOFF OPEN: the spec check 5,639 s and the fault run 27 s. Two 20 us ngspice runs and the orbit calculation shared the machine at nice 19. The two ngspice runs got about 4 % of a core each while CI's runs were busy. Every steady, step and timing figure equals that of the run of commit 0d6a2f8. The steady runs ended at 72, 79 and 86 minutes. The timing jobs at tt, ss_cold and ff_cold started at 48 to 69 minutes, as the step runs ended, and the last of them ended at 93 minutes.
 
