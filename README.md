@@ -2,7 +2,7 @@
 
 Crold is a 32-unit digital LDO for an always-on logic domain on SKY130. It regulates VOUT to a 1.3 V reference from a 1.62 to 1.98 V supply, from -40 to 125 C, at 0.2 to 5 mA, with its 400 pF output capacitor inside the IP.
 
-A StrongARM comparator samples VOUT against VREF on the rising edge of the loop clock. The loop clock is CLK itself in fast mode and one CLK pulse in ten in slow mode, passed by a single clock gate, so the comparator and the register see the same 5 ns pulse at both speeds. A current-starved one-shot starts on the same edge, and the end of its pulse, tc later, clocks a ring of 32 register bits that turn pass units on and off one at a time. Waiting tc rather than half a clock period shortens the loop delay, which lowers the highest limit-cycle mode that the loop can hold at light load (Aging-aware digital LDO regulators, Reduced Clock Pulse Width, section 4.3). In slow mode, once the loop has turned, each decision moves the output by a quarter unit: a two-bit fine count drives a half and a quarter unit, and only its carry and borrow step the ring. An auxiliary unit of 1.25 unit currents follows the comparator's latch directly and adds a proportional path, and a second part of 1.35 units joins it in fast mode. Both were sized by a discrete-time calculation of the loop, which holds a two-clock orbit over 0.9 to 1.1 mA at every corner with a resistive load and with a current sink (doc/notes/loop_orbits.md). Each unit's current is held between 0.165 and 0.30 mA over the whole supply range by five supply ranges: a second instance of the comparator, clocked at a fraction of the slow clock, compares a resistor divider of VIN against VREF, and the controller filters its decisions into a range code that switches range legs in every unit (doc/notes/supply_compensation.md).
+A StrongARM comparator samples VOUT against VREF on the rising edge of the loop clock. The loop clock is CLK itself in fast mode and one CLK pulse in ten in slow mode, passed by a single clock gate, so the comparator and the register see the same 5 ns pulse at both speeds. A current-starved one-shot starts on the same edge, and the end of its pulse, tc later, clocks a ring of 32 register bits that turn pass units on and off one at a time. Waiting tc rather than half a clock period shortens the loop delay, which lowers the highest limit-cycle mode that the loop can hold at light load (Aging-aware digital LDO regulators, Reduced Clock Pulse Width, section 4.3). In slow mode, once the loop has turned, each decision moves the output by a quarter unit: a two-bit fine count drives a half and a quarter unit, and only its carry and borrow step the ring. An auxiliary unit of 1.25 unit currents follows the comparator's latch directly and adds a proportional path, and a second part of 1.35 units joins it in fast mode. Both were sized by a discrete-time calculation of the loop, which holds a two-clock orbit over 0.9 to 1.1 mA at every corner with a resistive load. With a current sink at ff_cold the loop passes between neighbouring two-clock orbits at some loads near 1 mA, 6 to 10 clocks with up to 126 mV of ripple, in the calculation and on transistors, and this stands open (doc/notes/loop_orbits.md). Each unit's current is held between 0.165 and 0.30 mA over the whole supply range by five supply ranges: a second instance of the comparator, clocked at a fraction of the slow clock, compares a resistor divider of VIN against VREF, and the controller filters its decisions into a range code that switches range legs in every unit (doc/notes/supply_compensation.md).
 
 ```
  CLK 100 MHz -->+--------------+ CLKC  +-----------+ CLKR
