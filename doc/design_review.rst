@@ -368,7 +368,10 @@ signoff/pending.
        sink near 1 mA shows.
      - major
      - Quarter steps hold two clocks with either load over 0.9 to 1.1 mA
-       in the calculation. The steady deck takes sink = 1 for a current
+       at tt, ss_hot and ss_cold. At ff_cold an 8 us sink run held 10
+       clocks, which the calculation reproduces once each unit is taken
+       as its current and slope, and the control law there is still
+       open. The steady deck takes sink = 1 for a current
        sink, and the release sweep carries own rows at the calculation's
        worst sink load near 1 mA, 1.00 mA at tt and 0.97 mA at ff_cold.
      - The sweep's sink rows (not run yet); 8 us current-sink runs at tt
