@@ -198,5 +198,5 @@ With each unit as its current and slope, that is a conductance to the source in 
 
 Over 0.9 to 1.1 mA with the three fine offsets (`tclsh scripts/loop_orbits.tcl --law quarter --aux 1.25 --fine 0.5/0.25,0.525/0.2625,0.475/0.2375 --load resistor,sink --loads 0.9,1.1,0.01` with ORBIT_CORNERS) tt, ss_hot and ss_cold hold two clocks with either load, at 29 to 42 mV of ripple. At ff_cold the resistor holds two clocks (61 to 63 mV), but the current sink holds 6 to 10 clocks at 0.90 to 0.92, 0.98 and 1.05 mA with 123 to 126 mV, and ff_res_high with a sink holds 14 to 26 clocks at up to 89 mV. No auxiliary ratio from 1.0 to 1.5 removes the long orbits at ff_cold with a sink. The ripple rows hold there, but the sweep's period row with a current sink at ff_cold misses, so the control law needs another change at the fast corner. The 0.2 to 5 mA tables above were made with the conductance from VIN. `make orbits LAW=quarter` with the new ORBIT_CORNERS (commit 1b64303 or later) gives, over 0.2 to 5 mA with both loads and the three fine offsets, a mean error of at most 31 mV at every corner (40 mV target), a start from reset settled within 3.0 us at 5 mA and 3.7 us at 0.2 mA, and orbits longer than four clocks up to 0.63 mA at the slow corners, 0.84 mA at tt, 1.05 mA at ff_cold and 1.33 mA at ff_res_high with a sink, with at most 139 mV of ripple (ff_cold, sink). Many of them do not repeat within the kept clocks (shown as Inf clocks by the script).
 
-The cause is the quantisation of a two-clock orbit. Between levels n and n + 1 (in quarter units) the up clock carries n + 1 quarters plus the auxiliary 1.25 units and the down clock n quarters, so the orbit's mean current is n/4 + 0.75 units and steps by a quarter unit from one orbit to the next. A load between two of them leaves up to an eighth of a unit to be taken up by VOUT itself. A resistor does that by moving its own current. A sink does not, so only the units' slope can, and at ff_cold about four units on (the auxiliary unit included) at 0.305 mA/V each need about 30 mV of shift in VOUT to absorb an eighth of a 0.29 mA unit, where the conductance from VIN needed 21 mV. A two-clock orbit of 60 mV can only move its mean by less than half its ripple before a sample stops straddling VREF, so the loop passes between neighbouring orbits instead of settling in one. Finer steps, units with more slope (a larger share of the drop across their resistor), or an auxiliary step that scales with the load would each shrink the mismatch or the shift that absorbs it.
+The cause is the quantisation of a two-clock orbit. Between levels n and n + 1 (in quarter units) the up clock carries n + 1 quarters plus the auxiliary 1.25 units and the down clock n quarters, so the orbit's mean current is n/4 + 0.75 units and steps by a quarter unit from one orbit to the next. A load between two of them leaves up to an eighth of a unit to be taken up by VOUT itself. A resistor does that by moving its own current. A sink does not, so only the units' slope can, and at ff_cold about four units on (the auxiliary unit included) at 0.305 mA/V each need about 30 mV of shift in VOUT to absorb an eighth of a 0.29 mA unit, where the conductance from VIN needed 21 mV. A two-clock orbit of 60 mV can only move its mean by less than half its ripple before a sample stops straddling VREF, so the loop passes between neighbouring orbits instead of settling in one. Finer steps, units with more slope (a larger share of the drop across their resistor), or an auxiliary step that scales with the load would each shrink the mismatch or the shift that absorbs it. In the calculation alone, a unit whose slope is 0.9 of its conductance from VIN at ff_cold (0.71 now) holds two clocks with a sink over 0.9 to 1.1 mA there with all three fine offsets, and 0.8 still leaves 6 clocks at 0.90 to 0.91 mA. At ff_res_high, with its higher capacitance, a slope of 0.9 still leaves 10 to 16 clocks at 0.90 to 1.09 mA, so the slope alone does not close the release sweep's C3 case.
 
