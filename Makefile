@@ -6,7 +6,7 @@ LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_
 CELL_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 LOGIC_PORTS := CLK SLOW RST_N CLKC CLKR UP UPB G GF GAUX GAUXF CLKV VHI TAP_N RANGE_N
 
-# corners of the orbit calculation: NAME=VIN,C_PF,UNIT_MA,AUX_RATIO[,TDC_NS,TLOOP_NS]
+# corners of the orbit calculation: NAME=SOURCE,C_PF,UNIT_MA,AUX_RATIO[,TDC_NS,TLOOP_NS]
 # A corner without its comparator and loop delays takes 0.5 and 3.5 ns.
 # The first field is the source behind each unit's slope, 1.3 V + I/(dI/dVOUT) from a DC
 # sweep of one unit at the corner's VIN and range code, because a conductance from VIN

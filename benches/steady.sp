@@ -44,7 +44,7 @@ Bsink vout 0 I = {sink > 0.5 ? iload : 0} * min(v(vout), 0.2) / 0.2
 * a CLKR edge at ss_cold, so that a ring register captured the wrong state.
 * ngspice's default vntol and abstol with device bypass, the settings of
 * design review D23: bypass off took about 1.2 times the time of a slow-mode
-* slice and 1.3 times that of a fast-mode slice, more than CI's time-outs
+* slice and 1.1 times that of a fast-mode slice, more than CI's time-outs
 * hold, and still let registers flip inside long solver steps. The
 * stray-toggle rows count every such flip (doc/notes/cpu_time.md,
 * doc/notes/register_upsets.md).

@@ -468,8 +468,9 @@ proc orbits::numbers {option value count} {
 }
 
 # Read the command line
-# Corner specifications are NAME=VIN,C_PF,UNIT_MA,AUX_RATIO[,TDC_NS,TLOOP_NS],
-# where TDC_NS is the comparator delay from the clock edge to UP and
+# Corner specifications are NAME=SOURCE,C_PF,UNIT_MA,AUX_RATIO[,TDC_NS,TLOOP_NS],
+# where SOURCE is the voltage behind each unit's slope (VIN for a plain
+# conductance), TDC_NS is the comparator delay from the clock edge to UP and
 # TLOOP_NS the delay from the clock edge to the unit step, 0.5 and
 # 3.5 ns when left out. Options
 # are --law whole|quarter, --load resistor|sink (or both, comma
@@ -564,7 +565,7 @@ proc orbits::options {arguments} {
 proc orbits::corner {word} {
     variable period
     if {![regexp {^([A-Za-z_0-9]+)=([^,]+),([^,]+),([^,]+),([^,]+)(?:,([^,]+),([^,]+))?$} $word -> name vin cap unit aux tdc tloop]} {
-        error "corner '$word' is not NAME=VIN,C_PF,UNIT_MA,AUX_RATIO\[,TDC_NS,TLOOP_NS\]"
+        error "corner '$word' is not NAME=SOURCE,C_PF,UNIT_MA,AUX_RATIO\[,TDC_NS,TLOOP_NS\]"
     }
     foreach value [list $vin $cap $unit $aux] minimum {0 0 0 -1} {
         if {![string is double -strict $value] || $value <= $minimum} {
@@ -572,7 +573,7 @@ proc orbits::corner {word} {
         }
     }
     if {$vin <= 1.3} {
-        error "corner $name has VIN $vin at or below the 1.3 V output"
+        error "corner $name has a unit source of $vin V, at or below the 1.3 V output"
     }
     set point [dict create vin $vin capacitance [expr {1e-12 * $cap}] unit_ma $unit aux_ratio $aux]
     if {$tdc eq ""} {

@@ -229,9 +229,9 @@ case loop_orbits.wrong_option_fails {
 case loop_orbits.garbled_corner_fails {
     lassign [run_orbits tt=1.8,400,0.30] status output errors
     check {$status != 0} "a corner without its ratio passed"
-    check {[string match "*not NAME=VIN*" $errors]} "message $errors"
+    check {[string match "*not NAME=SOURCE*" $errors]} "message $errors"
     lassign [run_orbits tt=1.2,400,0.30,0.5] status output errors
-    check {$status != 0} "a VIN below the output passed"
+    check {$status != 0} "a unit source below the output passed"
     lassign [run_orbits tt=1.8,x,0.30,0.5] status output errors
     check {$status != 0} "a garbled capacitance passed"
     lassign [run_orbits --loads 1.0,1.0,0.1] status output errors
@@ -324,9 +324,9 @@ case loop_orbits.garbled_delays_fail {
         4,3.5 "*loop delay of 3.5 ns, not longer than its comparator delay*"
         0.5,100 "*loop delay of 100 ns, not shorter than the 100 ns clock period*"
         0.5,150 "*loop delay of 150 ns, not shorter than the 100 ns clock period*"
-        0.5 "*not NAME=VIN,C_PF,UNIT_MA,AUX_RATIO\\\[,TDC_NS,TLOOP_NS\\\]*"
-        0.5,3.5,1 "*not NAME=VIN*"
-        ,3.5 "*not NAME=VIN*"
+        0.5 "*not NAME=SOURCE,C_PF,UNIT_MA,AUX_RATIO\\\[,TDC_NS,TLOOP_NS\\\]*"
+        0.5,3.5,1 "*not NAME=SOURCE*"
+        ,3.5 "*not NAME=SOURCE*"
     } {
         lassign [run_orbits --loads 1.0,1.0,0.01 $corner,$delays] status output errors
         check {$status != 0} "delays $delays passed"
