@@ -85,7 +85,7 @@ The ring count is in quarter units. The three runs without the stray toggle agre
 
 ## Device bypass back on
 
-The full run of commit ddf4bbf showed that bypass off costs more than CI can give and still lets registers flip (doc/notes/register_upsets.md). Slices of the steady deck at tt (2.5 us) and of the step deck at tt (0.8 us, fast mode before the first step) then ran eight side by side on the 8 cores, all from the netlist of commit ddf4bbf at trtol 3 and the default vntol and abstol. Times are ngspice's own transient analysis time.
+The full run of commit ddf4bbf showed that bypass off costs more than CI can give and still lets registers flip (doc/notes/register_upsets.md). Slices of the steady deck at tt (2.5 us) and of the step deck at tt (0.8 us, fast mode before the first step) then ran eight side by side on the 8 cores, all from the schematic netlist of commit ddf4bbf at trtol 3 and the default vntol and abstol. Times are ngspice's own transient analysis time.
 
 | Deck | Settings | Iterations | Points | Time | Stray toggles |
 |---|---|---|---|---|---|
