@@ -28,8 +28,9 @@ cwireclkc clkc 0 15f
 vref vrefsrc 0 {vref}
 rref vrefsrc inp {rref}
 
-* Ramp VOUT slowly through VREF, 0.2 mV a cycle
-vout voutsrc 0 pwl(0 {vref-span} {2n+5*tper} {vref-span} {2n+(5+ncycles)*tper} {vref+span})
+* Ramp VOUT slowly up through VREF and back down, 0.2 mV a cycle
+vout voutsrc 0 pwl(0 {vref-span} {2n+5*tper} {vref-span} {2n+(5+ncycles)*tper} {vref+span}
++ {2n+(10+ncycles)*tper} {vref+span} {2n+(10+2*ncycles)*tper} {vref-span})
 rout voutsrc inn 50
 cout inn 0 10p
 
@@ -43,12 +44,19 @@ cwireupb upb 0 10f
 
 .save v(up) v(inn) v(vrefsrc)
 
-.tran 50p {2n+(5+ncycles+2)*tper}
+* trtol 3 as in the regulator decks, because the default 7 lets one step
+* hold the regeneration and resolve it wrongly: at ff_cold one sample then
+* decided against 11 mV of overdrive, which a 10 ps step limit did not.
+.options trtol=3
+.tran 50p {2n+(10+2*ncycles+2)*tper}
 
-* Read VOUT at the first cycle that clears UP
-* An offset outside the span leaves no falling edge, and the run fails instead of reading a wrong value.
-.meas tran vout_flip find v(inn) when v(up)={vdd/2} fall=1 td={2n+4*tper}
-.meas tran vref_flip find v(vrefsrc) when v(up)={vdd/2} fall=1 td={2n+4*tper}
-.meas tran offset_mv param='1e3*(vout_flip-vref_flip)'
+* Read VOUT at the first cycle that clears UP on the way up and sets it on the way down
+* An offset outside the span leaves no edge, and the run fails instead of reading a wrong value.
+* Kickback or decision memory shifts the two trips apart, so the offset is their mean and
+* the hysteresis their difference.
+.meas tran vout_fall find v(inn) when v(up)={vdd/2} fall=1 td={2n+4*tper}
+.meas tran vout_rise find v(inn) when v(up)={vdd/2} rise=1 td={2n+(8+ncycles)*tper}
+.meas tran offset_mv param='1e3*((vout_fall+vout_rise)/2-vref)'
+.meas tran hysteresis_mv param='1e3*(vout_fall-vout_rise)'
 
 .end

@@ -273,9 +273,13 @@ signoff/pending.
        -4.87 mV and a sigma of 5.35 mV, so mean - 3 sigma is -20.9 mV
        against -15 mV.
      - major
-     - None yet. The mean at ff_cold is systematic, and the sigma exceeds
-       the input pair's share (doc/notes/comparator.md).
-     - Own comparator_offset row, open in signoff/pending.
+     - Most of it came from the solver. At the default trtol of 7 one
+       50 ps step held the regeneration, which resolved against up to
+       11 mV of overdrive. The offset deck now runs at trtol 3, as the
+       regulator decks do, and reads the ramp both ways. The same seeds
+       give a mean of -1.51 mV and a sigma of 3.43 mV, -11.8 mV
+       (doc/notes/comparator.md).
+     - Own comparator_offset row.
    * - K4
      - At 0.2 mA the loop holds mode 3 (6 and 7 clocks, 155 mV) at tt,
        because the auxiliary unit was sized for 0.9 to 1.1 mA only.

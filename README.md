@@ -40,7 +40,7 @@ The table comes from a whole `.ci/run` on a clean clone of commit 0d6a2f8 with a
 | Shortest tc of the pulse generator bench | 2.75, 3.33 ns | ss_hot, ss_cold | own row, at least 1.75 ns |
 | Stray register toggles | 2 at tt, 1 at ss_cold; 0 at ss_hot, in the 8 us ff_cold run and in every step run (solver flips, signoff/pending) | all four | own rows, 0 |
 | Comparator delay at 5 mV overdrive | 0.575 ns | ss_hot | own row, 0.6 ns |
-| Comparator offset, mean - 3 sigma of 30 samples | -20.9 mV | ff_cold | own row, 15 mV |
+| Comparator offset, mean - 3 sigma and mean + 3 sigma of 30 samples | -11.8 and 8.8 mV (offset deck read both ways at trtol 3, `signoff sim`, commit b23c663, schematic) | ff_cold | own row, 15 mV |
 | Unit current over every range code and VIN | 0.171 to 0.287 mA | all four | own rows, 0.165 to 0.30 mA |
 | Half and quarter unit against their share | 0.31 and 0.47 % at most | ff_cold | own rows, 5 % |
 | Range tap settling at the first check after a change | 1.20 mV | ss_hot | own row, 1 mV |

@@ -58,9 +58,9 @@ Every deck drives CLKC as the controller does, from a sky130_fd_sc_hd__dlclkp_4 
 |---|---|---|
 | benches/comparator_delay.sp | 100 MHz, INN steps to 5 mV below and 5 mV above VREF on alternate cycles, 1 ns after CLK falls | tdc_rise_ns and tdc_fall_ns (CLKC 50% to UP 50%, cycles 5 and 6), tdc_ns (the larger), kick_peak_mv (largest deviation of INP from 1.3 V) |
 | benches/comparator_current.sp | 10 MHz, 5 ns high and 95 ns low as the clock gate makes it, INN alternating as above so that UP toggles every cycle | ivddc_ua, the mean VDDC current over four whole cycles |
-| benches/comparator_offset.sp | 100 MHz, INN ramps from 25 mV below to 25 mV above VREF in 250 cycles (0.2 mV a cycle) | offset_mv, INN minus VREF at the first falling edge of UP |
+| benches/comparator_offset.sp | 100 MHz, INN ramps from 25 mV below to 25 mV above VREF in 250 cycles (0.2 mV a cycle) and back down, at trtol 3 | offset_mv, the mean of the two trips (INN at the first falling edge of UP on the way up and at the first rising edge on the way down) minus VREF, and hysteresis_mv, the upward trip minus the downward one |
 
-Each delay target is searched only from the start of its own cycle, so a missed decision reads as 10 ns or more rather than as a plausible delay. In the offset bench, an offset outside the ramp leaves UP with no falling edge, the measure fails and the run is void. The offset deck has parameters for the loop clock period (`tper`), the ramp (`span`, `ncycles`) and the VREF source resistance (`rref`), which `--at` can set.
+Each delay target is searched only from the start of its own cycle, so a missed decision reads as 10 ns or more rather than as a plausible delay. In the offset bench, an offset outside the ramp leaves UP with no edge, the measure fails and the run is void. The offset deck has parameters for the loop clock period (`tper`), the ramp (`span`, `ncycles`) and the VREF source resistance (`rref`), which `--at` can set.
 
 To run the benches, list comparator as a cell with the schematic netlist `build/spice/{cell}.spice` and add these entries to the configuration:
 
@@ -169,7 +169,11 @@ With a 4 / 0.15 tail, a 4 / 0.3 input pair and 2 / 0.15 latch nfets, the offset 
 
 `signoff sim --samples` runs the samples in parallel unless you pass `-j 1`.
 
-The own comparator_offset row then failed in CI. signoff/dldo.toml samples the offset at ff_cold with its own seeds, and those 30 samples gave a mean of -4.87 mV and a sigma of 5.35 mV, so mean minus 3 sigma is -20.9 mV against -15 mV (from -23.15 to 1.43 mV; the same figures from the last CI run and from `signoff sim signoff/dldo.toml comparator_offset --corner ff_cold --samples 30`, schematic). Without the sample at -23.15 mV the other 29 still give a mean of -4.24 mV and a sigma of 4.16 mV, -16.7 mV. The 30 seeds of the scratch configuration above had given -13.45 mV at the same corner, so the two sets of 30 samples differ by more than a 30-sample sigma is expected to. The cause lies in two parts. The mean at ff_cold is systematic, about -3 to -5 mV with either set of seeds, where tt, ss_hot and ss_cold hold within 1 mV of zero, which points at the kickback into VREF's 1 kOhm source and 4 pF filter, whose edges are fastest at ff_cold. The sigma is larger than the input pair's share alone. No fix is built yet: a larger VREF filter or a neutralised input pair would attack the mean, and a 16 / 0.3 pair the sigma at some cost in delay. The row stands in signoff/pending with its figure.
+The own comparator_offset row then failed in CI. signoff/dldo.toml samples the offset at ff_cold with its own seeds, and those 30 samples gave a mean of -4.87 mV and a sigma of 5.35 mV, so mean minus 3 sigma is -20.9 mV against -15 mV (from -23.15 to 1.43 mV; the same figures from the last CI run and from `signoff sim signoff/dldo.toml comparator_offset --corner ff_cold --samples 30`, schematic). Without the sample at -23.15 mV the other 29 still give a mean of -4.24 mV and a sigma of 4.16 mV, -16.7 mV. The 30 seeds of the scratch configuration above had given -13.45 mV at the same corner, so the two sets of 30 samples differ by more than a 30-sample sigma is expected to. The cause lies in two parts. The mean at ff_cold is systematic, about -3 to -5 mV with either set of seeds, where tt, ss_hot and ss_cold hold within 1 mV of zero, which points at the kickback into VREF's 1 kOhm source and 4 pF filter, whose edges are fastest at ff_cold. The sigma is larger than the input pair's share alone. No fix is built yet: a larger VREF filter or a neutralised input pair would attack the mean, and a 16 / 0.3 pair the sigma at some cost in delay. The row stood in signoff/pending with its figure.
+
+Most of that figure came from the solver, not the circuit. Read in both directions, sample 7 of those seeds at ff_cold tripped three times on the way up (UP fell at 1.2892 V, rose again at 1.3008 V and fell for good at 1.3108 V) and at the same three places on the way down, so a third of the samples showed a negative hysteresis of 11 to 21 mV. With INN held at fixed values, and on a short ramp with a 10 ps step limit, the same sample decided correctly everywhere outside its 1.2 mV offset. At ngspice's default trtol of 7 one 50 ps step can hold the whole regeneration, which then resolves the wrong way against up to 11 mV of overdrive. The regulator decks already run at trtol 3 for this reason (design review D11), and the offset deck now does too. On the short ramp trtol 3 alone gave the same decisions as the 10 ps limit. The deck also ramps back down and takes the mean of the two trips, so that a real hysteresis from kickback or decision memory cannot read as offset.
+
+With both changes the same 30 seeds give a mean of -1.51 mV and a sigma of 3.43 mV at ff_cold, so mean minus 3 sigma is -11.8 mV and mean plus 3 sigma 8.8 mV against 15 mV (from -11.91 to 4.87 mV; hysteresis 0.07 to 0.40 mV; `signoff sim signoff/dldo.toml comparator_offset --corner ff_cold -j 2`, schematic, commit b23c663 with the new deck). The other three corners were not rerun with the new deck.
 
 ## Open points
 
