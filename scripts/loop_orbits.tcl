@@ -129,8 +129,8 @@ proc orbits::spans {plant durations} {
 # change of decision. The run stops early once a state repeats to 1 nV,
 # and the rest is read from the repeating part. Returns the decision,
 # array level (ring * 4 + fine after the step), VOUT integral and
-# extremes of every stored clock, the repeat, the first change and the
-# clock count.
+# extremes of every stored clock, VOUT at every decision, the repeat,
+# the first change and the clock count.
 proc orbits::run {point state {cycles {}}} {
     variable vref
     variable period
@@ -159,6 +159,7 @@ proc orbits::run {point state {cycles {}}} {
     set areas {}
     set lows {}
     set highs {}
+    set samples {}
     set seen [dict create]
     set repeat_from -1
     set repeat_length 0
@@ -173,6 +174,7 @@ proc orbits::run {point state {cycles {}}} {
         dict set seen $key $cycle
 
         set decision [expr {$vout < $vref}]
+        lappend samples $vout
         if {$first < 0 && $last >= 0 && $decision != $last} {
             set first $cycle
             if {$cycles eq ""} {
@@ -241,7 +243,7 @@ proc orbits::run {point state {cycles {}}} {
     if {$cycles eq ""} {
         set stop [expr {($first < 0 ? $turn_limit : min($first, $turn_limit)) + $settle_clocks + $kept_clocks}]
     }
-    return [dict create bits $bits levels $levels areas $areas lows $lows highs $highs \
+    return [dict create bits $bits levels $levels areas $areas lows $lows highs $highs samples $samples \
         repeat_from $repeat_from repeat_length $repeat_length first $first cycles $stop]
 }
 
@@ -255,12 +257,16 @@ proc orbits::stored {result cycle} {
 }
 
 # Figures of a run over a window of clocks
+# Returns the decisions, the extremes and mean of VOUT, and the smallest
+# distance of a decision sample from VREF.
 proc orbits::window {result from count} {
     variable period
+    variable vref
     dict with result {}
     set bits_kept {}
     set low Inf
     set high -Inf
+    set closest Inf
     set area 0.0
     for {set cycle $from} {$cycle < $from + $count} {incr cycle} {
         set index $cycle
@@ -271,14 +277,15 @@ proc orbits::window {result from count} {
         set area [expr {$area + [lindex $areas $index]}]
         set low [expr {min($low, [lindex $lows $index])}]
         set high [expr {max($high, [lindex $highs $index])}]
+        set closest [expr {min($closest, abs([lindex $samples $index] - $vref))}]
     }
-    return [list $bits_kept $low $high [expr {$area / ($count * $period)}]]
+    return [list $bits_kept $low $high [expr {$area / ($count * $period)}] $closest]
 }
 
 # Run the loop from one start state and keep its settled orbit
 # The start has units_on whole units on, the fine count at 0 and the
-# first turn behind it. Returns the kept decisions, the extremes of VOUT
-# and its mean over the kept cycles.
+# first turn behind it. Returns the kept decisions, the extremes of VOUT,
+# its mean and the closest decision sample to VREF over the kept cycles.
 proc orbits::simulate {point units_on vout aux} {
     variable kept_clocks
     set state [dict create ring $units_on fine 0 vout $vout aux $aux turned 1]
@@ -317,18 +324,19 @@ proc orbits::period_clocks {bits} {
 # Worst orbit of a point over every start state
 # Start states cover 0 to 10 units on, VOUT from 0.9 to 1.6 V and the
 # auxiliary unit on and off. An orbit that never repeats counts as the
-# worst.
+# worst, and the closest sample is the nearest to VREF of any start.
 proc orbits::worst {point} {
     variable vref
     set worst_period 0
     set ripple 0.0
     set error 0.0
+    set closest Inf
     set endless 0
     for {set units_on 0} {$units_on < 12} {incr units_on 2} {
         for {set step 0} {$step < 8} {incr step} {
             set vout [expr {0.9 + 0.1 * $step}]
             foreach aux {0 1} {
-                lassign [simulate $point $units_on $vout $aux] bits low high mean
+                lassign [simulate $point $units_on $vout $aux] bits low high mean nearest
                 set clocks [period_clocks $bits]
                 if {$clocks == 0} {
                     incr endless
@@ -336,13 +344,14 @@ proc orbits::worst {point} {
                 set worst_period [expr {max($worst_period, $clocks)}]
                 set ripple [expr {max($ripple, 1e3 * ($high - $low))}]
                 set error [expr {max($error, 1e3 * abs($mean - $vref))}]
+                set closest [expr {min($closest, 1e3 * $nearest)}]
             }
         }
     }
     if {$endless > 0} {
         set worst_period Inf
     }
-    return [dict create period_clocks $worst_period ripple_mv $ripple error_mv $error]
+    return [dict create period_clocks $worst_period ripple_mv $ripple error_mv $error closest_mv $closest]
 }
 
 # Start from reset and time the settling
@@ -432,6 +441,7 @@ proc orbits::band {sweep from to step} {
     set misses {}
     set ripple 0.0
     set error 0.0
+    set closest Inf
     set count 0
     foreach {load result} $sweep {
         if {$load < $from - 1e-9 || $load > $to + 1e-9} {
@@ -449,8 +459,9 @@ proc orbits::band {sweep from to step} {
         }
         set ripple [expr {max($ripple, [dict get $result ripple_mv])}]
         set error [expr {max($error, [dict get $result error_mv])}]
+        set closest [expr {min($closest, [dict get $result closest_mv])}]
     }
-    return [dict create count $count period $worst misses [ranges $misses $step] ripple $ripple error $error]
+    return [dict create count $count period $worst misses [ranges $misses $step] ripple $ripple error $error closest $closest]
 }
 
 # Read one option value as numbers
@@ -475,15 +486,16 @@ proc orbits::numbers {option value count} {
 # 3.5 ns when left out. Options
 # are --law whole|quarter, --load resistor|sink (or both, comma
 # separated), --fine HALF/QUARTER[,HALF/QUARTER...], --aux RATIO for
-# every corner, --loads FROM,TO,STEP in mA, --reset LOAD[,LOAD...] and
-# --jobs 1|2. A second job runs the command again with --share 1/2 and
+# every corner, --loads FROM,TO,STEP in mA, --reset LOAD[,LOAD...],
+# --samples and --jobs 1|2. --samples adds the smallest distance of a
+# decision sample from VREF to the load tables. A second job runs the command again with --share 1/2 and
 # --raw, which print the figures of every second task as Tcl lists.
 proc orbits::options {arguments} {
     set options [dict create law whole kinds resistor fines {{0.5 0.25}} aux {} \
-        loads {0.9 1.1 0.01} resets {} jobs 1 raw 0 share {0 1} corners {}]
+        loads {0.9 1.1 0.01} resets {} jobs 1 raw 0 samples 0 share {0 1} corners {}]
     while {[llength $arguments] > 0} {
         set arguments [lassign $arguments word]
-        if {[string match --* $word] && $word ne "--raw"} {
+        if {[string match --* $word] && $word ni {--raw --samples}} {
             if {[llength $arguments] == 0} {
                 error "$word needs a value"
             }
@@ -540,6 +552,9 @@ proc orbits::options {arguments} {
             }
             --raw {
                 dict set options raw 1
+            }
+            --samples {
+                dict set options samples 1
             }
             --share {
                 if {![regexp {^([01])/2$} $value -> share]} {
@@ -697,18 +712,23 @@ proc orbits::tables {tasks evaluations options} {
     }
 
     set fine_head [expr {$quarter ? " Fine units |" : ""}]
+    set samples [dict get $options samples]
     foreach band $bands {
         puts ""
         puts "[string totitle [dict get $options law]]-unit steps, [lindex $band 0] to [lindex $band 1] mA:"
         puts ""
-        puts "| Corner | Load |$fine_head Worst period | Longer than 4 clocks at | Ripple | Error |"
-        puts "|---|---|[expr {$quarter ? "---|" : ""}]---|---|---|---|"
+        puts "| Corner | Load |$fine_head Worst period | Longer than 4 clocks at | Ripple | Error |[expr {$samples ? " Closest sample |" : ""}]"
+        puts "|---|---|[expr {$quarter ? "---|" : ""}]---|---|---|---|[expr {$samples ? "---|" : ""}]"
         foreach task $tasks evaluation $evaluations {
             lassign $task name point
             set figures [band [dict get $evaluation sweep] {*}$band $step]
             set fine [expr {$quarter ? " [dict get $point half], [dict get $point quarter] |" : ""}]
-            puts [format "| %s | %s |%s %s clocks | %s | %.0f mV | %.0f mV |" $name [dict get $point load] $fine \
+            set row [format "| %s | %s |%s %s clocks | %s | %.0f mV | %.0f mV |" $name [dict get $point load] $fine \
                 [dict get $figures period] [dict get $figures misses] [dict get $figures ripple] [dict get $figures error]]
+            if {$samples} {
+                append row [format " %.2f mV |" [dict get $figures closest]]
+            }
+            puts $row
         }
     }
     if {[llength [dict get $options resets]] == 0} {

@@ -224,6 +224,7 @@ case loop_orbits.wrong_option_fails {
     failed [orbits_result --reset one tt=1.8,400,0.30,0.5] "*positive*"
     failed [orbits_result --frobnicate 1 tt=1.8,400,0.30,0.5] "*unknown option*"
     failed [orbits_result tt=1.8,400,0.30,0.5 --aux] "*needs a value*"
+    failed [orbits_result --sample tt=1.8,400,0.30,0.5] "*unknown option*"
 }
 
 case loop_orbits.garbled_corner_fails {
@@ -333,4 +334,42 @@ case loop_orbits.garbled_delays_fail {
         check {[string match $pattern $errors]} "delays $delays gave '[string trim $errors]'"
         check {[lsearch [split $output \n] |*] < 0} "delays $delays printed a table"
     }
+}
+
+case loop_orbits.closest_sample_of_a_known_orbit {
+    # Two clocks stored before a two-clock orbit; the first sample lies
+    # nearest of all but falls before the window
+    foreach {pair expected} {{1.2975 1.3041} 2.5e-3 {1.3025 1.2959} 2.5e-3 {1.3041 1.2975} 2.5e-3 {1.2962 1.3017} 1.7e-3} {
+        set result [dict create bits {1 1 1 0} areas {0 0 0 0} lows {1.2 1.2 1.2 1.2} highs {1.4 1.4 1.4 1.4} \
+            samples [list 1.3005 1.28 {*}$pair] repeat_from 2 repeat_length 2]
+        lassign [orbits::window $result 10 6] bits low high mean closest
+        near $closest $expected 1e-12 "closest sample of $pair"
+    }
+}
+
+case loop_orbits.closest_sample_of_a_run {
+    # The frozen plant holds VOUT within a few microvolts of its start
+    foreach {vout expected} {1.2968 3.2e-3 1.3045 4.5e-3} {
+        lassign [orbits::simulate [frozen quarter] 4 $vout 0] bits low high mean closest
+        near $closest $expected 1e-5 "closest sample from $vout V"
+    }
+}
+
+case loop_orbits.closest_sample_column {
+    set corner tt=1.935,400,0.216,1.25,0.37,2.15
+    set point [dict create vin 1.935 capacitance 400e-12 unit_ma 0.216 aux_ratio 1.25 load_ma 1.0 \
+        law quarter load resistor half 0.5 quarter 0.25 comparator_delay 0.37e-9 loop_delay 2.15e-9]
+    set result [orbits::worst $point]
+    set closest [dict get $result closest_mv]
+    check {$closest > 0 && $closest < [dict get $result ripple_mv] / 2} "closest $closest mV against ripple [dict get $result ripple_mv] mV"
+
+    set rows [orbits_rows --law quarter --loads 1.0,1.0,0.01 --samples $corner]
+    check {[lsearch -glob $rows "*| Closest sample |"] >= 0} "no column head in $rows"
+    set expected [format %.2f $closest]
+    check {[lsearch -exact $rows "| tt | resistor | 0.5, 0.25 | 2 clocks | none | [format %.0f [dict get $result ripple_mv]] mV | [format %.0f [dict get $result error_mv]] mV | $expected mV |"] >= 0} "no row with $expected mV in $rows"
+
+    # Two jobs give the same column
+    set double [orbits_rows --law quarter --load resistor,sink --loads 1.0,1.0,0.01 --samples --jobs 2 $corner]
+    set single [orbits_rows --law quarter --load resistor,sink --loads 1.0,1.0,0.01 --samples $corner]
+    check {$double eq $single} "two jobs differ"
 }

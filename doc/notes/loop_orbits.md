@@ -72,6 +72,8 @@ Where the design leaves a detail open, the calculation takes it as follows:
 
 A current sink (`--load sink`) draws a constant current from VOUT, so the load adds no damping (design review finding D15). VOUT is held at 0 V where a sink pulls it there. The start states are the 96 above, with the fine count at 0 and the turn behind them. The kept clocks start 144 clocks after the first change of decision, because quarter steps need up to 131 clocks to ramp from no unit to the full array. A run ends early once its ring, fine count, auxiliary unit and VOUT (to 1 nV) repeat, and the kept clocks are read from the repeating part. On 84 points of both laws and both loads this gave the same figures as the full run within 0.001 mV.
 
+With `--samples` the load tables gain a column, the smallest distance of a decision sample from VREF over the kept clocks of every start state and every load of the band. The Comparator noise note sets it beside the comparator's noise.
+
 A start from reset (`--reset`) begins at VOUT = 0 with every unit off. Its settle time is the end of the first clock from which the mean of VOUT over the last 12 clocks (1.2 us) stays within 80 mV of 1.3 V to the end of the 40 us run. The mean is read at the clock edges, so the settle time is known to one clock (0.1 us).
 
 | Corner | VIN | C | Unit at 1.3 V | Aux ratio, whole-unit steps | Aux ratio, quarter-unit steps |
