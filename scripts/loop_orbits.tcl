@@ -488,8 +488,9 @@ proc orbits::numbers {option value count} {
 # separated), --fine HALF/QUARTER[,HALF/QUARTER...], --aux RATIO for
 # every corner, --loads FROM,TO,STEP in mA, --reset LOAD[,LOAD...],
 # --samples and --jobs 1|2. --samples adds the smallest distance of a
-# decision sample from VREF to the load tables. A second job runs the command again with --share 1/2 and
-# --raw, which print the figures of every second task as Tcl lists.
+# decision sample from VREF to the load tables. A second job runs the
+# command again with --share 1/2 and --raw, which print the figures of
+# every second task as Tcl lists.
 proc orbits::options {arguments} {
     set options [dict create law whole kinds resistor fines {{0.5 0.25}} aux {} \
         loads {0.9 1.1 0.01} resets {} jobs 1 raw 0 samples 0 share {0 1} corners {}]
