@@ -1,6 +1,6 @@
 # Comparator noise
 
-The comparator's noise is that of its input pair while it integrates. When CLKC rises, the precharge pfets let go of `int_s` and `int_r`, and MINP and MINN discharge them at rates set by INP and INN. Once the int nodes have fallen one latch nfet threshold below VDDC, MLNS and MLNR conduct and the latch regenerates. Any noise in the two drain currents before that moment changes the charge difference on the int nodes exactly as an input voltage does, and it is then divided by the gain that the pair has built up. The integration lasts only 60 to 160 ps, so the noise bandwidth lies in the GHz range, and the thermal noise of the pair sets the figure.
+The comparator's noise is that of its input pair while it integrates. When CLKC rises, the precharge pfets let go of `int_s` and `int_r`, and MINP and MINN discharge them at rates set by INP and INN. Once the int nodes have fallen one latch nfet threshold below VDDC, MLNS and MLNR conduct and the latch regenerates. Any noise in the two drain currents before that moment changes the charge difference on the int nodes exactly as an input voltage does. Noise that arrives later, in the latch, is divided by the gain that the pair has built up by then. The integration lasts only 60 to 160 ps, so the noise bandwidth lies in the GHz range, and the thermal noise of the pair sets the figure.
 
 ## Method
 
@@ -52,13 +52,13 @@ With the textbook gamma of 2/3, the pair alone gives 312 uV at tt and 355 uV at 
 
 ### Sensitivity
 
-The held point stands for the whole integration, although the pair's transconductance grows as the tail falls. Moving it to a quarter or three quarters of Tint changed the schematic figure by +9% and -2% at tt (567 and 512 uV) and by +10% and -2% at ss_hot (684 and 611 uV), from ngspice runs of the bench's deck with the hold time edited. Two transients of the bench's deck at 5 and 3 mV of overdrive (schematic) give the pair's differential gain over the window without knowing the int node capacitance. The difference of the int nodes grows fastest at mid-integration, and its mean rate over Tint is 0.80 of that rate at tt and 0.78 at ss_hot, because it is lower at both ends. If the pair's noise power follows its transconductance in the same way, the mid-integration point overstates the average transconductance, and the printed noise is about 12% low.
+The held point stands for the whole integration, although the pair's bias changes over it. Moving it to a quarter or three quarters of Tint changed the schematic figure by +9% and -2% at tt (567 and 512 uV) and by +10% and -2% at ss_hot (684 and 611 uV), from ngspice runs of the bench's deck with the hold time edited. Two transients of the bench's deck at 5 and 3 mV of overdrive (schematic) give the pair's differential gain over the window without knowing the int node capacitance. The difference of the int nodes grows fastest at mid-integration, and its mean rate over Tint is 0.80 of that rate at tt and 0.78 at ss_hot, because it is lower at both ends. If the pair's noise power follows its transconductance in the same way, the mid-integration point overstates the average transconductance, and the printed noise is about 12% low.
 
 Integrated from 10 MHz instead of 1 kHz, the ss_hot figure of a direct ngspice run of the deck is 617 uV against 624 uV, so flicker noise below the slow clock and the noise of the 1 kOhm VREF resistor add little. A denser frequency grid (100 points a decade) or an upper limit of 1 THz moved it by less than 0.2%.
 
 ## Closest orbit sample
 
-The quarter-step orbit calculation (see the slow-mode orbits note, section Quarter-unit steps) holds VOUT at every decision. With `--samples`, scripts/loop_orbits.tcl adds a column to its load tables: the smallest distance of a decision sample from VREF over the kept clocks of every start state, and over every load of the band. At a single load it is the figure at that point. For 1 mA with a resistive load and nominal fine units, with the tt and ss_hot entries of ORBIT_CORNERS in the Makefile:
+The quarter-step orbit calculation (see the note Slow-mode orbits and the auxiliary unit, section Quarter-unit steps) holds VOUT at every decision. With `--samples`, scripts/loop_orbits.tcl adds a column to its load tables: the smallest distance of a decision sample from VREF over the kept clocks of every start state, and over every load of the band. At a single load it is the figure at that point. For 1 mA with a resistive load and nominal fine units, with the tt and ss_hot entries of ORBIT_CORNERS in the Makefile:
 
 ```sh
 tclsh scripts/loop_orbits.tcl --law quarter --aux 1.25 --fine 0.5/0.25 --load resistor --loads 1.0,1.0,0.01 --samples --jobs 1 \
@@ -83,11 +83,11 @@ Noise moves the comparator's threshold by 0.4 to 0.6 mV rms from one decision to
 | tt | extracted | 7.31 mV | 0.405 mV | 18.0 | below 1e-70 |
 | ss_hot | extracted | 2.75 mV | 0.486 mV | 5.7 | 7.6e-9 |
 
-At 1 mA and tt, a flip at the closest sample is too rare to matter. At ss_hot the closest sample comes once in each two-clock orbit, 5 million times a second in slow mode, so a decision flips about 30 times a second on the schematic and about once in 26 s on the extracted layout. With 12% more noise, as the sensitivity runs allow, these become about 220 times a second and about once a second. At loads where a sample lies within about half a millivolt of VREF (0.30 mV at ss_hot, 0.51 mV at tt, both within 0.9 to 1.1 mA), noise flips about one in three and one in six of the decisions at that sample. What the loop does after such a flip was not simulated. The offset, 3.3 to 3.75 mV sigma by the Comparator note (section Results), moves the threshold by more than the sample spacing, so whether a given part has a sample near its threshold at 1 mA depends on its offset as much as on its load. The figures above are for a part without offset.
+At 1 mA and tt, a flip at the closest sample is too rare to matter. At ss_hot the closest sample comes once in each two-clock orbit, 5 million times a second in slow mode, so a decision flips about 30 times a second on the schematic and about once in 26 s on the extracted layout. With 12% more noise, as the sensitivity runs allow, these become about 220 times a second and about once a second. At loads where a sample lies within about half a millivolt of VREF (0.30 mV at ss_hot, 0.51 mV at tt, both within 0.9 to 1.1 mA), noise flips about one in three and one in six of the decisions at that sample. What the loop does after such a flip was not simulated. The offset, 3.3 to 3.75 mV sigma by the Comparator note, section Results, moves the threshold by more than the sample spacing, so whether a given part has a sample near its threshold at 1 mA depends on its offset as much as on its load. The figures above are for a part without offset.
 
 ## Limits of the estimate
 
-- Only the integration counts. The reset noise that the precharge pfets leave on the int nodes and the noise of the latch during regeneration are left out, and both are divided by the gain of the integration (8.5 at tt and 7.6 at ss_hot on the schematic, the difference of the int nodes at the end of Tint per volt of overdrive).
+- Only the integration counts. The reset noise that the precharge pfets leave on the int nodes and the noise of the latch during regeneration are left out, and both are divided by the gain of the integration (8.5 at tt and 7.6 at ss_hot on the schematic, read as the difference of the int nodes at the end of Tint over the overdrive).
 - The estimate rests on one frozen operating point. By the sensitivity runs the true figure is probably up to about 12% higher than printed. No transient noise run checked the flip probability.
 - The closest sample comes from the calculation, whose ripple and error agree with the transistor runs within 5% and 2.6 mV. A sample 2.75 mV from VREF in the calculation may therefore lie a few millivolts either side of it on transistors. The calculation also uses the schematic comparator's delays, and the extracted comparator is slower.
 - In the noise analysis ngspice warns that a source and a drain conductance were reset to 1e3 S. This limits a series resistance of under 1 mOhm to 1 mOhm, whose own noise is negligible.
