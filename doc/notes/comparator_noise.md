@@ -83,7 +83,7 @@ Noise moves the comparator's threshold by 0.4 to 0.6 mV rms from one decision to
 | tt | extracted | 7.31 mV | 0.405 mV | 18.0 | below 1e-70 |
 | ss_hot | extracted | 2.75 mV | 0.486 mV | 5.7 | 7.6e-9 |
 
-At 1 mA and tt, a flip at the closest sample is too rare to matter. At ss_hot the closest sample comes once in each two-clock orbit, 5 million times a second in slow mode, so a decision flips about 30 times a second on the schematic and about once in 26 s on the extracted layout. With 12% more noise, as the sensitivity runs allow, these become about 220 times a second and about once a second. At loads where a sample lies within about half a millivolt of VREF (0.30 mV at ss_hot, 0.51 mV at tt, both within 0.9 to 1.1 mA), noise flips about one in three and one in six of the decisions at that sample. What the loop does after such a flip was not simulated. The offset, 3.3 to 3.75 mV sigma by the Comparator note, section Results, moves the threshold by more than the sample spacing, so whether a given part has a sample near its threshold at 1 mA depends on its offset as much as on its load. The figures above are for a part without offset.
+At 1 mA and tt, a flip at the closest sample is too rare to matter. At ss_hot the closest sample comes once in each two-clock orbit, 5 million times a second in slow mode, so a decision flips about 30 times a second on the schematic and about once in 26 s on the extracted layout. With 12% more noise, as the sensitivity runs allow, these become about 220 times a second and about once a second. At loads where a sample lies within about half a millivolt of VREF (0.30 mV at ss_hot, 0.51 mV at tt, both within 0.9 to 1.1 mA), noise flips about one in three and one in six of the decisions at that sample. What the loop does after such a flip was not simulated. The offset (a sigma of 3.3 to 3.75 mV, see the Comparator note, section Results) moves the threshold by more than the sample spacing, so whether a given part has a sample near its threshold at 1 mA depends on its offset as much as on its load. The figures above are for a part without offset.
 
 ## Limits of the estimate
 
