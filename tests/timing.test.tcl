@@ -260,41 +260,60 @@ case timing.circuit_deck_keeps_slow {
     check {[regexp -all {\.param slow} $text] == 1} "slow overridden without a value"
 }
 
-case timing.probes {
-    set subckts [setup::read_netlist [case_file setup_ring.spice]]
-    set cells [setup::liberty_cells [case_file setup_cells.lib] [setup::cells_in $subckts dldo_logic]]
-    set ring [setup::ring $subckts $cells]
-    dict set ring instance xlogic
-    set probes [timing::probes $subckts $cells $ring xdut]
-    check {[dict size $probes] == 37} "[dict size $probes] probes"
-    check {[dict get $probes ckff] eq "xdut.xlogic.clkr_tree"} "ckff [dict get $probes ckff]"
-    check {[dict get $probes d31] eq "xdut.xlogic.units_next_31"} "d31 [dict get $probes d31]"
-    check {[dict get $probes d32] eq "xdut.xlogic.ptr_d"} "d32 [dict get $probes d32]"
-    check {"xdut.xlogic.clk_half_n" ni [dict values $probes]} "a register on another clock is probed"
+# Controller cases
+# setup_gated.spice drives the ring clock clkr_tree from a dlclkp_4 on
+# CLKR whose enable ring_step comes from a nand3_1. A fine count register
+# on CLKR takes fine_d, a pointer register on the ring clock takes ptr_d,
+# and a divider register on CLK is no endpoint. setup_ring.spice has the
+# same ring on a clock buffer.
+proc gated_controller {{changes {}}} {
+    set channel [open [case_file setup_gated.spice] r]
+    set text [string map $changes [read $channel]]
+    close $channel
+    append text ".subckt sky130_fd_sc_hd__dfrtp_2 CLK D RESET_B VGND VNB VPB VPWR Q\n.ends\n"
+    return [timing::controller [setup::read_netlist [write_text gated.spice $text]]]
 }
 
 case timing.probes_gated {
-    set subckts [setup::read_netlist [case_file setup_gated.spice]]
-    set cells [setup::liberty_cells [case_file setup_cells.lib] [setup::cells_in $subckts dldo_logic]]
-    set ring [setup::ring $subckts $cells]
-    dict set ring instance xlogic
-    set probes [timing::probes $subckts $cells $ring xdut]
+    set controller [gated_controller]
+    check {[dict get $controller owner] eq "dldo_logic" && [dict get $controller clock] eq "clkr_tree"} "ring clock"
+    dict set controller instance xlogic
+    set probes [timing::probes $controller xdut]
     check {[dict size $probes] == 39} "[dict size $probes] probes"
+    check {[dict get $probes ckff] eq "xdut.xlogic.clkr_tree"} "ckff [dict get $probes ckff]"
+    check {[dict get $probes d31] eq "xdut.xlogic.units_next_31"} "d31 [dict get $probes d31]"
     check {[dict get $probes d32] eq "xdut.xlogic.fine_d"} "d32 [dict get $probes d32]"
     check {[dict get $probes d33] eq "xdut.xlogic.ptr_d"} "d33 [dict get $probes d33]"
     check {[dict get $probes e0] eq "xdut.xlogic.ring_step"} "e0 [dict get $probes e0]"
-    set endpoints [timing::endpoints $subckts $ring]
+    check {"xdut.xlogic.clk_half_n" ni [dict values $probes]} "a register on another clock is probed"
+    set endpoints [timing::endpoints $controller]
     check {[dict get $endpoints d32 clock] eq "clkr" && [dict get $endpoints d33 clock] eq "ckff"} "capture clocks"
     check {[dict get $endpoints e0] eq {clock clkr kind gate net ring_step}} "gate endpoint [dict get $endpoints e0]"
     check {[dict get $endpoints d5 kind] eq "flop"} "ring bit kind"
 }
 
+case timing.controller_ungated {
+    expect_error {timing::controller [setup::read_netlist [case_file setup_ring.spice]]} "*comes from 0 clock gates*"
+}
+
 case timing.gate_off_clkr {
-    set text [string map {"Xclock CLKR ring_step" "Xclock UP ring_step"} [read [open [case_file setup_gated.spice]]]]
-    set subckts [setup::read_netlist [write_text gate_on_clk.spice $text]]
-    set cells [setup::liberty_cells [case_file setup_cells.lib] [setup::cells_in $subckts dldo_logic]]
-    set ring [setup::ring $subckts $cells]
-    expect_error {timing::endpoints $subckts $ring} "*clocked from UP, not CLKR*"
+    expect_error {gated_controller {"Xclock CLKR ring_step" "Xclock UP ring_step"}} "*clocked from UP, not CLKR*"
+}
+
+case timing.ring_bit_missing {
+    expect_error {gated_controller {"clkr_tree units_next_7 " "clkr_tree units_next_77 "}} "*units_next_7*"
+}
+
+case timing.ring_two_clocks {
+    expect_error {gated_controller {"Xbit9 clkr_tree" "Xbit9 CLKR"}} "*clocked from both clkr_tree and CLKR*"
+}
+
+case timing.endpoint_cells {
+    timing::check_cells [gated_controller]
+    expect_error {timing::check_cells [gated_controller {"units_12 sky130_fd_sc_hd__dfrtp_1" "units_12 sky130_fd_sc_hd__dfrtp_2"}]} \
+        "*d12 (units_next_12) is a sky130_fd_sc_hd__dfrtp_2, but the flop jig times sky130_fd_sc_hd__dfrtp_1*"
+    expect_error {timing::check_cells [gated_controller {"fine sky130_fd_sc_hd__dfrtp_1" "fine sky130_fd_sc_hd__dfrtp_2"}]} \
+        "*d32 (fine_d) is a sky130_fd_sc_hd__dfrtp_2*"
 }
 
 case timing.kit_definitions {

@@ -146,85 +146,116 @@ proc timing::loop {path endpoints {window 0.0} {slow 0}} {
 }
 
 # Deck of the whole circuit from the bench, with the corner and netlists
-# Relative includes are taken from the project root, slow is set last, so
-# that it overrides the deck's own value, and the probes are written as
-# columns of timing.dat.
+# slow is set last, so that it overrides the deck's own value, and the
+# probes are written as columns of timing.dat.
 proc timing::circuit_deck {bench includes slow probes} {
-    variable root
-    set channel [open $bench r]
-    set lines [split [read $channel] \n]
-    close $channel
-
-    set result [list [lindex $lines 0]]
-    foreach path $includes {
-        lappend result ".include $path"
-    }
-    foreach line [lrange $lines 1 end] {
-        if {[regexp -nocase {^\s*\.end\s*$} $line]} {
-            break
-        }
-        if {[regexp -nocase {^(\s*\.include\s+)(\S+)\s*$} $line -> keyword path] && [file pathtype $path] eq "relative"} {
-            set line "$keyword[file join $root $path]"
-        }
-        lappend result $line
-    }
-    if {$slow ne ""} {
-        lappend result ".param slow=$slow"
-    }
-    lappend result ".control" "save [join [lmap {column node} $probes {format v(%s) $node}]]" "run"
-    foreach {column node} $probes {
-        lappend result "let $column = v($node)"
-    }
-    lappend result "set wr_singlescale" "set wr_vecnames" "option numdgt=7" \
-        "wrdata timing.dat [join [dict keys $probes]]" ".endc" ".end"
-    return [join $result \n]\n
+    set parameters [expr {$slow ne "" ? [list slow $slow] : {}}]
+    return [setup::deck $bench $includes $parameters $probes timing.dat]
 }
 
-# Registers that end the loop path, as column, net, clock column and kind
-# The ring bits come first as d0 to d31, then every other D pin on the
-# ring clock or on the clock of the ring's clock gate in netlist order,
-# then the gate's enable as e0. The gate's clock must be CLKR.
-proc timing::registers {subckts ring} {
-    set ring_clock [dict get $ring clock]
-    set gate [dict get $ring gate]
-    set gate_clock [expr {[dict size $gate] > 0 ? [dict get $gate clock] : ""}]
-    if {$gate_clock ne "" && [string tolower $gate_clock] ne "clkr"} {
-        error "the ring clock gate is clocked from $gate_clock, not CLKR"
+# Ring clock, its clock gate and the registers that end the loop path
+# The ring clock is the CLK net of the register whose D is units_next_0,
+# and it must come from the GCLK pin of a clock gate on CLKR. Registers
+# are listed as column, net, clock column, kind and cell: the ring bits
+# first as d0 to d31, then every other D pin on the ring clock or on
+# CLKR in netlist order, then the gate's enable as e0.
+proc timing::controller {subckts} {
+    set owner ""
+    dict for {name subckt} $subckts {
+        foreach instance [dict get $subckt instances] {
+            if {"units_next_0" in [lindex $instance 2]} {
+                set owner $name
+            }
+        }
     }
-    set result {}
+    if {$owner eq ""} {
+        error "no subcircuit has a net units_next_0, so the ring is not found"
+    }
+
+    # Pins of every kit cell instance
+    set instances {}
+    foreach instance [dict get $subckts $owner instances] {
+        lassign $instance name cell nodes
+        if {![dict exists $subckts $cell]} {
+            continue
+        }
+        set ports [dict get $subckts $cell ports]
+        if {[llength $ports] != [llength $nodes]} {
+            error "$name connects [llength $nodes] nets to the [llength $ports] ports of $cell"
+        }
+        set pins [dict create]
+        foreach port $ports node $nodes {
+            dict set pins $port $node
+        }
+        lappend instances [list $name $cell $pins]
+    }
+
+    # Find the ring bits, their clock and its gate
+    foreach instance $instances {
+        set pins [lindex $instance 2]
+        if {[dict exists $pins D] && [regexp {^units_next_([0-9]+)$} [dict get $pins D] -> bit]} {
+            if {[info exists ring($bit)]} {
+                error "two registers have their D pin on units_next_$bit"
+            }
+            set ring($bit) $instance
+        }
+    }
     for {set bit 0} {$bit < 32} {incr bit} {
-        lappend result [list d$bit units_next_$bit ckff flop]
+        if {![info exists ring($bit)]} {
+            error "no register has its D pin on units_next_$bit"
+        }
+        lassign $ring($bit) name cell pins
+        if {![dict exists $pins CLK]} {
+            error "ring register $name has no CLK pin"
+        }
+        if {$bit == 0} {
+            set clock [dict get $pins CLK]
+        } elseif {[dict get $pins CLK] ne $clock} {
+            error "ring bits are clocked from both $clock and [dict get $pins CLK]"
+        }
+    }
+    set gates [lmap instance $instances {
+        if {[dict exists [lindex $instance 2] GCLK] && [dict get [lindex $instance 2] GCLK] eq $clock} {
+            set instance
+        } else continue
+    }]
+    if {[llength $gates] != 1} {
+        error "the ring clock $clock comes from [llength $gates] clock gates, not one"
+    }
+    set gate [lindex $gates 0 2]
+    if {[string tolower [dict get $gate CLK]] ne "clkr"} {
+        error "the ring clock gate is clocked from [dict get $gate CLK], not CLKR"
+    }
+
+    # List the endpoints
+    set registers {}
+    for {set bit 0} {$bit < 32} {incr bit} {
+        lappend registers [list d$bit units_next_$bit ckff flop [lindex $ring($bit) 1]]
     }
     set column 32
-    foreach instance [setup::connections $subckts [dict get $ring owner]] {
+    foreach instance $instances {
         lassign $instance name cell pins
-        if {![dict exists $pins CLK] || ![dict exists $pins D]} {
+        if {![dict exists $pins CLK] || ![dict exists $pins D] || [regexp {^units_next_[0-9]+$} [dict get $pins D]]} {
             continue
         }
-        set net [dict get $pins D]
-        if {[regexp {^units_next_[0-9]+$} $net]} {
-            continue
-        }
-        if {[dict get $pins CLK] eq $ring_clock} {
-            lappend result [list d$column $net ckff flop]
+        if {[dict get $pins CLK] eq $clock} {
+            lappend registers [list d$column [dict get $pins D] ckff flop $cell]
             incr column
-        } elseif {$gate_clock ne "" && [dict get $pins CLK] eq $gate_clock} {
-            lappend result [list d$column $net clkr flop]
+        } elseif {[dict get $pins CLK] eq [dict get $gate CLK]} {
+            lappend registers [list d$column [dict get $pins D] clkr flop $cell]
             incr column
         }
     }
-    if {$gate_clock ne ""} {
-        lappend result [list e0 [dict get $gate enable] clkr gate]
-    }
-    return $result
+    lappend registers [list e0 [dict get $gate GATE] clkr gate [lindex $gates 0 1]]
+    return [dict create owner $owner clock $clock registers $registers]
 }
 
 # Nodes to save from the whole circuit
-proc timing::probes {subckts cells ring prefix} {
-    set logic [dict get $ring instance]
+proc timing::probes {controller prefix} {
+    set logic [dict get $controller instance]
     set probes [list clkc $prefix.clkc clkr $prefix.clkr up $prefix.up]
-    dict set probes ckff $prefix.$logic.[dict get $ring clock]
-    foreach register [registers $subckts $ring] {
+    dict set probes ckff $prefix.$logic.[dict get $controller clock]
+    foreach register [dict get $controller registers] {
         lassign $register column net
         dict set probes $column $prefix.$logic.$net
     }
@@ -232,13 +263,27 @@ proc timing::probes {subckts cells ring prefix} {
 }
 
 # Endpoints of the loop delay, as loop takes them
-proc timing::endpoints {subckts ring} {
+proc timing::endpoints {controller} {
     set result {}
-    foreach register [registers $subckts $ring] {
+    foreach register [dict get $controller registers] {
         lassign $register column net clock kind
         dict set result $column [dict create clock $clock kind $kind net $net]
     }
     return $result
+}
+
+# Check that every endpoint is of the cell that its jig times
+proc timing::check_cells {controller} {
+    foreach kind {flop gate} {
+        set jig [file join $setup::root [dict get $setup::jigs $kind deck]]
+        set cell [lindex [lsearch -inline -index 0 [setup::deck_instances $jig] X$kind] 1]
+        foreach register [dict get $controller registers] {
+            lassign $register column net clock register_kind register_cell
+            if {$register_kind eq $kind && $register_cell ne $cell} {
+                error "endpoint $column ($net) is a $register_cell, but the $kind jig times $cell"
+            }
+        }
+    }
 }
 
 # Kit cell definitions that a deck uses and the netlist lacks
@@ -262,47 +307,6 @@ proc timing::kit_definitions {deck subckts library} {
         append result [string range $text $start+1 [expr {$stop + 5}]] \n
     }
     return $result
-}
-
-# Run ngspice on a deck in the run folder
-# A run fails when ngspice fails or reports an error, or writes no data.
-proc timing::simulate {directory name text data_file} {
-    set deck [file join $directory $name.sp]
-    set log [file join $directory $name.log]
-    set data [file join $directory $data_file]
-    file delete -force $data
-    set channel [open $deck w]
-    puts -nonewline $channel $text
-    close $channel
-
-    set status [catch {exec ngspice -b $deck > $log 2>@1} message]
-    set channel [open $log r]
-    set output [read $channel]
-    close $channel
-    if {$status} {
-        error "ngspice failed on $name.sp, see $name.log"
-    }
-    foreach line [split $output \n] {
-        if {[regexp -nocase {^\s*error\M} $line]} {
-            error "ngspice reports an error on $name.sp: [string trim $line]"
-        }
-    }
-    if {![file exists $data]} {
-        error "ngspice wrote no $data_file from $name.sp"
-    }
-    return $data
-}
-
-# Captures of one jig run
-# kind is jig for the ring flip-flops or gate for the clock gate.
-proc timing::jig_run {kind context plan} {
-    variable jig_runs
-    dict with context {}
-    incr jig_runs
-    set name ${kind}_$jig_runs
-    set text [setup::${kind}_deck $subckts $cells $ring $plan $header $netlist $name.dat]
-    set reader [dict get {jig capture gate gate_capture} $kind]
-    return [setup::captures [simulate $directory $name $text $name.dat] $plan $reader]
 }
 
 # Instance name of a cell inside a subcircuit of a netlist file
@@ -335,30 +339,14 @@ proc timing::measure {} {
     set slow [expr {[info exists ::env(SIGNOFF_SLOW)] ? $::env(SIGNOFF_SLOW) : ""}]
     set directory $SIGNOFF_DIR
 
-    # Mirror the simulator settings of the sign-off runs
-    set channel [open [file join $directory .spiceinit] w]
-    puts $channel "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa"
-    close $channel
-    cd $directory
-
-    # Find the ring flip-flop, its clock gate and the drivers in the netlist
+    # Find the ring clock, its gate and the endpoints in the netlist
     set subckts [setup::read_netlist $SIGNOFF_NETLIST]
-    set owner [setup::ring_owner $subckts]
-    set library [file join $PDK_ROOT sky130A libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__tt_025C_1v80.lib]
-    set kit_cells [lmap cell [setup::cells_in $subckts $owner] {
-        if {[dict exists $subckts $cell]} {set cell} else continue
-    }]
-    set cells [setup::liberty_cells $library $kit_cells]
-    set ring [setup::ring $subckts $cells]
-    dict set ring instance [instance_of [file join $root spice dldo.spice] dldo $owner]
-    trace::say "timing: ring flip-flop [dict get $ring flop], clock driver [lindex [dict get $ring buffer] 0]\
-        with [llength [dict get $ring clock_loads]] loads"
-    set gate [dict get $ring gate]
-    if {[dict size $gate] > 0} {
-        trace::say "timing: ring clock gate [dict get $gate instance] ([dict get $gate cell]),\
-            enable [dict get $gate enable] from [dict get $gate driver cell]"
-    }
-    set endpoints [endpoints $subckts $ring]
+    set controller [controller $subckts]
+    check_cells $controller
+    dict set controller instance [instance_of [file join $root spice dldo.spice] dldo [dict get $controller owner]]
+    trace::say "timing: ring clock [dict get $controller clock],\
+        [llength [dict get $controller registers]] endpoints"
+    set endpoints [endpoints $controller]
 
     # Read the speed from the bench unless signoff sets it
     set bench [file join $root benches timing.sp]
@@ -372,6 +360,14 @@ proc timing::measure {} {
         error "slow is '$slow', not a number"
     }
 
+    # Find the setup times of the flip-flop and the clock gate
+    set found [setup::measure $directory $SIGNOFF_HEADER $SIGNOFF_NETLIST]
+    set setups {}
+    foreach kind {flop gate} {
+        dict set setups $kind [lmap edge {rise fall} {dict get $found $kind $edge setup}]
+    }
+    set clock_to_q [lmap edge {rise fall} {dict get $found flop $edge reference}]
+
     # Run the whole circuit
     trace::say "timing: whole circuit, slow $slow"
     set kit [kit_definitions $text $subckts \
@@ -383,43 +379,8 @@ proc timing::measure {} {
         close $channel
         lappend includes [file join $directory kit_cells.spice]
     }
-    set deck [circuit_deck $bench $includes $slow [probes $subckts $cells $ring xdut]]
-    set trace [simulate $directory timing $deck timing.dat]
-
-    # Search the flip-flop setup time for every D driver and both data edges
-    set context [dict create subckts $subckts cells $cells ring $ring header $SIGNOFF_HEADER \
-        netlist $SIGNOFF_NETLIST directory $directory]
-    set cases {}
-    foreach driver [lsort [dict keys [dict get $ring drivers]]] {
-        lappend cases [list $driver rise] [list $driver fall]
-    }
-    variable jig_runs 0
-    lassign [setup::search [list timing::jig_run jig $context] $cases [setup::slot_count $ring] \
-        [dict get $setup::jig early] [dict get $setup::jig late] [dict get $setup::jig tolerance]] found runs
-    set setups [dict create flop {}]
-    set clock_to_q {}
-    foreach case $cases result $found {
-        trace::say "timing: setup [format %.4g [expr {1e9 * [dict get $result setup]}]] ns\
-            from [lindex $case 0], D [lindex $case 1], clock to Q [format %.4g [expr {1e9 * [dict get $result reference]}]] ns"
-        dict lappend setups flop [dict get $result setup]
-        lappend clock_to_q [dict get $result reference]
-    }
-    trace::say "timing: $runs flip-flop jig runs"
-
-    # Search the clock gate setup time for both enable edges
-    if {[dict size $gate] > 0} {
-        set driver [dict get $gate driver cell]
-        set cases [list [list $driver rise] [list $driver fall]]
-        lassign [setup::search [list timing::jig_run gate $context] $cases $setup::gate_slots \
-            [dict get $setup::jig early] [dict get $setup::jig late] [dict get $setup::jig tolerance]] found runs
-        dict set setups gate {}
-        foreach case $cases result $found {
-            trace::say "timing: gate setup [format %.4g [expr {1e9 * [dict get $result setup]}]] ns\
-                from $driver, enable [lindex $case 1]"
-            dict lappend setups gate [dict get $result setup]
-        }
-        trace::say "timing: $runs gate jig runs"
-    }
+    set deck [circuit_deck $bench $includes $slow [probes $controller xdut]]
+    set trace [setup::simulate $directory timing $deck timing.dat]
 
     # Time every endpoint
     # A D change up to the fastest clock-to-Q after its clock edge counts as
