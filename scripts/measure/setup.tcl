@@ -189,7 +189,7 @@ proc setup::prepare {directory} {
 # Clock and data crossings of a jig trace
 # The clock must rise exactly twice, and the data must take the given
 # edge exactly once. The offset is the second clock crossing minus the
-# data crossing, both at half the supply.
+# data crossing, both at half the clock's peak.
 proc setup::edges {path names edge} {
     set columns [trace::read $path [list time {*}[dict values $names]]]
     set times [dict get $columns time]

@@ -338,6 +338,7 @@ proc timing::measure {} {
     }
     set slow [expr {[info exists ::env(SIGNOFF_SLOW)] ? $::env(SIGNOFF_SLOW) : ""}]
     set directory $SIGNOFF_DIR
+    setup::prepare $directory
 
     # Find the ring clock, its gate and the endpoints in the netlist
     set subckts [setup::read_netlist $SIGNOFF_NETLIST]

@@ -71,9 +71,9 @@ The mean over one period is followed up to the next load change. The period is r
 
 ## Loop timing
 
-The timing bench prints tc_ns, tdc_ns, tdl_ns, tsu_ns, delay_sum_ns and tc_margin, which is tc over the delay sum tdc + tdl + tsu, for `slow` 0 and 1, with the cycle count and the setup times of the flip-flop (tsu_flop_ns) and of the ring clock gate (tsu_gate_ns). tdl and tsu are those of the endpoint with the largest delay plus setup. Benches share no results, so one command bench, scripts/measure/timing.tcl, runs both simulations in its run folder. It writes each deck with `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, runs ngspice with the sign-off start-up settings, and exits non-zero when ngspice fails, reports an error or writes no data.
+The timing bench prints tc_ns, tdc_ns, tdl_ns, tsu_ns, delay_sum_ns and tc_margin, which is tc over the delay sum tdc + tdl + tsu, for `slow` 0 and 1, with the cycle count and the setup times of the flip-flop (tsu_flop_ns) and of the ring clock gate (tsu_gate_ns). tdl and tsu are those of the endpoint with the largest delay plus setup. Benches share no results, so one command bench, scripts/measure/timing.tcl, runs the two setup jigs and then the whole circuit in its run folder. It writes each deck with `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, runs ngspice with the sign-off start-up settings, and exits non-zero when ngspice fails, reports an error or writes no data.
 
-A deck that ran the jig beside the circuit was not chosen. The jig's search needs many short runs, and in one deck each of them would simulate the whole circuit again.
+A deck that ran the jigs beside the circuit was not chosen. Each jig's search needs 28 short runs, and in one deck each of them would simulate the whole circuit again.
 
 ### Whole circuit
 
@@ -98,21 +98,35 @@ The script adds the corner, the netlists and the probes. It saves CLKC, CLKR, UP
 | D of every flip-flop on CLKR (the fine count and `turned`) | CLKR |
 | GATE of the ring clock gate (`ring_step`) | CLKR |
 
-tc is the smallest CLKC to CLKR delay and tdc the largest CLKC to UP delay. An endpoint's delay is the largest from UP to its last change before its capture edge plus the smallest clock-to-Q of the flip-flop jig. No register output can move an endpoint within that window, so a change there is a late arrival and is counted, while later changes are the next state. The log lists every endpoint with its cycle count, its delay and its delay plus setup, and names the largest.
+tc is the smallest CLKC to CLKR delay and tdc the largest CLKC to UP delay. An endpoint's delay is the largest from UP to its last change before its capture edge plus the smaller of the flip-flop jig's two early clock-to-Q values. No register output can move an endpoint within that window, so a change there is a late arrival and is counted, while later changes are the next state. The log lists every endpoint with its cycle count, its delay and its delay plus setup, and names the largest.
 
 A run fails unless at least 4 decisions clock the ring, and unless at least 2 rising and 2 falling decisions after the first falling one do so. In slow mode those are carries and borrows of the fine count. In slow mode every clock gate enable must also follow at least 2 decisions. A sequence that never carries therefore fails and is not timed on fewer cycles.
 
 ### Setup time
 
-tsu is found by simulating the ring's own flip-flop at the corner. The script reads from the netlist the ring flip-flop (the cell whose D pin is on units_next_0 to units_next_31), the cell that drives the ring clock, every load on that clock, and the cell that drives each register's D with the loads on that net. The ring bits come first, then the other registers of the same cell on the ring clock and on CLKR. The cell is not named in the bench, so a change of the ring cell needs no edit. The kit's Liberty gives only the pin directions, the Boolean functions and the clock gate pin roles of those cells. A clock gate has no output function there, so the jig drives its clock pin with the enable tied high.
+tsu is found by simulating the ring's own flip-flop at the corner in benches/setup_flop.sp, a copy of ring bit 0 of the synthesised controller:
 
-The jig drives the ring's clock driver from a 200 ps ramp into every load that the ring clock carries. Each of those loads that is a ring flip-flop is a flip-flop under test. Its D comes from a copy of one of the driver cells, switched through its first sensitized input from a 200 ps ramp and loaded as the register's D net is. The first clock edge loads the old value and the second, at 5 ns, the new one. The jig steps at most 2 ps. Rerun with a step limit of 1 ps and of 0.5 ps, the last jig run at ss_hot moved the D-to-clock offsets by at most 0.4 ps and the clock-to-Q by at most 0.9 ps. The whole-circuit deck keeps its 100 ps step limit.
+| Jig instance | Cell | Stands for |
+|---|---|---|
+| Xflop | sky130_fd_sc_hd__dfrtp_1 | ring bit 0, D on `units_next_0`, Q on `units_0` |
+| Xdriver | sky130_fd_sc_hd__a32oi_1 | the cell that drives `units_next_0` |
+| Xq_inv, Xq_nand3, Xq_nor2, Xq_nand2 | inv_1, nand3_1, nor2_1, nand2_1 | the four loads of `units_0` |
+| Xgate | sky130_fd_sc_hd__dlclkp_4 | the ring clock gate, enable tied high |
+| Xclock_load1 to 33 | sky130_fd_sc_hd__dfrtp_1 | the other registers on `ring_clock` |
 
-The setup time is the smallest offset from D at its pin to the clock at its pin, both at half the supply, at which the flip-flop takes the new value with a clock-to-Q at most 10% above its clock-to-Q at an offset of about 2.5 ns. It is searched for each driver cell and for both D edges, and tsu is the largest. Each jig run gives every case a share of the flip-flops on the ring clock, placed evenly inside its interval. The controller has 34 of them and seven driver cells, so each of the 14 cases has two flip-flops, and every run shrinks its interval three times. The first failure counted from the early side ends an interval.
+The a32oi_1 drives the four marked ring bits. Of the seven cells that drive a register D pin on the ring clock or CLKR, it gave the longest setup time in the earlier search over all of them (0.118 ns at ss_hot, falling D). It is switched through A1 with A2 and A3 high, its three-high pull-down stack. CLKR is a 200 ps ramp whose first edge loads the old value and whose second, at 3.6 ns, loads the new one. The deck's parameter `offset` is the time from the start of the D source ramp to the start of the CLKR ramp, and `rise` selects the D edge. The jig steps at most 10 ps. Rerun at ss_hot with a 2 ps limit at the last passing and failing offsets, the flip-flop's setup times stayed inside their last bisection interval, and the gate's came out 0.7 to 1.4 ps shorter, so the 10 ps limit errs on the long side.
+
+The setup time is the smallest offset from D at its pin to the clock at its pin, both at half the clock's peak, at which the flip-flop takes the new value with a clock-to-Q at most 10% above its clock-to-Q at an `offset` of 2.5 ns. scripts/measure/setup.tcl finds it for each D edge by bisection. The run at 2.5 ns must capture and a run at -0.5 ns must not, and twelve halvings of the 3 ns between them follow, which leave 0.73 ps. The setup time is the offset at the pins in the last run that passed, and tsu is the larger of the two edges. Each edge takes 14 runs of one ngspice thread. A run that fails in ngspice, reports an error, writes no data or leaves a line in its trace that is not all numbers fails the bench.
+
+The jig must still copy the controller that the bench simulates. Before the search, the script counts the cells on each copied net (`units_next_0`, `units_0` and `ring_clock`) in the netlist and on the node of the jig that stands for it, and fails unless the two agree. A new ring cell, D driver or Q load, or another register on the ring clock, therefore stops the bench until the deck is brought up to date. timing.tcl also fails unless every flip-flop endpoint is of the jig's flip-flop cell and the gate is of the gate jig's cell.
+
+The script runs on its own as a command bench, which prints the setup time of each edge (tsu_flop_rise_ns, tsu_flop_fall_ns, tsu_gate_rise_ns and tsu_gate_fall_ns) beside tsu_flop_ns and tsu_gate_ns. To run the jigs alone at one corner, put a bench with `command = "tclsh scripts/measure/setup.tcl"` and `cell = ["dldo_logic"]` in a scratch configuration that includes signoff/dldo.limits.toml and the library of signoff/dldo.toml.
 
 ### Clock gate setup time
 
-The ring clock comes from a sky130_fd_sc_hd__dlclkp_4 on CLKR whose enable is `ring_step`. Its setup time is searched in a jig of its own, as the flip-flop's is. Eight copies of the gate take their clock from the jig's 200 ps ramp directly, because CLKR comes from the pulse generator outside the controller. Each copy drives the clock pin of one ring flip-flop, and its enable comes from a copy of the enable's driver cell. A rising enable must pass the second clock edge with a delay at most 10% above the delay at an early enable. A falling enable must block it, with the output below a tenth of the supply. The setup time of the gate is the larger of the two edges.
+The ring clock comes from a sky130_fd_sc_hd__dlclkp_4 on CLKR whose enable is `ring_step`. benches/setup_gate.sp holds that gate with its enable from the nand3_1 that drives `ring_step` in the netlist, switched through A with B and C high, and its output loaded with the 34 flip-flops of the ring clock. The gate takes its clock pin from the CLKR ramp directly, because CLKR comes from the pulse generator outside the controller. The copied nets are `ring_step` and `ring_clock`.
+
+The search is the flip-flop's. A rising enable must pass the second clock edge with a delay at most 10% above the delay at an `offset` of 2.5 ns. A falling enable must block it, with the output below a tenth of the supply. The setup time of the gate is the larger of the two edges.
 
 ## Configuration
 
@@ -120,20 +134,39 @@ The entries of the three benches are in signoff/dldo.toml. The timing bench list
 
 ## Results
 
-Every figure below comes from the schematic netlists, through `signoff sim` with a scratch configuration that holds the entries above, one ngspice thread a run, with between one and four other ngspice runs on the machine.
+Every figure below comes from the schematic netlists, through `signoff sim` with a scratch configuration that holds the entries above, one ngspice thread a run, with between one and five other ngspice runs on the machine.
+
+### Setup jigs
+
+`signoff sim CONFIG setup -j 1 --corner CORNER`, with the scratch configuration of the setup section, on the schematic netlists at commit 67de852. The earlier search placed many flip-flops in one run, with a copy of each D driver cell, and loaded each gate copy with one flip-flop. Its figures were printed by the earlier loop timing runs.
+
+| Corner | Jig | Edge | Setup time (ns) | Earlier search (ns) | Early clock to output (ns) |
+|---|---|---|---|---|---|
+| ss_hot | flip-flop | rising D | 0.066 | not recorded | 0.421 |
+| ss_hot | flip-flop | falling D | 0.116 | 0.118 | 0.417 |
+| ss_hot | gate | rising enable | 0.117 | 0.134 | 0.301 |
+| ss_hot | gate | falling enable | 0.139 | 0.139 | |
+| ss_cold | flip-flop | rising D | 0.055 | not recorded | 0.449 |
+| ss_cold | flip-flop | falling D | 0.109 | 0.109 | 0.446 |
+| ss_cold | gate | rising enable | 0.101 | 0.118 | 0.308 |
+| ss_cold | gate | falling enable | 0.174 | 0.174 | |
+
+tsu_flop_ns is 0.116 ns at ss_hot and 0.109 ns at ss_cold, and tsu_gate_ns 0.139 and 0.174 ns, all within 2.1 ps of the earlier search. Each corner took 56 runs in 6.0 minutes, with four or five other ngspice runs on the machine.
+
+The rising enable reads 17 ps shorter than before at both corners. The gate now drives the 34 flip-flops of the ring clock, where each earlier copy drove one, so its early delay is 0.30 ns instead of 0.18 ns and the 10% allowance is larger. With one flip-flop on its output, the same deck gave 0.134 ns for a rising and 0.139 ns for a falling enable at ss_hot, the earlier figures. The falling enable, which sets tsu_gate_ns, is judged by the blocked output alone and did not move.
 
 ### Loop timing
 
-`signoff sim signoff/dldo.toml timing -j 1 --corner CORNER`, which runs both speeds, on the controller with the fine count and the ring clock gate. The ss_hot rows and the fast ss_cold row ran before the 50 mV lead-in was added, and the slow ss_cold row with it (`--at slow=1`):
+`signoff sim signoff/dldo.toml timing -j 1 --corner CORNER`, which runs both speeds, on the controller with the fine count and the ring clock gate. The ss_hot rows come from the run at commit 67de852 with the setup jigs above (`--out` in a scratch folder), with four or five other ngspice runs on the machine. The ss_cold rows ran with the earlier setup search, the fast row before the 50 mV lead-in was added and the slow row with it (`--at slow=1`):
 
 | Corner | slow | tc (ns) | tdc (ns) | tdl (ns) | tsu (ns) | Delay sum (ns) | Largest endpoint | tc_margin | Wall time |
 |---|---|---|---|---|---|---|---|---|---|
-| ss_hot | 0 | 2.748 | 0.584 | 0.280 | 0.118 | 0.982 | units_next_23 | 2.799 | 11.2 min |
-| ss_hot | 1 | 2.781 | 0.575 | 0.647 | 0.118 | 1.340 | fine_1_d | 2.076 | 22.7 min |
+| ss_hot | 0 | 2.749 | 0.584 | 0.280 | 0.116 | 0.980 | units_next_23 | 2.805 | 10.4 min |
+| ss_hot | 1 | 2.781 | 0.575 | 0.646 | 0.116 | 1.336 | fine_1_d | 2.081 | 19.6 min |
 | ss_cold | 0 | 3.324 | 0.551 | 0.335 | 0.109 | 0.995 | units_next_8 | 3.342 | 13.3 min |
 | ss_cold | 1 | 3.358 | 0.548 | 0.791 | 0.109 | 1.448 | fine_1_d | 2.320 | 22 min |
 
-The whole-circuit run takes about 4 minutes in fast mode and 14 minutes in slow mode at ss_hot, the flip-flop jig about 6 minutes in nine runs, and the gate jig about 1 minute in six. These runs shared the machine with up to ten other ngspice runs. The flip-flop's setup time is 0.118 ns at ss_hot and 0.109 ns at ss_cold, set by the falling D from the a32oi_1. The gate's setup time is 0.134 ns for a rising and 0.139 ns for a falling enable at ss_hot, and 0.118 and 0.174 ns at ss_cold.
+At ss_hot the jigs take about 6 minutes of each run, the whole circuit 4.5 minutes in fast mode and 14 minutes in slow mode. With the earlier search, which gave tsu 0.118 ns, the ss_hot rows read tc_margin 2.799 and 2.076. The ss_cold rows were not rerun, and the new flip-flop jig gives the same 0.109 ns there.
 
 ### Timing through the ring clock gate
 
