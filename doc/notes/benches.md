@@ -157,16 +157,16 @@ The rising enable reads 17 ps shorter than before at both corners. The gate now 
 
 ### Loop timing
 
-`signoff sim signoff/dldo.toml timing -j 1 --corner CORNER`, which runs both speeds, on the controller with the fine count and the ring clock gate. The ss_hot rows come from the run at commit 67de852 with the setup jigs above (`--out` in a scratch folder), with four or five other ngspice runs on the machine. The ss_cold rows ran with the earlier setup search, the fast row before the 50 mV lead-in was added and the slow row with it (`--at slow=1`):
+`signoff sim signoff/dldo.toml timing -j 1 --corner CORNER`, which runs both speeds, on the controller with the fine count and the ring clock gate and with the setup jigs above, at commit 67de852 (`--out` in a scratch folder). Four or five other ngspice runs shared the machine:
 
 | Corner | slow | tc (ns) | tdc (ns) | tdl (ns) | tsu (ns) | Delay sum (ns) | Largest endpoint | tc_margin | Wall time |
 |---|---|---|---|---|---|---|---|---|---|
 | ss_hot | 0 | 2.749 | 0.584 | 0.280 | 0.116 | 0.980 | units_next_23 | 2.805 | 10.4 min |
 | ss_hot | 1 | 2.781 | 0.575 | 0.646 | 0.116 | 1.336 | fine_1_d | 2.081 | 19.6 min |
-| ss_cold | 0 | 3.324 | 0.551 | 0.335 | 0.109 | 0.995 | units_next_8 | 3.342 | 13.3 min |
-| ss_cold | 1 | 3.358 | 0.548 | 0.791 | 0.109 | 1.448 | fine_1_d | 2.320 | 22 min |
+| ss_cold | 0 | 3.324 | 0.562 | 0.335 | 0.109 | 1.005 | units_next_16 | 3.309 | 9.9 min |
+| ss_cold | 1 | 3.358 | 0.548 | 0.791 | 0.109 | 1.448 | fine_1_d | 2.320 | 18.0 min |
 
-At ss_hot the jigs take about 6 minutes of each run, the whole circuit 4.5 minutes in fast mode and 14 minutes in slow mode. With the earlier search, which gave tsu 0.118 ns, the ss_hot rows read tc_margin 2.799 and 2.076. The ss_cold rows were not rerun, and the new flip-flop jig gives the same 0.109 ns there.
+The jigs take about 6 minutes of each run, and the whole circuit about 4.5 minutes in fast mode and 13 minutes in slow mode. With the earlier search, which gave tsu 0.118 ns at ss_hot and 0.109 ns at ss_cold, the same bench read tc_margin 2.799 and 2.076 at ss_hot and 2.320 in slow mode at ss_cold. Its fast ss_cold run, 3.342, ran before the 50 mV lead-in was added, with tdc 0.551 ns against the 0.562 ns above.
 
 ### Timing through the ring clock gate
 
