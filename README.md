@@ -48,6 +48,8 @@ The table comes from a whole `.ci/run` on a clean clone of commit 0d6a2f8 with a
 
 In slow mode the fine count's D pin sets the delay sum.
 
+Outside CI, two 20 us steady runs at ff_cold of commit b23c663 (schematic, no mismatch) held a two-clock orbit at 1 mA with 59.1 mV of ripple and 1.9 mV of error, and a ten-clock orbit with a 0.97 mA current sink, 122.9 mV and 3.3 mV, which misses the period row (doc/results/ff_cold_20us.md).
+
 The whole sign-off table, with every row of the specification, is written by `signoff run signoff/dldo.toml` to build/signoff/dldo/spec/table.md. Rows that are not met, and parts that are not built yet, are listed with their figures in signoff/pending, which CI prints.
 
 ## Run time of CI
