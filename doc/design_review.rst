@@ -342,9 +342,10 @@ signoff/pending.
      - Lock v3 holds the 20 us rows at ff_cold in the release sweep at
        the same limits. The long benches' time-outs come from the timed
        whole runs of the CI rehearsal (doc/notes/cpu_time.md).
-     - CI's wall time in the README and doc/notes/cpu_time.md. The two
-       20 us ff_cold runs outside CI were stopped by their time-out and
-       gave no figure yet (signoff/pending).
+     - CI's wall time in the README and doc/notes/cpu_time.md. Two 20 us
+       ff_cold runs outside CI, about 104 minutes each, held two clocks
+       at 1 mA and ten with a 0.97 mA current sink
+       (doc/results/ff_cold_20us.md).
    * - D13
      - The supply-range search can end inside the 5 to 20 us reading
        window, where a range step moves the orbit by about 50 mV.
@@ -373,13 +374,15 @@ signoff/pending.
      - major
      - Quarter steps hold two clocks with either load over 0.9 to 1.1 mA
        at tt, ss_hot and ss_cold. At ff_cold an 8 us sink run held 10
-       clocks, which the calculation reproduces once each unit is taken
+       clocks, and so did a 20 us run, which the calculation reproduces
+       once each unit is taken
        as its current and slope, and the control law there is still
        open. The steady deck takes sink = 1 for a current
        sink, and the release sweep carries own rows at the calculation's
        worst sink load near 1 mA, 1.00 mA at tt and 0.97 mA at ff_cold.
      - The sweep's sink rows (not run yet); 8 us current-sink runs at tt
-       and ff_cold (doc/notes/loop_orbits.md).
+       and ff_cold (doc/notes/loop_orbits.md); the 20 us sink run at
+       ff_cold (doc/results/ff_cold_20us.md).
    * - D16
      - .ci/run passed over any configuration named signoff/scratch_*.
      - minor
