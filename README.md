@@ -21,7 +21,7 @@ A StrongARM comparator samples VOUT against VREF on the rising edge of the loop 
 
 Every figure below is from the schematic, with junction areas and estimated wire loads, at the corner named, from the run named. None comes from an extracted layout or from the model yet.
 
-The table comes from a whole `.ci/run` on a clean clone of commit 0d6a2f8 with an empty HOME (doc/notes/cpu_time.md). Its fault run was stopped, because the planted fault then stood on the timing bench, whose rerun did not fit CI's 120 minutes, and it now stands on the pulse generator bench.
+The table comes from a whole `.ci/run` on a clean clone of commit 84587f0 with an empty HOME (doc/notes/cpu_time.md).
 
 | Figure | Value | Corner | Specification's limit |
 |---|---|---|---|
@@ -35,12 +35,12 @@ The table comes from a whole `.ci/run` on a clean clone of commit 0d6a2f8 with a
 | Last supply-range step from the start of the supply ramp | 2.04 us | tt | own row, 3 us |
 | Droop, 1 to 3 mA in 10 ns, two step phases | 107.8 and 145.4, 104.8 and 129.0, 128.2 and 159.4, 108.1 and 126.0 mV | tt, ss_hot, ss_cold, ff_cold | 350 mV |
 | Recovery after the step | 0.134 us at most | ss_cold | 2 us |
-| tc over the loop delay sum, fast and slow mode | 2.80 and 2.08; 3.31 and 2.32 | ss_hot; ss_cold | 1.2 |
+| tc over the loop delay sum, fast and slow mode | 2.81 and 2.08; 3.31 and 2.32 | ss_hot; ss_cold | 1.2 |
 | Pulse width tc | 1.24 to 3.36 ns | ff_cold to ss_cold | own row, 4.5 ns |
 | Shortest tc of the pulse generator bench | 2.75, 3.33 ns | ss_hot, ss_cold | own row, at least 1.75 ns |
 | Stray register toggles | 2 at tt, 1 at ss_cold; 0 at ss_hot, in the 8 us ff_cold run and in every step run (solver flips, signoff/pending) | all four | own rows, 0 |
 | Comparator delay at 5 mV overdrive | 0.575 ns | ss_hot | own row, 0.6 ns |
-| Comparator offset, mean - 3 sigma and mean + 3 sigma of 30 samples | -11.8 and 8.8 mV (offset deck read both ways at trtol 3, `signoff sim`, commit b23c663, schematic) | ff_cold | own row, 15 mV |
+| Comparator offset, mean - 3 sigma and mean + 3 sigma of 30 samples | -11.8 and 8.8 mV | ff_cold | own row, 15 mV |
 | Unit current over every range code and VIN | 0.171 to 0.287 mA | all four | own rows, 0.165 to 0.30 mA |
 | Half and quarter unit against their share | 0.31 and 0.47 % at most | ff_cold | own rows, 5 % |
 | Range tap settling at the first check after a change | 1.20 mV | ss_hot | own row, 1 mV |
@@ -54,7 +54,7 @@ The whole sign-off table, with every row of the specification, is written by `si
 
 ## Run time of CI
 
-The whole `.ci/run` on a clean clone of commit ec207ef with an empty HOME took 5,688 s (95 minutes) on this 8-core machine and ended SIGNOFF OPEN: build and tests under a minute, the spec check 5,639 s and the planted fault 27 s. CI runs one wave of long runs side by side. The 20 us steady runs at ss_hot, tt and ss_cold need about 73 to 89 minutes of a core each, the step runs 48 to 68 minutes, the 8 us ff_cold run 44 minutes, and each timing job 9 to 25 minutes, while the block benches fill the cores that the step runs free (doc/notes/cpu_time.md). Each whole-circuit run holds about 1.75 GB, so the wave needs about 14 GB. A machine with fewer than 8 cores cannot run CI within 120 minutes.
+The whole `.ci/run` on a clean clone of commit 84587f0 with an empty HOME took 5,819 s (97 minutes) on this 8-core machine and ended SIGNOFF OPEN: build and tests under a minute, the spec check 5,769 s and the planted fault 24 s. CI runs one wave of long runs side by side. The 20 us steady runs at ss_hot, tt and ss_cold need about 75 to 88 minutes of a core each, the step runs 49 to 70 minutes, the 8 us ff_cold run about 44 minutes, and each timing job 10 to 25 minutes, while the block benches fill the cores that the step runs free (doc/notes/cpu_time.md). Each whole-circuit run holds about 1.75 GB, so the wave needs about 14 GB. A machine with fewer than 8 cores cannot run CI within 120 minutes.
 
 CI cannot reach the aim of 30 minutes. A 20 us run of this circuit in ngspice takes 73 to 89 minutes of one core, because the 100 MHz bench clock and the register switching set about 4.7 time points a nanosecond, each of several Newton iterations over about 2,800 transistors. The steady and step decks run at trtol 3 with device bypass at ngspice's default tolerances, because looser settings let the comparator and the registers resolve wrongly (doc/notes/cpu_time.md, doc/notes/register_upsets.md).
 

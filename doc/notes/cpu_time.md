@@ -223,3 +223,6 @@ Every steady figure agrees with the run with bypass off (commit ddf4bbf) within 
 
 The whole .ci/run on a clean clone of commit ec207ef (the changes above) with an empty HOME took 5,688 s and ended SIGNOFF OPEN: the spec check 5,639 s and the fault run 27 s. Two 20 us ngspice runs and the orbit calculation shared the machine at nice 19. The two ngspice runs got about 4 % of a core each while CI's runs were busy. Every steady, step and timing figure equals that of the run of commit 0d6a2f8. The steady runs ended at 72, 79 and 86 minutes. The timing jobs at tt, ss_cold and ff_cold started at 48 to 69 minutes, as the step runs ended, and the last of them ended at 93 minutes.
 
+### The clean-clone run of commit 84587f0
+
+The whole .ci/run on a clean clone of commit 84587f0 with an empty HOME took 5,819 s and ended SIGNOFF OPEN: the spec check 5,769 s and the fault run 24 s. Three changes since the run of commit ec207ef add work: the offset deck ramps both ways at trtol 3 (about 1.5 minutes a sample against about one), the setup time comes from two short jigs with a bisection (56 runs of about 7 s at each corner), and the comparator noise bench runs at tt and ss_hot (about 7 s each). Short single-core runs of layout work (Magic, KLayout, one ngspice block run at a time) shared the machine. The steady runs ended at 75, 82 and 88 minutes, about two minutes later than before, the step runs at 49 to 70 minutes and the 8 us ff_cold run at 77 minutes. The timing job at ss_hot ran first, as the locked row's, and ended at 11 and 32 minutes; the last timing job, ff_cold in slow mode, ended at 96 minutes and closed the spec check. Every steady, step and block figure equals that of the earlier runs, apart from the offset (now -11.8 mV, met) and tc_margin, 2.805 and 2.081 at ss_hot and 3.309 and 2.320 at ss_cold.
